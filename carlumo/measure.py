@@ -1,0 +1,311 @@
+# ---------------------------------------------------------------------------
+# measure.py -- waveform measurements for the benches
+# ---------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """An input that can't be read, or a figure that is not defined."""
+
+
+# ---------------------------------------------------------------------------
+# Waveform files
+# ---------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector takes two columns under the same name (real, imaginary) and is
+    returned as one complex array. The first column is the scale.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path.name}: cannot be read ({error.strerror or error})") from None
+
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path.name}: empty")
+
+    header = lines[0]
+    if any(_is_number(name) for name in header):
+        raise MeasureError(f"{path.name}: no header of vector names")
+    if len(lines) < 2:
+        raise MeasureError(f"{path.name}: header but no data")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path.name}: line {number} has {len(fields)} fields, "
+                               f"the header {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path.name}: line {number} is not numeric") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path.name}: line {number} holds nan or inf")
+        rows.append(values)
+    table = np.array(rows)
+
+    columns = {header[0]: table[:, 0]}
+    index = 1
+    while index < len(header):
+        name = header[index]
+        if name in columns:
+            raise MeasureError(f"{path.name}: vector {name} appears twice")
+        if index + 1 < len(header) and header[index + 1] == name:
+            columns[name] = table[:, index] + 1j * table[:, index + 1]
+            index += 2
+        else:
+            columns[name] = table[:, index]
+            index += 1
+
+    if len(table) > 1 and np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path.name}: scale {header[0]} is not monotonic")
+    return columns
+
+
+def vector(columns, name, complex_=False):
+    """One named column, checked for its kind."""
+    if name not in columns:
+        raise MeasureError(f"vector {name} missing (found {', '.join(columns)})")
+    values = columns[name]
+    if complex_ != np.iscomplexobj(values):
+        kind = "complex" if complex_ else "real"
+        raise MeasureError(f"vector {name} is not {kind}")
+    return values
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+# ---------------------------------------------------------------------------
+# Levels and windows
+# ---------------------------------------------------------------------------
+
+def window_mean(t, y, start, stop):
+    """Time-weighted mean of y over [start, stop], interpolating at both ends."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run "
+                           f"({t[0]:.4g} to {t[-1]:.4g} s)")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(np.trapezoid(values, times) / (stop - start))
+
+
+def window_extremes(t, y, start, stop):
+    """Lowest and highest value of y over [start, stop]."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (t > start) & (t < stop)
+    values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return float(values.min()), float(values.max())
+
+
+def crossings(x, y, level):
+    """Every crossing of a level as (x, +1 rising or -1 falling), linearly interpolated.
+
+    A point exactly at the level counts as above it.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    above = y >= level
+    found = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        x0, x1 = x[index], x[index + 1]
+        y0, y1 = y[index], y[index + 1]
+        position = x0 + (level - y0) * (x1 - x0) / (y1 - y0)
+        found.append((float(position), 1 if above[index + 1] else -1))
+    return found
+
+
+def first_crossing(x, y, level, direction, after=None):
+    """First crossing of a level in one direction ("rise" or "fall"), at or after x = after."""
+    sign = {"rise": 1, "fall": -1}[direction]
+    for position, edge in crossings(x, y, level):
+        if edge == sign and (after is None or position >= after):
+            return position
+    raise MeasureError(f"no {direction} through {level:.6g}")
+
+
+def edge_span(t, y, direction, after=None):
+    """Start and end of the first piecewise-linear edge between the lowest and highest level.
+
+    The edge is found by its crossing of the middle level. Its start is the last sample
+    still at the old level, its end the first sample at the new one.
+    """
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    low, high = float(y.min()), float(y.max())
+    if high <= low:
+        raise MeasureError("the stimulus has no edge")
+    middle = first_crossing(t, y, 0.5 * (low + high), direction, after)
+    slack = 1e-6 * (high - low)
+    old, new = (low, high) if direction == "rise" else (high, low)
+    before = np.flatnonzero((t <= middle) & (np.abs(y - old) <= slack))
+    behind = np.flatnonzero((t >= middle) & (np.abs(y - new) <= slack))
+    if before.size == 0 or behind.size == 0:
+        raise MeasureError("the stimulus edge has no flat level on both sides")
+    return float(t[before[-1]]), float(t[behind[0]])
+
+
+def plateau_end(t, y):
+    """Last sample at which y still sits at its highest level."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    high = float(y.max())
+    slack = 1e-6 * max(high - float(y.min()), abs(high))
+    return float(t[np.flatnonzero(y >= high - slack)[-1]])
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
+def settling_time(t, y, target, band, start):
+    """Time from start to the last instant at which y lies outside target +- band.
+
+    Zero when y stays inside from start on. Fails when y ends outside the band.
+    """
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if band <= 0:
+        raise MeasureError(f"settling band {band:.3g} is not positive")
+    if start < t[0] or start > t[-1]:
+        raise MeasureError(f"settling start {start:.4g} s lies outside the run")
+
+    error = np.abs(y - target)
+    outside = np.flatnonzero(error > band)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(t) - 1:
+        raise MeasureError(f"not settled: the run ends {y[-1] - target:+.4g} from "
+                           f"{target:.6g}, outside +-{band:.3g}")
+
+    edge = target + band if y[last] > target else target - band
+    exit_time = t[last] + (edge - y[last]) * (t[last + 1] - t[last]) / (y[last + 1] - y[last])
+    return max(0.0, float(exit_time - start))
+
+
+def check_quiet(t, y, span, limit):
+    """Fail when y still moves by more than limit over the last span of the run."""
+    low, high = window_extremes(t, y, t[-1] - span, t[-1])
+    if high - low > limit:
+        raise MeasureError(f"not settled at the end: moves {high - low:.4g} over the last "
+                           f"{span:.3g} s, more than {limit:.3g}")
+
+
+def settled_final(t, y, span, quiet_span, band_share, low=None, high=None):
+    """Final value of a trace that must be at rest, optionally inside [low, high].
+
+    The final value is the mean over the last span. The trace must move by less than a
+    tenth of its settling band (band_share of the final value) over the last quiet_span.
+    """
+    final = window_mean(t, y, t[-1] - span, t[-1])
+    if low is not None and not low <= final <= high:
+        raise MeasureError(f"final value {final:.6g} lies outside {low:.6g} to {high:.6g}")
+    check_quiet(t, y, quiet_span, 0.1 * band_share * abs(final))
+    return final
+
+
+# ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+
+def loop_phase_deg(freq, gain):
+    """Unwrapped phase of a loop gain in degrees, starting near 0 at the lowest frequency."""
+    gain = np.asarray(gain, dtype=complex)
+    if np.any(gain == 0):
+        raise MeasureError("loop gain is zero at some frequency")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= 90:
+        raise MeasureError(f"loop gain has phase {phase[0]:.1f} deg at {freq[0]:.3g} Hz, "
+                           f"so the loop is not negative feedback")
+    return phase
+
+
+def unity_crossings(freq, gain):
+    """Unity-gain crossings of |T| as (frequency, +1 up or -1 down), interpolated in log f."""
+    freq = np.asarray(freq, dtype=float)
+    magnitude = 20 * np.log10(np.abs(gain))
+    return [(float(10 ** position), edge)
+            for position, edge in crossings(np.log10(freq), magnitude, 0.0)]
+
+
+def _check_sweep(freq, gain):
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.size < 2 or np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies are not a positive rising sweep")
+    magnitude = 20 * np.log10(np.abs(gain))
+    if magnitude[0] <= 0:
+        raise MeasureError(f"loop gain {magnitude[0]:.1f} dB at {freq[0]:.3g} Hz is below unity")
+    return freq, np.log10(freq), magnitude, loop_phase_deg(freq, gain)
+
+
+def phase_margin(freq, gain):
+    """Unity frequency and 180 deg plus the phase of T there, at the first unity crossing."""
+    freq, log_freq, _, phase = _check_sweep(freq, gain)
+    unity = unity_crossings(freq, gain)
+    if not unity:
+        raise MeasureError(f"no unity-gain crossing up to {freq[-1]:.3g} Hz")
+    ugf = unity[0][0]
+    return ugf, 180.0 + float(np.interp(math.log10(ugf), log_freq, phase))
+
+
+def gain_margin(freq, gain):
+    """-|T| in dB where the phase of T first reaches -180 deg."""
+    freq, log_freq, magnitude, phase = _check_sweep(freq, gain)
+    try:
+        inversion = first_crossing(log_freq, phase, -180.0, "fall")
+    except MeasureError:
+        raise MeasureError(f"phase never reaches -180 deg up to {freq[-1]:.3g} Hz") from None
+    return -float(np.interp(inversion, log_freq, magnitude))
+
+
+def loop_figures(freq, gain):
+    """DC gain, unity frequency, phase margin, gain margin and crossing count of T(f)."""
+    ugf, margin = phase_margin(freq, gain)
+    return {
+        "dc_gain_db": float(20 * np.log10(np.abs(gain[0]))),
+        "ugf_hz": ugf,
+        "pm_deg": margin,
+        "gm_db": gain_margin(freq, gain),
+        "crossings": len(unity_crossings(freq, gain)),
+    }
+
+
+def gain_db_at(freq, ratio, at):
+    """20 log10 |ratio| at one frequency, interpolated in log f."""
+    freq = np.asarray(freq, dtype=float)
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:.3g} Hz lies outside the sweep")
+    magnitude = 20 * np.log10(np.abs(ratio))
+    return float(np.interp(math.log10(at), np.log10(freq), magnitude))
+
+
+# ---------------------------------------------------------------------------
+# Dropout
+# ---------------------------------------------------------------------------
+
+def dropout(t, vin, vout, nominal, share=0.01, after=None):
+    """VIN - VOUT where VOUT first falls share below nominal, from above."""
+    level = nominal * (1 - share)
+    moment = first_crossing(t, vout, level, "fall", after)
+    return float(np.interp(moment, t, vin) - np.interp(moment, t, vout))

@@ -1,0 +1,261 @@
+# ---------------------------------------------------------------------------
+# post.py -- figures from the benches' waveform files
+# ---------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from carlumo import measure
+from carlumo.measure import MeasureError
+
+# ---- Regulation window and windows of the transient benches ----
+VOUT_LOW       = 1.261      # V
+VOUT_HIGH      = 1.339      # V
+SETTLE_SHARE   = 0.01       # settling band, share of the target
+DROPOUT_SHARE  = 0.01       # dropout level, share below nominal
+FINAL_SPAN     = 5e-6       # s, mean taken as a final value
+QUIET_SPAN     = 20e-6      # s, a final value must be at rest over this span
+RATE_AGREEMENT = 1.0        # mV, dropout at the slow and the fast ramp
+BIAS_FINAL     = 0.05       # share of a biasstart run averaged at its end
+BIAS_ALIVE     = 0.9        # least final current, share of the forced-on one
+
+
+def _load(folder, name):
+    return measure.read_wrdata(Path(folder) / name)
+
+
+def _regulating(value, what):
+    if not VOUT_LOW <= value <= VOUT_HIGH:
+        raise MeasureError(f"{what} {value:.4f} V lies outside {VOUT_LOW} to {VOUT_HIGH} V, "
+                           f"so the regulator is not regulating")
+    return value
+
+
+def _operating_point(folder, name):
+    columns = _load(folder, name)
+    return _regulating(float(measure.vector(columns, "v(vout)")[0]), "operating-point VOUT")
+
+
+def _until(t, values, stop):
+    keep = t <= stop
+    return t[keep], values[keep]
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def reg(folder):
+    columns = _load(folder, "reg.dat")
+    t = measure.vector(columns, "time")
+    vout = measure.vector(columns, "v(vout)")
+
+    final = measure.settled_final(t, vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE)
+    start, stop = t[-1] - FINAL_SPAN, t[-1]
+    ipass = measure.window_mean(t, measure.vector(columns, "ipass"), start, stop)
+    imf = measure.window_mean(t, measure.vector(columns, "imf"), start, stop)
+    vg = measure.window_mean(t, measure.vector(columns, "vg"), start, stop)
+    if ipass + imf <= 0:
+        raise MeasureError(f"pass device and Mf carry no current ({ipass + imf:.3g} A)")
+
+    return {
+        "vout": final,
+        "pass_share": ipass / (ipass + imf),
+        "mf_ua": imf * 1e6,
+        "vg": vg,
+    }
+
+
+def loop(folder):
+    _operating_point(folder, "loop_op.dat")
+    columns = _load(folder, "loop_ac.dat")
+    freq = measure.vector(columns, "frequency")
+    gain = -measure.vector(columns, "v(vfbo)", True) / measure.vector(columns, "v(vfbi)", True)
+
+    figures = measure.loop_figures(freq, gain)
+    return {name: figures[name]
+            for name in ("pm_deg", "gm_db", "ugf_hz", "crossings", "dc_gain_db")}
+
+
+def psrr(folder):
+    _operating_point(folder, "psrr_op.dat")
+    columns = _load(folder, "psrr_ac.dat")
+    freq = measure.vector(columns, "frequency")
+    vin = measure.vector(columns, "v(vin)", True)
+    vout = measure.vector(columns, "v(vout)", True)
+    vg = measure.vector(columns, "vg", True)
+
+    return {
+        "psrr_10k_db": -measure.gain_db_at(freq, vout / vin, 1e4),
+        "psrr_100k_db": -measure.gain_db_at(freq, vout / vin, 1e5),
+        "k_10k": 10 ** (measure.gain_db_at(freq, vg / vin, 1e4) / 20),
+    }
+
+
+def _dropout_run(folder, name):
+    columns = _load(folder, name)
+    t = measure.vector(columns, "time")
+    source = measure.vector(columns, "v(vsrc)")
+    vin = measure.vector(columns, "v(vin)")
+    vout = measure.vector(columns, "v(vout)")
+
+    fall = measure.plateau_end(t, source)
+    before_t, before_vout = _until(t, vout, fall)
+    nominal = measure.settled_final(before_t, before_vout, FINAL_SPAN, QUIET_SPAN,
+                                    DROPOUT_SHARE, VOUT_LOW, VOUT_HIGH)
+    try:
+        value = measure.dropout(t, vin, vout, nominal, DROPOUT_SHARE, after=fall)
+    except MeasureError:
+        raise MeasureError(f"{name}: VOUT never falls {DROPOUT_SHARE:.0%} below "
+                           f"{nominal:.4f} V") from None
+    return value * 1e3, nominal
+
+
+def dropout(folder):
+    slow, nominal = _dropout_run(folder, "dropout_slow.dat")
+    fast, _ = _dropout_run(folder, "dropout_fast.dat")
+    if abs(slow - fast) > RATE_AGREEMENT:
+        raise MeasureError(f"dropout {slow:.1f} mV on the slow ramp and {fast:.1f} mV on the "
+                           f"fast one, so the sweep is not quasi-static")
+    return {"dropout_mv": slow, "vout_nom": nominal, "dropout_fast_mv": fast}
+
+
+def loadstep(folder):
+    columns = _load(folder, "loadstep.dat")
+    t = measure.vector(columns, "time")
+    vout = measure.vector(columns, "v(vout)")
+    load = measure.vector(columns, "v(iset)")
+
+    rise, _ = measure.edge_span(t, load, "rise")
+    fall, _ = measure.edge_span(t, load, "fall", after=rise)
+
+    light_t, light_vout = _until(t, vout, rise)
+    before = measure.settled_final(light_t, light_vout, FINAL_SPAN, QUIET_SPAN,
+                                   SETTLE_SHARE, VOUT_LOW, VOUT_HIGH)
+    heavy_t, heavy_vout = _until(t, vout, fall)
+    final = measure.settled_final(heavy_t, heavy_vout, FINAL_SPAN, QUIET_SPAN,
+                                  SETTLE_SHARE, VOUT_LOW, VOUT_HIGH)
+
+    lowest, _ = measure.window_extremes(t, vout, rise, fall)
+    _, highest = measure.window_extremes(t, vout, fall, t[-1])
+    settle = measure.settling_time(heavy_t, heavy_vout, final, SETTLE_SHARE * final, rise)
+
+    return {
+        "undershoot_mv": (before - lowest) * 1e3,
+        "settle_us": settle * 1e6,
+        "overshoot_mv": (highest - final) * 1e3,
+        "vout_final": final,
+    }
+
+
+def startup(folder):
+    columns = _load(folder, "startup.dat")
+    t = measure.vector(columns, "time")
+    vout = measure.vector(columns, "v(vout)")
+    vbn = measure.vector(columns, "vbn")
+
+    ramp_start, ramp_end = measure.edge_span(t, measure.vector(columns, "v(vsrc)"), "rise")
+    final = measure.settled_final(t, vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE,
+                                  VOUT_LOW, VOUT_HIGH)
+    settle = measure.settling_time(t, vout, final, SETTLE_SHARE * final, ramp_start)
+    lowest, _ = measure.window_extremes(t, vout, t[0], t[-1])
+
+    bias = measure.settled_final(t, vbn, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE)
+    if bias <= 0:
+        raise MeasureError(f"VBN ends at {bias:.3g} V")
+    bias_settle = measure.settling_time(t, vbn, bias, SETTLE_SHARE * bias, ramp_end)
+
+    return {
+        "settle_us": settle * 1e6,
+        "vout_min": lowest,
+        "bias_settle_us": bias_settle * 1e6,
+    }
+
+
+def iq(folder):
+    columns = _load(folder, "iq.dat")
+    t = measure.vector(columns, "time")
+    vout = measure.vector(columns, "v(vout)")
+    idle = measure.vector(columns, "iin") - measure.vector(columns, "iload")
+
+    measure.settled_final(t, vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE, VOUT_LOW, VOUT_HIGH)
+    current = measure.settled_final(t, idle, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE)
+    return {"iq_ua": current * 1e6}
+
+
+def biasstart(folder):
+    forced = _load(folder, "biasstart_on.dat")
+    forced_t = measure.vector(forced, "time")
+    forced_i = measure.vector(forced, "i(vmeas)")
+    span = BIAS_FINAL * (forced_t[-1] - forced_t[0])
+    on = measure.window_mean(forced_t, forced_i, forced_t[-1] - span, forced_t[-1])
+    if on <= 0:
+        raise MeasureError(f"the forced-on run carries {on:.3g} A")
+
+    ramp = _load(folder, "biasstart_ramp.dat")
+    t = measure.vector(ramp, "time")
+    current = measure.vector(ramp, "i(vmeas)")
+    marker = measure.vector(ramp, "v(tend)")
+    if np.ptp(marker) > 1e-9 * abs(marker[0]):
+        raise MeasureError("v(tend) is not constant")
+    ramp_end = float(marker[0])
+
+    span = BIAS_FINAL * (t[-1] - t[0])
+    final = measure.window_mean(t, current, t[-1] - span, t[-1])
+    if final < BIAS_ALIVE * on:
+        raise MeasureError(f"the ramp run ends at {final * 1e6:.3f} uA, below "
+                           f"{BIAS_ALIVE:.0%} of the forced-on {on * 1e6:.3f} uA")
+    band = SETTLE_SHARE * on
+    measure.check_quiet(t, current, span, 0.1 * band)
+    settle = measure.settling_time(t, current, on, band, ramp_end)
+
+    return {"settle_us": settle * 1e6, "i_on_ua": on * 1e6, "i_final_ua": final * 1e6}
+
+
+BENCHES = {
+    "reg": reg,
+    "loop": loop,
+    "psrr": psrr,
+    "dropout": dropout,
+    "loadstep": loadstep,
+    "startup": startup,
+    "iq": iq,
+    "biasstart": biasstart,
+}
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m carlumo.post",
+                                     description="Print a bench's figures from $SIGNOFF_DIR.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    try:
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        if not Path(folder).is_dir():
+            raise MeasureError(f"run folder {folder} does not exist")
+        figures = BENCHES[args.bench](folder)
+    except MeasureError as error:
+        print(f"post {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

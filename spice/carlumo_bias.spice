@@ -1,0 +1,43 @@
+* ---------------------------------------------------------------------------
+* carlumo_bias.spice -- beta multiplier bias with start-up
+* ---------------------------------------------------------------------------
+
+.subckt carlumo_bias VIN VSS VBP VBN
+
+* ---------------------------------------------------------------------------
+* Core
+* ---------------------------------------------------------------------------
+* The resistor degenerates the PMOS side, so the PMOS diode branch needs only
+* one VSG and one NMOS saturation voltage, which still fits at ss, -20 C, 1.6 V.
+
+* NMOS diode, W 2 L 2 exactly, so that a unit copy sinks Iu
+XMN1  VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=2    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
+* equal to XMN1 for a 1:1 branch ratio
+XMN2  VBP  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=2    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* PMOS diode, W 8 L 2: low VSG leaves XMN2 0.35 V of drain at ss, -20 C
+XMP3  VBP  VBP  VIN  VIN  sky130_fd_pr__pfet_01v8 w=8    l=2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
+* four units of XMP3 (K = 4), bulk on source to avoid body effect
+XMP4A VBN  VBP  SRC  SRC  sky130_fd_pr__pfet_01v8 w=8    l=2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMP4B VBN  VBP  SRC  SRC  sky130_fd_pr__pfet_01v8 w=8    l=2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMP4C VBN  VBP  SRC  SRC  sky130_fd_pr__pfet_01v8 w=8    l=2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMP4D VBN  VBP  SRC  SRC  sky130_fd_pr__pfet_01v8 w=8    l=2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
+
+* 23.4 kOhm at tt, sets Iu to 5 uA
+XR1   VIN  SRC  VSS       sky130_fd_pr__res_high_po w=1.41 l=100.5
+
+* ---------------------------------------------------------------------------
+* Start-up
+* ---------------------------------------------------------------------------
+* KICK is high while VBN is low, and XMS1 then pulls VBP down into VBN. The
+* inverter switches at 0.57 to 0.67 V over the corners, below the 0.75 to 0.77 V
+* of a running core, so XMS1 ends with its gate some 0.7 V below its source.
+
+* weak pull-up, L 20: below 0.12 uA once the core runs
+XMS2  KICK VBN  VIN  VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* pull-down, L 8: weak enough to hold KICK high until VBN nears its final value
+XMS3  KICK VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* start-up device, W 1 L 1: 1 to 5 uA of kick through XMP3
+XMS1  VBP  KICK VBN  VSS  sky130_fd_pr__nfet_01v8 w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+.ends carlumo_bias

@@ -1,0 +1,27 @@
+* ---------------------------------------------------------------------------
+* carlumo_div.spice -- feedback divider and minimum-load sink
+* ---------------------------------------------------------------------------
+
+.subckt carlumo_div VOUT VFB VSS VBN
+
+* upper string, eight units
+XRU1  VOUT N1   VSS sky130_fd_pr__res_high_po w=1 l=60  $ 20 kOhm unit, 1 um wide for matching
+XRU2  N1   N2   VSS sky130_fd_pr__res_high_po w=1 l=60
+XRU3  N2   N3   VSS sky130_fd_pr__res_high_po w=1 l=60
+XRU4  N3   N4   VSS sky130_fd_pr__res_high_po w=1 l=60
+XRU5  N4   N5   VSS sky130_fd_pr__res_high_po w=1 l=60
+XRU6  N5   N6   VSS sky130_fd_pr__res_high_po w=1 l=60
+XRU7  N6   N7   VSS sky130_fd_pr__res_high_po w=1 l=60
+XRU8  N7   VFB  VSS sky130_fd_pr__res_high_po w=1 l=60
+
+* lower string, five units
+XRL1  VFB  N8   VSS sky130_fd_pr__res_high_po w=1 l=60
+XRL2  N8   N9   VSS sky130_fd_pr__res_high_po w=1 l=60
+XRL3  N9   N10  VSS sky130_fd_pr__res_high_po w=1 l=60
+XRL4  N10  N11  VSS sky130_fd_pr__res_high_po w=1 l=60
+XRL5  N11  VSS  VSS sky130_fd_pr__res_high_po w=1 l=60
+
+* minimum-load sink
+XMK   VOUT VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ eight units, 40 uA: raises gmp at light load
+
+.ends carlumo_div

@@ -1,0 +1,344 @@
+# ---------------------------------------------------------------------------
+# test_measure.py -- known answers for the waveform measurements
+# ---------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from carlumo import measure
+from carlumo.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+US = 1e-6
+
+
+# ---------------------------------------------------------------------------
+# wrdata files
+# ---------------------------------------------------------------------------
+
+def test_wrdata_transient_of_rc_ramp():
+    # 1 kOhm, 1 nF driven by a 0 to 1 V ramp over 1 us: v(out) at 1 us is exp(-1)
+    columns = measure.read_wrdata(CASES / "wrdata" / "rc_tran.dat")
+    assert list(columns) == ["time", "v(out)", "i(v1)"]
+    t = columns["time"]
+    vout = columns["v(out)"]
+    assert not np.iscomplexobj(vout)
+    assert np.interp(1e-6, t, vout) == pytest.approx(math.exp(-1), abs=1e-3)
+    assert columns["i(v1)"][-1] == pytest.approx(-(1 - vout[-1]) / 1e3, rel=1e-6)
+
+
+def test_wrdata_ac_pairs_real_and_imaginary():
+    columns = measure.read_wrdata(CASES / "wrdata" / "rc_ac.dat")
+    assert list(columns) == ["frequency", "v(out)", "v(in)"]
+    freq = columns["frequency"]
+    expected = 1 / (1 + 2j * math.pi * freq * 1e-6)
+    assert np.iscomplexobj(columns["v(out)"])
+    assert np.allclose(columns["v(out)"], expected, atol=1e-6)
+    assert measure.vector(columns, "v(in)", True)[0] == 1
+
+
+def test_wrdata_missing_file(tmp_path):
+    with pytest.raises(MeasureError, match="cannot be read"):
+        measure.read_wrdata(tmp_path / "absent.dat")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (" time v(out)\n", "no data"),
+    (" 0.0 1.0\n 1.0 2.0\n", "no header"),
+    (" time v(out)\n 0.0 1.0\n 1.0\n", "fields"),
+    (" time v(out)\n 0.0 1.0\n 1.0 Error\n", "not numeric"),
+    (" time v(out)\n 0.0 1.0\n 1.0 nan\n", "nan"),
+    (" time v(out)\n 1.0 1.0\n 0.5 2.0\n", "monotonic"),
+    (" time v(a) v(b) v(a)\n 0.0 1.0 2.0 3.0\n", "twice"),
+])
+def test_wrdata_garbled(tmp_path, text, message):
+    path = tmp_path / "bad.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        measure.read_wrdata(path)
+
+
+def test_vector_missing_or_wrong_kind():
+    columns = measure.read_wrdata(CASES / "wrdata" / "rc_ac.dat")
+    with pytest.raises(MeasureError, match="missing"):
+        measure.vector(columns, "v(vout)")
+    with pytest.raises(MeasureError, match="not real"):
+        measure.vector(columns, "v(out)")
+
+
+# ---------------------------------------------------------------------------
+# Levels and windows
+# ---------------------------------------------------------------------------
+
+def test_window_mean_of_ramp():
+    t = np.array([0.0, 10.0])
+    y = np.array([0.0, 10.0])
+    assert measure.window_mean(t, y, 2.0, 6.0) == pytest.approx(4.0)
+
+
+def test_window_mean_is_time_weighted():
+    t = np.array([0.0, 1.0, 1.001, 10.0])
+    y = np.array([1.0, 1.0, 3.0, 3.0])
+    assert measure.window_mean(t, y, 0.0, 10.0) == pytest.approx(2.8, abs=1e-3)
+
+
+def test_window_outside_run_fails():
+    with pytest.raises(MeasureError):
+        measure.window_mean([0.0, 1.0], [0.0, 1.0], -0.5, 1.0)
+
+
+@pytest.mark.parametrize("dips", [(1.20, 1.25), (1.25, 1.20)])
+def test_window_extremes_in_both_orders(dips):
+    t = np.arange(7.0)
+    y = np.array([1.3, dips[0], 1.3, 1.4, 1.3, dips[1], 1.3])
+    assert measure.window_extremes(t, y, 0.0, 6.0) == (1.20, 1.4)
+
+
+def test_window_extremes_interpolate_at_edges():
+    assert measure.window_extremes([0.0, 2.0], [0.0, 2.0], 0.5, 1.5) == (0.5, 1.5)
+
+
+def test_crossings_interpolated_with_direction():
+    x = np.array([0.0, 1.0, 2.0, 3.0])
+    y = np.array([0.0, 2.0, 0.0, 2.0])
+    assert measure.crossings(x, y, 0.5) == [(0.25, 1), (1.75, -1), (2.25, 1)]
+    assert measure.first_crossing(x, y, 0.5, "fall") == 1.75
+    assert measure.first_crossing(x, y, 0.5, "rise", after=1.0) == 2.25
+    with pytest.raises(MeasureError, match="no fall"):
+        measure.first_crossing(x, y, 3.0, "fall")
+
+
+def test_edge_span_of_load_step():
+    t = np.array([0, 70, 71, 130, 131, 160]) * US
+    load = np.array([50e-6, 50e-6, 5e-3, 5e-3, 50e-6, 50e-6])
+    assert measure.edge_span(t, load, "rise") == (70 * US, 71 * US)
+    assert measure.edge_span(t, load, "fall", after=71 * US) == (130 * US, 131 * US)
+
+
+def test_plateau_end():
+    t = np.array([0.0, 10.0, 60.0, 1060.0])
+    assert measure.plateau_end(t, [0.0, 1.8, 1.8, 1.2]) == 60.0
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
+def first_order_step(start, tau, stop, target=1.3):
+    t = np.linspace(0, stop, 20001)
+    y = np.where(t < start, 0.0, target * (1 - np.exp(-(t - start) / tau)))
+    return t, y
+
+
+def test_settling_of_first_order_step():
+    # 1% of a first-order step is reached tau ln(100) after the edge
+    t, y = first_order_step(10 * US, 2 * US, 100 * US)
+    settle = measure.settling_time(t, y, 1.3, 0.013, 10 * US)
+    assert settle == pytest.approx(2 * US * math.log(100), rel=2e-3)
+
+
+def test_settling_counts_from_the_given_edge():
+    t, y = first_order_step(10 * US, 2 * US, 100 * US)
+    early = measure.settling_time(t, y, 1.3, 0.013, 0.0)
+    late = measure.settling_time(t, y, 1.3, 0.013, 10 * US)
+    assert early - late == pytest.approx(10 * US, rel=1e-6)
+
+
+def test_settling_band_scales_with_share():
+    t, y = first_order_step(0.0, 1 * US, 50 * US)
+    one = measure.settling_time(t, y, 1.3, 0.013, 0.0)
+    two = measure.settling_time(t, y, 1.3, 0.026, 0.0)
+    assert one - two == pytest.approx(1 * US * math.log(2), rel=5e-3)
+
+
+@pytest.mark.parametrize("excursions", [(0.1, 0.02), (0.02, 0.1)])
+def test_settling_takes_last_excursion_in_both_orders(excursions):
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+    y = np.array([1.0, 1.0 + excursions[0], 1.0, 1.0, 1.0 - excursions[1], 1.0, 1.0])
+    # the last excursion leaves the 0.01 band between t = 4 and 5
+    leave = 4.0 + (excursions[1] - 0.01) / excursions[1]
+    assert measure.settling_time(t, y, 1.0, 0.01, 0.0) == pytest.approx(leave)
+
+
+def test_settling_inside_band_is_zero():
+    t = np.array([0.0, 1.0, 2.0])
+    assert measure.settling_time(t, [1.0, 1.005, 1.0], 1.0, 0.01, 0.0) == 0.0
+
+
+def test_settling_fails_when_run_ends_outside():
+    t = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.settling_time(t, [0.0, 0.5, 0.9], 1.0, 0.01, 0.0)
+
+
+def test_settled_final_of_settled_trace():
+    t, y = first_order_step(0.0, 5 * US, 100 * US)
+    final = measure.settled_final(t, y, 5 * US, 20 * US, 0.01, 1.261, 1.339)
+    assert final == pytest.approx(1.3, abs=1e-6)
+
+
+def test_settled_final_fails_on_flat_zero():
+    t = np.linspace(0, 100 * US, 101)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.settled_final(t, np.zeros(101), 5 * US, 20 * US, 0.01, 1.261, 1.339)
+
+
+def test_settled_final_fails_on_creeping_trace():
+    # ends inside the window, but still moves 2.7 mV over the last 20 us
+    t = np.linspace(0, 100 * US, 1001)
+    y = 1.3 - 0.05 * np.exp(-t / (40 * US))
+    with pytest.raises(MeasureError, match="not settled at the end"):
+        measure.settled_final(t, y, 5 * US, 20 * US, 0.01, 1.261, 1.339)
+
+
+# ---------------------------------------------------------------------------
+# Loop gain
+# ---------------------------------------------------------------------------
+
+def sweep(points_per_decade=40):
+    freq = np.logspace(0, 9, 9 * points_per_decade + 1)
+    return freq, 2j * np.pi * freq
+
+
+def test_two_pole_phase_margin():
+    # A0 / ((1 + s/p1)(1 + s/p2)): |T| = 1 solves a quadratic in w^2
+    a0, p1, p2 = 1e4, 2 * math.pi * 100, 2 * math.pi * 1e6
+    freq, s = sweep()
+    gain = a0 / ((1 + s / p1) * (1 + s / p2))
+    b = 1 / p1 ** 2 + 1 / p2 ** 2
+    c = 1 - a0 ** 2
+    w2 = (-b + math.sqrt(b * b - 4 * c / (p1 * p2) ** 2)) / (2 / (p1 * p2) ** 2)
+    wc = math.sqrt(w2)
+    margin = 180 - math.degrees(math.atan(wc / p1) + math.atan(wc / p2))
+
+    phase = measure.loop_phase_deg(freq, gain)
+    assert phase[0] == pytest.approx(-math.degrees(math.atan(1 / 100)), abs=1e-3)
+    assert len(measure.unity_crossings(freq, gain)) == 1
+    ugf, pm = measure.phase_margin(freq, gain)
+    assert ugf == pytest.approx(wc / (2 * math.pi), rel=0.01)
+    assert pm == pytest.approx(margin, abs=0.3)
+    with pytest.raises(MeasureError, match="never reaches -180"):
+        measure.loop_figures(freq, gain)
+
+
+def test_three_pole_margins():
+    # A0 / (1 + s/p)^3 with A0 = 2: phase -180 at sqrt(3) p, where |T| = 1/4
+    p = 2 * math.pi * 1e5
+    freq, s = sweep()
+    gain = 2 / (1 + s / p) ** 3
+    x = math.sqrt(2 ** (2 / 3) - 1)
+    figures = measure.loop_figures(freq, gain)
+    assert figures["dc_gain_db"] == pytest.approx(20 * math.log10(2), abs=1e-3)
+    assert figures["ugf_hz"] == pytest.approx(x * 1e5, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(180 - 3 * math.degrees(math.atan(x)), abs=0.3)
+    assert figures["gm_db"] == pytest.approx(20 * math.log10(4), abs=0.1)
+    assert figures["crossings"] == 1
+
+
+def test_dominant_pole_loop_margins():
+    a0, p1, p2, p3 = 1e3, 2 * math.pi * 1e3, 2 * math.pi * 2e6, 2 * math.pi * 20e6
+    freq, s = sweep()
+    gain = a0 / ((1 + s / p1) * (1 + s / p2) * (1 + s / p3))
+
+    def magnitude(w):
+        return a0 / math.sqrt((1 + (w / p1) ** 2) * (1 + (w / p2) ** 2) * (1 + (w / p3) ** 2))
+
+    def phase(w):
+        return -sum(math.degrees(math.atan(w / p)) for p in (p1, p2, p3))
+
+    from scipy.optimize import brentq
+    wc = brentq(lambda w: magnitude(w) - 1, p1, p3)
+    w180 = brentq(lambda w: phase(w) + 180, p2, 100 * p3)
+    figures = measure.loop_figures(freq, gain)
+    assert figures["pm_deg"] == pytest.approx(180 + phase(wc), abs=0.3)
+    assert figures["gm_db"] == pytest.approx(-20 * math.log10(magnitude(w180)), abs=0.1)
+    assert figures["ugf_hz"] == pytest.approx(wc / (2 * math.pi), rel=0.01)
+    assert figures["dc_gain_db"] == pytest.approx(60, abs=0.01)
+
+
+def test_peaked_loop_has_three_crossings():
+    # a resonance of Q = 10 at 5 MHz lifts |T| over unity again after the first crossing
+    a0, p1, w0 = 1e3, 2 * math.pi * 1e3, 2 * math.pi * 5e6
+    freq, s = sweep(80)
+    gain = a0 / (1 + s / p1) * w0 ** 2 / (s ** 2 + s * w0 / 10 + w0 ** 2)
+
+    def response(w):
+        s = 1j * w
+        return a0 / (1 + s / p1) * w0 ** 2 / (s ** 2 + s * w0 / 10 + w0 ** 2)
+
+    from scipy.optimize import brentq
+    wc = brentq(lambda w: abs(response(w)) - 1, p1, 0.5 * w0)
+    expected = 180 + math.degrees(np.angle(response(wc)))
+    figures = measure.loop_figures(freq, gain)
+    directions = [edge for _, edge in measure.unity_crossings(freq, gain)]
+    assert directions == [-1, 1, -1]
+    assert figures["crossings"] == 3
+    assert figures["ugf_hz"] == pytest.approx(wc / (2 * math.pi), rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.3)
+
+
+def test_positive_feedback_fails():
+    freq, s = sweep()
+    gain = -1e3 / (1 + s / (2 * math.pi * 1e3)) ** 3
+    with pytest.raises(MeasureError, match="not negative feedback"):
+        measure.loop_figures(freq, gain)
+
+
+def test_loop_below_unity_fails():
+    freq, s = sweep()
+    gain = 0.5 / (1 + s / (2 * math.pi * 1e3)) ** 3
+    with pytest.raises(MeasureError, match="below unity"):
+        measure.loop_figures(freq, gain)
+
+
+def test_gain_db_at_interpolates_in_log_frequency():
+    freq = np.array([1e3, 1e4, 1e5])
+    ratio = np.array([1.0, 0.1, 0.01])
+    assert measure.gain_db_at(freq, ratio, 10 ** 3.5) == pytest.approx(-10.0)
+    with pytest.raises(MeasureError):
+        measure.gain_db_at(freq, ratio, 1e6)
+
+
+# ---------------------------------------------------------------------------
+# Dropout
+# ---------------------------------------------------------------------------
+
+def dropout_sweep(knee, nominal=1.3):
+    # VIN falls from 1.8 to 1.2 V, and VOUT is exactly 1% low at VIN = knee
+    t = np.linspace(0, 1e-3, 6001)
+    vin = 1.8 - 0.6 * t / 1e-3
+    vout = nominal * (1 - 0.01 * np.exp((knee - vin) / 0.03))
+    return t, vin, vout
+
+
+@pytest.mark.parametrize("knee", [1.437, 1.49])
+def test_dropout_of_known_curves(knee):
+    t, vin, vout = dropout_sweep(knee)
+    assert vout[0] == pytest.approx(1.3, abs=1e-5)
+    value = measure.dropout(t, vin, vout, 1.3)
+    assert value == pytest.approx(knee - 0.99 * 1.3, abs=1e-4)
+
+
+def test_dropout_takes_first_crossing_from_above():
+    t = np.arange(6.0)
+    vin = np.array([1.8, 1.7, 1.6, 1.5, 1.4, 1.3])
+    vout = np.array([1.30, 1.30, 1.28, 1.30, 1.20, 1.10])
+    # falls through 1.287 between 1.7 and 1.6 V input, at 1.635 V
+    assert measure.dropout(t, vin, vout, 1.3) == pytest.approx(1.635 - 1.287)
+
+
+def test_dropout_ignores_a_start_below_the_level():
+    t = np.arange(5.0)
+    vin = np.array([1.8, 1.8, 1.6, 1.5, 1.4])
+    vout = np.array([0.0, 1.30, 1.30, 1.28, 1.10])
+    assert measure.dropout(t, vin, vout, 1.3, after=1.0) == pytest.approx(1.535 - 1.287)
+
+
+def test_dropout_without_crossing_fails():
+    t, vin, vout = dropout_sweep(1.0)
+    with pytest.raises(MeasureError, match="no fall"):
+        measure.dropout(t, vin, vout, 1.3)

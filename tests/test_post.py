@@ -1,0 +1,191 @@
+# ---------------------------------------------------------------------------
+# test_post.py -- bench figures from small waveform files
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from carlumo import post
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def run(monkeypatch, capsys, bench, folder):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main([bench])
+    output = capsys.readouterr()
+    figures = {}
+    for line in output.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, output.err
+
+
+def passes(monkeypatch, capsys, bench, case):
+    code, figures, error = run(monkeypatch, capsys, bench, CASES / case)
+    assert code == 0, error
+    return figures
+
+
+def fails(monkeypatch, capsys, bench, case, message):
+    folder = case if isinstance(case, Path) else CASES / case
+    code, figures, error = run(monkeypatch, capsys, bench, folder)
+    assert code != 0
+    assert figures == {}
+    assert message in error
+
+
+# ---------------------------------------------------------------------------
+# Figures with known answers
+# ---------------------------------------------------------------------------
+
+def test_reg(monkeypatch, capsys):
+    figures = passes(monkeypatch, capsys, "reg", "reg_ok")
+    assert figures["vout"] == pytest.approx(1.301)
+    assert figures["pass_share"] == pytest.approx(0.999)
+    assert figures["mf_ua"] == pytest.approx(5.0)
+    assert figures["vg"] == pytest.approx(0.6)
+
+
+def test_startup(monkeypatch, capsys):
+    # VOUT leaves the 13 mV band last at 35.667 us, VBN its 6 mV band at 27 us
+    figures = passes(monkeypatch, capsys, "startup", "startup_ok")
+    assert figures["settle_us"] == pytest.approx(35.6667, abs=1e-3)
+    assert figures["vout_min"] == pytest.approx(-0.02)
+    assert figures["bias_settle_us"] == pytest.approx(27 - 10, abs=1e-3)
+
+
+def test_startup_flat_zero_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "startup", "startup_dead", "outside 1.261 to 1.339")
+
+
+def test_startup_creeping_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "startup", "startup_creep", "not settled at the end")
+
+
+def test_loadstep(monkeypatch, capsys):
+    # the step starts at 70 us, and VOUT leaves 1.295 V +- 12.95 mV last at 74.547 us
+    figures = passes(monkeypatch, capsys, "loadstep", "loadstep_ok")
+    assert figures["undershoot_mv"] == pytest.approx(100.0)
+    assert figures["settle_us"] == pytest.approx(4.5467, abs=1e-3)
+    assert figures["overshoot_mv"] == pytest.approx(105.0)
+    assert figures["vout_final"] == pytest.approx(1.295)
+
+
+def test_loadstep_final_out_of_window_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "loadstep", "loadstep_low", "outside 1.261 to 1.339")
+
+
+def test_dropout(monkeypatch, capsys):
+    # VOUT = VIN - 150 mV below the knee crosses 1.287 V at VIN = 1.437 V
+    figures = passes(monkeypatch, capsys, "dropout", "dropout_ok")
+    assert figures["dropout_mv"] == pytest.approx(150.0, abs=1e-3)
+    assert figures["dropout_fast_mv"] == pytest.approx(150.5, abs=1e-3)
+    assert figures["vout_nom"] == pytest.approx(1.3)
+
+
+def test_dropout_without_crossing_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "dropout", "dropout_none", "never falls")
+
+
+def test_dropout_rate_dependent_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "dropout", "dropout_rate", "not quasi-static")
+
+
+def test_loop(monkeypatch, capsys):
+    # T = 1000 / ((1 + s/p1)(1 + s/p2)(1 + s/p3)), poles at 1 kHz, 2 MHz and 20 MHz
+    from scipy.optimize import brentq
+    poles = [1e3, 2e6, 20e6]
+
+    def magnitude(f):
+        return 1000 / math.prod(math.hypot(1, f / p) for p in poles)
+
+    def phase(f):
+        return -sum(math.degrees(math.atan(f / p)) for p in poles)
+
+    ugf = brentq(lambda f: magnitude(f) - 1, 1e3, 20e6)
+    inversion = brentq(lambda f: phase(f) + 180, 2e6, 1e9)
+    figures = passes(monkeypatch, capsys, "loop", "loop_ok")
+    assert figures["pm_deg"] == pytest.approx(180 + phase(ugf), abs=1.0)
+    assert figures["gm_db"] == pytest.approx(-20 * math.log10(magnitude(inversion)), abs=0.5)
+    assert figures["ugf_hz"] == pytest.approx(ugf, rel=0.03)
+    assert figures["crossings"] == 1
+    assert figures["dc_gain_db"] == pytest.approx(60, abs=0.01)
+
+
+def test_loop_dead_operating_point_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "loop", "loop_dead", "not regulating")
+
+
+def test_psrr(monkeypatch, capsys):
+    figures = passes(monkeypatch, capsys, "psrr", "psrr_ok")
+    assert figures["psrr_10k_db"] == pytest.approx(40.0)
+    assert figures["psrr_100k_db"] == pytest.approx(20.0)
+    assert figures["k_10k"] == pytest.approx(0.95)
+
+
+def test_psrr_dead_operating_point_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "psrr", "psrr_dead", "not regulating")
+
+
+def test_iq(monkeypatch, capsys):
+    figures = passes(monkeypatch, capsys, "iq", "iq_ok")
+    assert figures["iq_ua"] == pytest.approx(80.0)
+
+
+def test_iq_dead_output_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "iq", "iq_dead", "outside 1.261 to 1.339")
+
+
+def test_biasstart(monkeypatch, capsys):
+    # 10 uA forced on; the ramp run leaves 10 uA +- 0.1 uA last at 28 us, the ramp ends at 10 us
+    figures = passes(monkeypatch, capsys, "biasstart", "biasstart_ok")
+    assert figures["settle_us"] == pytest.approx(18.0, abs=1e-3)
+    assert figures["i_on_ua"] == pytest.approx(10.0)
+    assert figures["i_final_ua"] == pytest.approx(10.0)
+
+
+def test_biasstart_dead_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "biasstart", "biasstart_dead", "below 90%")
+
+
+# ---------------------------------------------------------------------------
+# Damaged or missing inputs
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench", sorted(post.BENCHES))
+def test_missing_files_fail(monkeypatch, capsys, tmp_path, bench):
+    fails(monkeypatch, capsys, bench, tmp_path, "cannot be read")
+
+
+def test_garbled_file_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "reg", "garbled", "line 3 has 4 fields")
+
+
+def test_empty_file_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "startup", "empty", "empty")
+
+
+def test_missing_run_folder_fails(monkeypatch, capsys, tmp_path):
+    fails(monkeypatch, capsys, "reg", tmp_path / "absent", "does not exist")
+
+
+def test_command_line(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(CASES / "iq_ok"))
+    result = subprocess.run([sys.executable, "-m", "carlumo.post", "iq"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "iq_ua = 80\n"
+
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "carlumo.post", "iq"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "iq.dat" in result.stderr
