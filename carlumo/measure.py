@@ -300,6 +300,62 @@ def gain_db_at(freq, ratio, at):
     return float(np.interp(math.log10(at), np.log10(freq), magnitude))
 
 
+def rational_fit(freq, response, zeros, poles, iterations=30):
+    """Zeros and poles of N(s)/D(s) fitted to a frequency response, in Hz.
+
+    Sanathanan-Koerner iteration on s scaled to the sweep's geometric middle, with D(0) = 1.
+    A root is returned as s / (2 pi), so a left-half-plane root has a negative real part.
+    Also returns the largest error of the fit relative to |response|.
+    """
+    freq = np.asarray(freq, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if freq.shape != response.shape or freq.size < 2 * (zeros + poles + 1):
+        raise MeasureError(f"{freq.size} points are too few for {zeros} zeros and {poles} poles")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies are not a positive rising sweep")
+    if np.any(response == 0):
+        raise MeasureError("the response is zero at some frequency")
+
+    scale = math.sqrt(freq[0] * freq[-1])
+    s = 1j * freq / scale
+    weight = np.ones(freq.size)
+    for _ in range(iterations):
+        basis = [s ** k for k in range(zeros + 1)] + [-response * s ** k for k in range(1, poles + 1)]
+        matrix = np.array(basis).T * weight[:, None]
+        target = response * weight
+        real_matrix = np.vstack([matrix.real, matrix.imag])
+        real_target = np.concatenate([target.real, target.imag])
+        norms = np.linalg.norm(real_matrix, axis=0)
+        solution = np.linalg.lstsq(real_matrix / norms, real_target, rcond=None)[0] / norms
+        numerator = solution[:zeros + 1]
+        denominator = np.concatenate([[1.0], solution[zeros + 1:]])
+        weight = 1 / np.abs(np.polyval(denominator[::-1], s))
+
+    model = np.polyval(numerator[::-1], s) / np.polyval(denominator[::-1], s)
+    error = float(np.max(np.abs(model - response) / np.abs(response)))
+    return (np.roots(numerator[::-1]) * scale, np.roots(denominator[::-1]) * scale, error)
+
+
+def cancel_pairs(zeros, poles, tolerance=1e-3):
+    """Zeros and poles left after removing each zero that lies on a pole within tolerance."""
+    zeros, poles = list(zeros), list(poles)
+    kept_zeros = []
+    for zero in zeros:
+        distances = [abs(zero - pole) / max(abs(pole), 1e-30) for pole in poles]
+        if distances and min(distances) < tolerance:
+            poles.pop(int(np.argmin(distances)))
+        else:
+            kept_zeros.append(zero)
+    return np.array(kept_zeros, dtype=complex), np.array(poles, dtype=complex)
+
+
+def signed_roots(roots):
+    """One natural frequency per real root or conjugate pair, negative in the left half-plane,
+    sorted by size."""
+    kept = [root for root in roots if root.imag >= 0]
+    return sorted((-abs(root) if root.real < 0 else abs(root) for root in kept), key=abs)
+
+
 # ---------------------------------------------------------------------------
 # Dropout
 # ---------------------------------------------------------------------------

@@ -22,6 +22,10 @@ QUIET_SPAN     = 20e-6      # s, a final value must be at rest over this span
 RATE_AGREEMENT = 1.0        # mV, dropout at the slow and the fast ramp
 BIAS_FINAL     = 0.05       # share of a biasstart run averaged at its end
 BIAS_ALIVE     = 0.9        # least final current, share of the forced-on one
+FIT_TOP        = 10e6       # Hz, top of the band of the pole-zero fit
+FIT_ZEROS      = 3
+FIT_POLES      = 5
+FIT_ERROR      = 0.15       # largest error of the fit, relative to |T|
 
 
 def _load(folder, name):
@@ -77,8 +81,21 @@ def loop(folder):
     gain = -measure.vector(columns, "v(vfbo)", True) / measure.vector(columns, "v(vfbi)", True)
 
     figures = measure.loop_figures(freq, gain)
-    return {name: figures[name]
-            for name in ("pm_deg", "gm_db", "ugf_hz", "crossings", "dc_gain_db")}
+    result = {name: figures[name]
+              for name in ("pm_deg", "gm_db", "ugf_hz", "crossings", "dc_gain_db")}
+
+    band = freq <= FIT_TOP
+    zeros, poles, error = measure.rational_fit(freq[band], gain[band], FIT_ZEROS, FIT_POLES)
+    if error > FIT_ERROR:
+        raise MeasureError(f"the pole-zero fit is {error:.1%} off the loop gain, "
+                           f"beyond {FIT_ERROR:.0%}")
+    result["fit_error"] = error
+    zeros, poles = measure.cancel_pairs(zeros, poles)
+    for kind, roots in (("zero", zeros), ("pole", poles)):
+        in_band = [value for value in measure.signed_roots(roots) if abs(value) <= FIT_TOP]
+        for number, value in enumerate(in_band, start=1):
+            result[f"{kind}{number}_hz"] = value
+    return result
 
 
 def psrr(folder):

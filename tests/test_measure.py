@@ -295,6 +295,52 @@ def test_loop_below_unity_fails():
         measure.loop_figures(freq, gain)
 
 
+def known_loop(freq):
+    # zeros at -63 kHz, -4 MHz and +6 MHz; poles at -24 Hz, -62 kHz, a pair of 1.4 MHz
+    # with damping 0.7, and -30 MHz
+    s = 2j * math.pi * freq
+    w = [2 * math.pi * f for f in (63e3, 4e6, 6e6, 24, 62e3, 1.4e6, 30e6)]
+    numerator = (1 + s / w[0]) * (1 + s / w[1]) * (1 - s / w[2])
+    denominator = (1 + s / w[3]) * (1 + s / w[4]) * (1 + 1.4 * s / w[5] + (s / w[5]) ** 2) \
+        * (1 + s / w[6])
+    return 1e4 * numerator / denominator
+
+
+def test_rational_fit_finds_known_zeros_and_poles():
+    freq = np.logspace(0, 7, 281)
+    zeros, poles, error = measure.rational_fit(freq, known_loop(freq), 3, 5)
+    assert error < 1e-3
+    assert measure.signed_roots(zeros) == pytest.approx([-63e3, -4e6, 6e6], rel=0.01)
+    assert measure.signed_roots(poles) == pytest.approx([-24, -62e3, -1.4e6, -30e6], rel=0.01)
+
+
+def test_signed_roots_sorts_by_size_in_both_orders():
+    roots = np.array([3.0, -1.0 + 0j, -2 + 2j, -2 - 2j])
+    expected = [-1.0, -math.hypot(2, 2), 3.0]
+    assert measure.signed_roots(roots) == pytest.approx(expected)
+    assert measure.signed_roots(roots[::-1]) == pytest.approx(expected)
+
+
+def test_cancel_pairs_removes_only_coincident_roots():
+    zeros = np.array([-1000.0, -63e3])
+    poles = np.array([-62e3, -1000.2, -24.0])
+    kept_zeros, kept_poles = measure.cancel_pairs(zeros, poles)
+    assert list(kept_zeros) == [-63e3]
+    assert sorted(kept_poles.real) == [-62e3, -24.0]
+
+
+def test_rational_fit_too_few_points_fails():
+    freq = np.logspace(0, 7, 10)
+    with pytest.raises(MeasureError, match="too few"):
+        measure.rational_fit(freq, known_loop(freq), 3, 5)
+
+
+def test_rational_fit_falling_sweep_fails():
+    freq = np.logspace(7, 0, 281)
+    with pytest.raises(MeasureError, match="rising"):
+        measure.rational_fit(freq, known_loop(freq), 3, 5)
+
+
 def test_gain_db_at_interpolates_in_log_frequency():
     freq = np.array([1e3, 1e4, 1e5])
     ratio = np.array([1.0, 0.1, 0.01])

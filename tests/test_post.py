@@ -117,6 +117,9 @@ def test_loop(monkeypatch, capsys):
     assert figures["ugf_hz"] == pytest.approx(ugf, rel=0.03)
     assert figures["crossings"] == 1
     assert figures["dc_gain_db"] == pytest.approx(60, abs=0.01)
+    assert figures["pole1_hz"] == pytest.approx(-1e3, rel=0.01)
+    assert figures["pole2_hz"] == pytest.approx(-2e6, rel=0.01)
+    assert "pole3_hz" not in figures and "zero1_hz" not in figures
 
 
 def test_loop_dead_operating_point_fails(monkeypatch, capsys):
