@@ -66,11 +66,16 @@ def reg(folder):
     if ipass + imf <= 0:
         raise MeasureError(f"pass device and Mf carry no current ({ipass + imf:.3g} A)")
 
+    transconductance = {name: measure.window_mean(t, measure.vector(columns, name), start, stop)
+                        for name in ("gmpass", "gmf", "gm2")}
     return {
         "vout": final,
         "pass_share": ipass / (ipass + imf),
         "mf_ua": imf * 1e6,
         "vg": vg,
+        "gmp_us": transconductance["gmpass"] * 1e6,
+        "gmf_us": transconductance["gmf"] * 1e6,
+        "gm2_us": transconductance["gm2"] * 1e6,
     }
 
 

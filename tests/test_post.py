@@ -51,6 +51,9 @@ def test_reg(monkeypatch, capsys):
     assert figures["pass_share"] == pytest.approx(0.999)
     assert figures["mf_ua"] == pytest.approx(5.0)
     assert figures["vg"] == pytest.approx(0.6)
+    assert figures["gmp_us"] == pytest.approx(51e3)
+    assert figures["gmf_us"] == pytest.approx(210)
+    assert figures["gm2_us"] == pytest.approx(61)
 
 
 def test_startup(monkeypatch, capsys):
