@@ -10,21 +10,17 @@
 * The resistor degenerates the PMOS side, so the PMOS diode branch needs only
 * one VSG and one NMOS saturation voltage, which still fits at ss, -20 C, 1.6 V.
 
-* NMOS diode, W 2 L 2 exactly, so that a unit copy sinks Iu
-XMN1  VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=2    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
-* equal to XMN1 for a 1:1 branch ratio
-XMN2  VBP  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=2    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMN1  VBN  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=2    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ gm/ID 10, L 2: the unit of every sink, 4.7 uA at tt
+XMN2  VBP  VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=2    nf=1 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ equal to XMN1, 1:1 branches
 
-* PMOS diode, W 8 L 2: low VSG leaves XMN2 0.35 V of drain at ss, -20 C
-XMP3  VBP  VBP  VIN  VIN  sky130_fd_pr__pfet_01v8 w=8    l=2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
-* four units of XMP3 (K = 4), bulk on source to avoid body effect
-XMP4A VBN  VBP  SRC  SRC  sky130_fd_pr__pfet_01v8 w=8    l=2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMP3  VBP  VBP  VIN  VIN  sky130_fd_pr__pfet_01v8 w=8    l=2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ gm/ID 10, L 2: low VSG leaves XMN2 0.35 V at ss_cold
+* K = 4 units of XMP3, bulk on source against body effect
+XMP4A VBN  VBP  SRC  SRC  sky130_fd_pr__pfet_01v8 w=8    l=2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58  $ gm/ID 15 at a quarter of the unit
 XMP4B VBN  VBP  SRC  SRC  sky130_fd_pr__pfet_01v8 w=8    l=2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMP4C VBN  VBP  SRC  SRC  sky130_fd_pr__pfet_01v8 w=8    l=2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMP4D VBN  VBP  SRC  SRC  sky130_fd_pr__pfet_01v8 w=8    l=2    nf=1 ad=2.32   as=2.32   pd=16.58  ps=16.58
 
-* 23.4 kOhm at tt, sets Iu to 5 uA
-XR1   VIN  SRC  VSS       sky130_fd_pr__res_high_po w=1.41 l=100.5
+XR1   VIN  SRC  VSS       sky130_fd_pr__res_high_po w=1.41 l=100.5  $ 23.4 kOhm at tt sets the unit current
 
 * ---------------------------------------------------------------------------
 * Start-up
@@ -33,11 +29,8 @@ XR1   VIN  SRC  VSS       sky130_fd_pr__res_high_po w=1.41 l=100.5
 * inverter switches at 0.57 to 0.67 V over the corners, below the 0.75 to 0.77 V
 * of a running core, so XMS1 ends with its gate some 0.7 V below its source.
 
-* weak pull-up, L 20: below 0.12 uA once the core runs
-XMS2  KICK VBN  VIN  VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-* pull-down, L 8: weak enough to hold KICK high until VBN nears its final value
-XMS3  KICK VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-* start-up device, W 1 L 1: 1 to 5 uA of kick through XMP3
-XMS1  VBP  KICK VBN  VSS  sky130_fd_pr__nfet_01v8 w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMS2  KICK VBN  VIN  VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak pull-up, L 20: 19 nA once the core runs
+XMS3  KICK VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ L 8: holds KICK high until VBN nears its final value
+XMS1  VBP  KICK VBN  VSS  sky130_fd_pr__nfet_01v8 w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 1 to 5 uA of kick through XMP3
 
 .ends carlumo_bias

@@ -22,6 +22,6 @@ XRL4  N10  N11  VSS sky130_fd_pr__res_high_po w=1 l=60
 XRL5  N11  VSS  VSS sky130_fd_pr__res_high_po w=1 l=60
 
 * minimum-load sink
-XMK   VOUT VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ eight units, 40 uA: raises gmp at light load
+XMK   VOUT VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ gm/ID 10, L 2: eight units, 44 uA, raises gmp at light load
 
 .ends carlumo_div
