@@ -22,6 +22,8 @@ QUIET_SPAN     = 20e-6      # s, a final value must be at rest over this span
 RATE_AGREEMENT = 1.0        # mV, dropout at the slow and the fast ramp
 BIAS_FINAL     = 0.05       # share of a biasstart run averaged at its end
 BIAS_ALIVE     = 0.9        # least final current, share of the forced-on one
+BIAS_WINDOW    = 60e-6      # s, least run after the ramp: a dead core's lower bound
+                            # must exceed the 40 us of the bias start-up row
 FIT_TOP        = 10e6       # Hz, top of the band of the pole-zero fit
 FIT_ZEROS      = 3
 FIT_POLES      = 5
@@ -226,11 +228,22 @@ def biasstart(folder):
         raise MeasureError("v(tend) is not constant")
     ramp_end = float(marker[0])
 
+    window = t[-1] - ramp_end
+    if window < BIAS_WINDOW:
+        raise MeasureError(f"the ramp run watches {window * 1e6:.3g} us after the ramp, "
+                           f"less than {BIAS_WINDOW * 1e6:.3g} us")
+
     span = BIAS_FINAL * (t[-1] - t[0])
     final = measure.window_mean(t, current, t[-1] - span, t[-1])
     if final < BIAS_ALIVE * on:
-        raise MeasureError(f"the ramp run ends at {final * 1e6:.3f} uA, below "
-                           f"{BIAS_ALIVE:.0%} of the forced-on {on * 1e6:.3f} uA")
+        # A core that never starts has not settled by the end of the run: its settling
+        # time is at least the whole window after the ramp, which is printed.
+        print(f"post biasstart: the ramp run ends at {final * 1e6:.3f} uA, below "
+              f"{BIAS_ALIVE:.0%} of the forced-on {on * 1e6:.3f} uA: the core never starts, "
+              f"and settle_us is the whole window after the ramp, a lower bound",
+              file=sys.stderr)
+        return {"settle_us": window * 1e6, "i_on_ua": on * 1e6, "i_final_ua": final * 1e6}
+
     band = SETTLE_SHARE * on
     measure.check_quiet(t, current, span, 0.1 * band)
     settle = measure.settling_time(t, current, on, band, ramp_end)

@@ -66,11 +66,12 @@ The eight findings of the plan review are listed in the following table.
      - high
      - A dead beta multiplier passes start-up and bias figures taken against their own run.
      - The final output of startup and loadstep must lie in 1.261 to 1.339 V, biasstart compares
-       with a forced-on operating point and fails below 90% of it, and the AC benches print only
-       when their operating point regulates.
+       with a forced-on operating point: a ramp run that ends below 90% of it has not started,
+       and its settling time is printed as the whole 70 us window after the ramp, a lower bound
+       above the 40 us limit. The AC benches print only when their operating point regulates.
      - The planted fault ``bias_startup_dead`` fails bias_start in CI. It does not fail startup
        (see F3). pytest cases with a flat-zero trace and a trace still creeping at its end both
-       fail.
+       fail; a dead bias trace prints its whole window, and too short a window fails.
    * - R6
      - medium
      - An ideal 5 mA load drives VOUT tens of volts below ground during power-up.
@@ -126,7 +127,9 @@ The following table holds what the simulations of the first cut showed beyond th
        fault fails bias_start but not startup. ``signoff sim`` of the startup bench on a patched
        copy settled in 21.9 us at ss_cold. The likely path is Cc and RB pulling VBP down while
        V1 is low, which depends on the ramp rate, so the start-up device remains the only
-       start path on a slow ramp. This was not simulated apart.
+       start path on a slow ramp. This was not simulated apart. In the faulted bias_start runs
+       of CI_COMMIT the lone bias core stayed off at every corner and ramp but one: at ff_hot
+       on the 10 us ramp it started by itself, through leakage.
      - None. The design is not weakened so that startup catches the fault.
      - The planted fault on bias_start in CI, and the hand run above.
    * - F4

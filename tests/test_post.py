@@ -157,8 +157,20 @@ def test_biasstart(monkeypatch, capsys):
     assert figures["i_final_ua"] == pytest.approx(10.0)
 
 
-def test_biasstart_dead_fails(monkeypatch, capsys):
-    fails(monkeypatch, capsys, "biasstart", "biasstart_dead", "below 90%")
+def test_biasstart_dead_prints_window(monkeypatch, capsys):
+    # the ramp ends at 10 us and the run at 200 us; the core stays at 1 nA of 10 uA
+    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "biasstart_dead"))
+    assert post.main(["biasstart"]) == 0
+    output = capsys.readouterr()
+    assert "never starts" in output.err
+    figures = dict(line.split(" = ") for line in output.out.splitlines())
+    assert float(figures["settle_us"]) == pytest.approx(190.0)
+    assert float(figures["i_final_ua"]) == pytest.approx(0.001, rel=0.1)
+
+
+def test_biasstart_short_window_fails(monkeypatch, capsys):
+    # the ramp ends at 150 us and the run at 200 us: too short a watch to judge
+    fails(monkeypatch, capsys, "biasstart", "biasstart_short", "watches 50 us")
 
 
 # ---------------------------------------------------------------------------
