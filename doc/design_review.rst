@@ -13,7 +13,7 @@ The plan was reviewed by hand calculation before the first cut was sized, and ei
 (R1 to R8) were taken into it. This document keeps each finding with its fix and the test or run
 that now covers it, and adds the findings made while the first cut was simulated (F1 to F7). Unless
 a row names another run, its figures come from the ``signoff run signoff/carlumo.toml`` of
-``.ci/run`` on commit CI_COMMIT (CI_DATE), on the schematic with estimated wire loads. No layout is
+``.ci/run`` on commit 363484b (2026-12-24), on the schematic with estimated wire loads. No layout is
 drawn yet, so no row has been judged after extraction.
 
 2. Findings of the plan review
@@ -35,9 +35,9 @@ The eight findings of the plan review are listed in the following table.
      - Mf with its gate on V1 runs in strong inversion. Sized to beat gm2 at ss_cold it takes
        hundreds of microamps at ff, 1.98 V, and the left-half-plane zero is never formed.
      - Gate of Mf coupled to V1 through 3 pF and biased from VBP through 600 kOhm (the plan's
-       fallback). Mf carries R1_MF uA at ff_hot, 1.98 V, 50 uA, against the 10 uA target (see F2).
-       The pass device carries R1_SHARE of the current there, and gmp (R1_GMP uS) exceeds gmf
-       (R1_GMF uS) and gm2 (R1_GM2 uS).
+       fallback). Mf carries 41.3 uA at ff_hot, 1.98 V, 50 uA, against the 10 uA target (see F2).
+       The pass device carries 0.63 of the current there, and gmp (869 uS) exceeds gmf
+       (312 uS) and gm2 (96 uS).
      - The reg bench prints Mf's current, the pass share and the three transconductances at every
        corner, at 1.6 and 1.98 V. The loop bench fits zeros and poles up to 10 MHz at every
        corner and load. The run without Mf was made once by hand (see F1) and is pending in CI.
@@ -46,22 +46,22 @@ The eight findings of the plan review are listed in the following table.
      - PSRR at 10 kHz with VG following VIN by only k = 0.5.
      - Sink of the second stage at L 4 against a PMOS mirror at L 0.5, so its output
        resistance is about ten times the mirror's.
-     - The psrr bench prints k at 10 kHz beside psrr_10k_db. k is R2_KMIN to R2_KMAX over the
-       corners, against the 0.9 target, and the worst PSRR at 10 kHz is R2_PSRR dB.
+     - The psrr bench prints k at 10 kHz beside psrr_10k_db. k is 1.15 to 1.23 over the
+       corners, against the 0.9 target, and the worst PSRR at 10 kHz is 38.7 dB.
    * - R3
      - high
      - ff_hot, 50 uA, 100 pF. Gain margin of 2 to 4 dB and a second unity crossing hidden from
        a first-crossing phase margin.
      - Loop sized at ff_hot, 50 uA, 100 pF, with a 44 uA minimum-load sink.
      - The loop bench prints gm_db and the number of crossings at every corner, load and CL.
-       Every case has one crossing, and the lowest gain margin is R3_GM dB at R3_WHERE.
+       Every case has one crossing, and the lowest gain margin is 13.2 dB at ff_hot, 50 uA, 100 pF.
    * - R4
      - high
      - ss_hot, 5 mA. The output crosses 1% low below the swept window, so no figure is printed.
      - VIN swept from 1.8 V down to 1.2 V at the pins, first crossing from above, and no
        crossing is an error.
      - pytest on synthetic curves crossing at 1.437 V and 1.49 V and on one that never crosses.
-       The dropout bench prints R4_DROPOUT mV at ss_hot.
+       The dropout bench prints 74.1 mV at ss_hot.
    * - R5
      - high
      - A dead beta multiplier passes start-up and bias figures taken against their own run.
@@ -76,14 +76,14 @@ The eight findings of the plan review are listed in the following table.
      - medium
      - An ideal 5 mA load drives VOUT tens of volts below ground during power-up.
      - The load current falls to zero below 0.3 V in every bench.
-     - The startup bench prints the lowest VOUT. It is R6_VMIN V at worst, above the -0.05 V
+     - The startup bench prints the lowest VOUT. It is -1.3e-10 V at worst, above the -0.05 V
        bound.
    * - R7
      - medium
      - ss_cold, 10 us ramp. The bias settles as late as the output must be within 1%.
      - Bias budget of 20 us after the end of the ramp.
      - The startup bench prints both settling times at every corner, load and CL. The bias
-       settles by R7_BIAS us after the ramp and the output by R7_OUT us from its start.
+       settles by 6.05 us after the ramp and the output by 17.0 us from its start.
    * - R8
      - none
      - The locked configuration was read as dropping DRC, LVS and extraction.
@@ -116,7 +116,7 @@ The following table holds what the simulations of the first cut showed beyond th
        by hand on commit d0bc31a. Not repeated in CI (pending).
    * - F2
      - medium
-     - Mf carries R1_MF uA at ff_hot, 1.98 V, against the plan's 10 uA. At 10 uA the coupled
+     - Mf carries 41.3 uA at ff_hot, 1.98 V, against the plan's 10 uA. At 10 uA the coupled
        Mf had too little gmf to move the loop.
      - Kept at six bias units. The pass share stays above one half, and the quiescent current
        is within its limit.
@@ -128,19 +128,20 @@ The following table holds what the simulations of the first cut showed beyond th
        copy settled in 21.9 us at ss_cold. The likely path is Cc and RB pulling VBP down while
        V1 is low, which depends on the ramp rate, so the start-up device remains the only
        start path on a slow ramp. This was not simulated apart. In the faulted bias_start runs
-       of CI_COMMIT the lone bias core stayed off at every corner and ramp but one: at ff_hot
+       of 363484b the lone bias core stayed off at every corner and ramp but one: at ff_hot
        on the 10 us ramp it started by itself, through leakage.
      - None. The design is not weakened so that startup catches the fault.
      - The planted fault on bias_start in CI, and the hand run above.
    * - F4
      - low
-     - The quiescent current at ff_hot is F4_IQ uA, above the 105 uA sum of the plan's current
-       budget, because Mf takes R1_MF uA.
+     - The quiescent current at ff_hot is 105.7 uA, above the 105 uA sum of the plan's current
+       budget, because Mf takes 41.3 uA.
      - None. The limit is 150 uA at 50 uA load.
-     - The iq bench at every corner.
+     - The iq bench at tt in CI (75.0 uA), and one hand run of ``signoff sim`` of the iq bench
+       at ff_hot on 363484b (105.7 uA).
    * - F5
      - low
-     - The bias unit current spreads from F5_LOW uA (ss_cold) to F5_HIGH uA (ff_hot) around
+     - The bias unit current spreads from 3.56 uA (ss_cold) to 7.25 uA (ff_hot) around
        5.0 uA at tt, through the res_high_po spread and the threshold of the beta multiplier.
      - None. Every stage is sized for the low end.
      - The biasstart bench at every corner.

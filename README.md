@@ -59,11 +59,31 @@ The blocks are listed in the following table, one file each under `spice/`.
 
 The table below holds every locked row of the specification, with the worst value over its
 corners, loads and mismatch samples. All figures come from the schematic with estimated wire
-loads, from the `signoff run signoff/carlumo.toml` of `.ci/run` on commit RUN_COMMIT
-(RUN_DATE). The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -20 and 95 C) and
+loads, from the `signoff run signoff/carlumo.toml` of `.ci/run` on commit 363484b
+(2026-12-24). The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -20 and 95 C) and
 ff_cold and ff_hot (1.98 V, -20 and 95 C).
 
-RESULTS_TABLE
+| Row              | What                                              | Limit            | Worst     | Where                           | Status  |
+|------------------|---------------------------------------------------|------------------|-----------|---------------------------------|---------|
+| vout_tt          | output at tt, 50 uA and 5 mA                      | 1.261 to 1.339 V | 1.30079 V | tt, 50 uA                       | met     |
+| vout             | output over input, temperature, load and process  | 1.261 to 1.339 V | 1.30206 V | ff_hot, 50 uA, 1.6 V            | met     |
+| vout_mismatch    | output in 30 mismatch samples, 1.6 V, 5 mA, ss    | 1.261 to 1.339 V | 1.32397 V | ss_cold, 5 mA, sample 7         | met     |
+| pm               | phase margin, 50 uA and 5 mA, CL 10 and 100 pF    | at least 45 deg  | 67.0 deg  | ff_hot, 50 uA, 100 pF           | met     |
+| pm_stretch       | phase margin, stretch goal                        | at least 60 deg  | 67.0 deg  | ff_hot, 50 uA, 100 pF           | met     |
+| dropout          | dropout at 5 mA, ss, 95 C                         | at most 200 mV   | 74.1 mV   | ss_hot, 5 mA                    | met     |
+| psrr_10k         | PSRR at 10 kHz, 5 mA, 100 pF                      | at least 30 dB   | 38.7 dB   | ss_cold, 5 mA, 100 pF           | met     |
+| psrr_100k        | PSRR at 100 kHz, stretch goal                     | at least 20 dB   | 20.8 dB   | ss_hot, 5 mA, 100 pF            | met     |
+| undershoot       | undershoot, 50 uA to 5 mA in 1 us, 10 pF          | at most 250 mV   | 140.7 mV  | ss_hot, 10 pF                   | met     |
+| load_settle      | settling to 1% after that step                    | at most 5 us     | 2.36 us   | ss_hot, 10 pF                   | met     |
+| startup          | output within 1% after a 10 us ramp               | at most 50 us    | 17.0 us   | ss_cold, 50 uA, 100 pF          | met     |
+| bias_start       | bias within 1% after a 10 us or 1 ms ramp         | at most 40 us    | 1.19 us   | ss_cold, 10 us ramp             | met     |
+| iq               | quiescent current at 50 uA, tt                    | at most 150 uA   | 75.0 uA   | tt, 50 uA                       | met     |
+| model_psrr_agree | model PSRR at 100 kHz against the transistors     | at most 3 dB     | none      | the model is not written        | pending |
+| model_psrr_range | worst model PSRR at 10 kHz over the load range    | at least 30 dB   | none      | the model is not written        | pending |
+
+The verdict of that run is SIGNOFF OPEN: every transistor row is met on the schematic, the two
+model rows are pending, and the planted start-up fault is caught (it fails bias_start). No row
+has been judged on an extracted layout.
 
 The rows still open, and every part of the specification not built yet, are listed with their
 reasons in `signoff/pending`, which CI prints. The review findings and the test or run that covers
