@@ -129,7 +129,8 @@ The following table holds what the simulations of the first cut showed beyond th
        V1 is low, which depends on the ramp rate, so the start-up device remains the only
        start path on a slow ramp. This was not simulated apart. In the faulted bias_start runs
        of 363484b the lone bias core stayed off at every corner and ramp but one: at ff_hot
-       on the 1 ms ramp it started by itself, through leakage.
+       on the 1 ms ramp it started by itself, most likely through junction leakage at 95 C
+       (not simulated apart).
      - None. The design is not weakened so that startup catches the fault.
      - The planted fault on bias_start in CI, and the hand run above.
    * - F4
