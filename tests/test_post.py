@@ -159,13 +159,11 @@ def test_biasstart(monkeypatch, capsys):
 
 def test_biasstart_dead_prints_window(monkeypatch, capsys):
     # the ramp ends at 10 us and the run at 200 us; the core stays at 1 nA of 10 uA
-    monkeypatch.setenv("SIGNOFF_DIR", str(CASES / "biasstart_dead"))
-    assert post.main(["biasstart"]) == 0
-    output = capsys.readouterr()
-    assert "never starts" in output.err
-    figures = dict(line.split(" = ") for line in output.out.splitlines())
-    assert float(figures["settle_us"]) == pytest.approx(190.0)
-    assert float(figures["i_final_ua"]) == pytest.approx(0.001, rel=0.1)
+    code, figures, error = run(monkeypatch, capsys, "biasstart", CASES / "biasstart_dead")
+    assert code == 0, error
+    assert "never starts" in error
+    assert figures["settle_us"] == pytest.approx(190.0)
+    assert figures["i_final_ua"] == pytest.approx(0.001, rel=0.1)
 
 
 def test_biasstart_short_window_fails(monkeypatch, capsys):
