@@ -26,9 +26,9 @@ CROSSINGS         := signoff/crossings/carlumo_crossings.toml
 CROSSINGS_OUT     := build/crossings
 CROSSINGS_CORNERS := ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc,ff_hot_low_vin
 
-.PHONY: all venv gmid gds png sim test pytest signoff ablation crossings clean
+.PHONY: all venv gmid gds model png sim test pytest signoff ablation crossings clean
 
-all: gmid gds
+all: gmid gds model
 
 # ---- Python environment ----
 venv: $(VENV)/.stamp
@@ -54,6 +54,14 @@ build/gds/.stamp: layout/carlumo_layout.py $(wildcard spice/*.spice) $(VENV)/.st
 	$(PYTHON) layout/carlumo_layout.py --out build/gds
 	touch $@
 
+# ---- Behavioural model ----
+# The model bench loads the compiled model from here.
+model: build/model/carlumo_ldo_model.osdi
+
+build/model/carlumo_ldo_model.osdi: model/carlumo_ldo_model.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
 # The committed view, made from the cell just built.
 png: gds
 	$${PYTHON_EXE:-python3} layout/carlumo_png.py build/gds/carlumo_ldo.gds doc/carlumo_ldo.png
@@ -63,12 +71,12 @@ sim: venv gds
 	$(SIGNOFF) sim signoff/carlumo.toml reg --corner tt
 
 # ---- Tests ----
-test: gds pytest signoff
+test: gds model pytest signoff
 
-pytest: gmid gds
+pytest: gmid gds model
 	$(PYTHON) -m pytest -q tests
 
-signoff: gmid gds
+signoff: gmid gds model
 	@set -e; for config in $(RUN_CONFIGS); do \
 	    echo "==== signoff run $$config"; \
 	    $(SIGNOFF) run $$config; \

@@ -16,11 +16,12 @@ class MeasureError(Exception):
 # Waveform files
 # ---------------------------------------------------------------------------
 
-def read_wrdata(path):
+def read_wrdata(path, nested=False):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
     A complex vector takes two columns under the same name (real, imaginary) and is
-    returned as one complex array. The first column is the scale.
+    returned as one complex array. The first column is the scale, which must rise
+    unless the file holds a nested sweep.
     """
     path = Path(path)
     try:
@@ -65,7 +66,7 @@ def read_wrdata(path):
             columns[name] = table[:, index]
             index += 1
 
-    if len(table) > 1 and np.any(np.diff(table[:, 0]) < 0):
+    if not nested and len(table) > 1 and np.any(np.diff(table[:, 0]) < 0):
         raise MeasureError(f"{path.name}: scale {header[0]} is not monotonic")
     return columns
 

@@ -1,0 +1,175 @@
+Carlumo model: each block alone at the regulator's operating point
+* ---------------------------------------------------------------------------
+* model_blocks.sp -- block fixtures for the model card
+* ---------------------------------------------------------------------------
+* Run by carlumo.model in the run folder. oppoint.inc holds the node voltages
+* of the extracted regulator at the reference load. Every fixture forces the
+* block's ports at those voltages, and one port of each copy carries the AC
+* drive. VBP rides on VIN, as its diode in the bias core holds it.
+
+.include header.spice
+.include cells.spice
+.include oppoint.inc
+
+* ---------------------------------------------------------------------------
+* Error amplifier: drive on VFB, VIN and V1
+* ---------------------------------------------------------------------------
+Vea1_in   ea1_vin  0        {vin_op}
+Vea1_bp   ea1_vin  ea1_vbp  {vin_op - vbp_op}
+Vea1_ref  ea1_vref 0        {vref_op}
+Vea1_fb   ea1_vfb  0        {vfb_op}  ac 1
+Vea1_v1   ea1_v1   0        {v1_op}
+xea1      ea1_vin  0  ea1_vref  ea1_vfb  ea1_v1  ea1_vbp  carlumo_ea
+
+Vea2_in   ea2_vin  0        {vin_op}  ac 1
+Vea2_bp   ea2_vin  ea2_vbp  {vin_op - vbp_op}
+Vea2_ref  ea2_vref 0        {vref_op}
+Vea2_fb   ea2_vfb  0        {vfb_op}
+Vea2_v1   ea2_v1   0        {v1_op}
+xea2      ea2_vin  0  ea2_vref  ea2_vfb  ea2_v1  ea2_vbp  carlumo_ea
+
+Vea3_in   ea3_vin  0        {vin_op}
+Vea3_bp   ea3_vin  ea3_vbp  {vin_op - vbp_op}
+Vea3_ref  ea3_vref 0        {vref_op}
+Vea3_fb   ea3_vfb  0        {vfb_op}
+Vea3_v1   ea3_v1   0        {v1_op}   ac 1
+xea3      ea3_vin  0  ea3_vref  ea3_vfb  ea3_v1  ea3_vbp  carlumo_ea
+
+* ---------------------------------------------------------------------------
+* Second stage: drive on V1, VIN and VG
+* ---------------------------------------------------------------------------
+Vg1_in    g1_vin   0        {vin_op}
+Vg1_bp    g1_vin   g1_vbp   {vin_op - vbp_op}
+Vg1_bn    g1_vbn   0        {vbn_op}
+Vg1_v1    g1_v1    0        {v1_op}   ac 1
+Vg1_vg    g1_vg    0        {vg_op}
+xg1       g1_vin   0  g1_v1  g1_vg  g1_vbn  g1_vbp  carlumo_gm2
+
+Vg2_in    g2_vin   0        {vin_op}  ac 1
+Vg2_bp    g2_vin   g2_vbp   {vin_op - vbp_op}
+Vg2_bn    g2_vbn   0        {vbn_op}
+Vg2_v1    g2_v1    0        {v1_op}
+Vg2_vg    g2_vg    0        {vg_op}
+xg2       g2_vin   0  g2_v1  g2_vg  g2_vbn  g2_vbp  carlumo_gm2
+
+Vg3_in    g3_vin   0        {vin_op}
+Vg3_bp    g3_vin   g3_vbp   {vin_op - vbp_op}
+Vg3_bn    g3_vbn   0        {vbn_op}
+Vg3_v1    g3_v1    0        {v1_op}
+Vg3_vg    g3_vg    0        {vg_op}   ac 1
+xg3       g3_vin   0  g3_v1  g3_vg  g3_vbn  g3_vbp  carlumo_gm2
+
+* ---------------------------------------------------------------------------
+* Pass device: drive on VG and VOUT
+* ---------------------------------------------------------------------------
+Vp1_in    p1_vin   0        {vin_op}
+Vp1_vg    p1_vg    0        {vg_op}   ac 1
+Vp1_out   p1_vout  0        {vout_op}
+xp1       p1_vin   p1_vg  p1_vout  carlumo_pass
+
+Vp2_in    p2_vin   0        {vin_op}
+Vp2_vg    p2_vg    0        {vg_op}
+Vp2_out   p2_vout  0        {vout_op} ac 1
+xp2       p2_vin   p2_vg  p2_vout  carlumo_pass
+
+* ---------------------------------------------------------------------------
+* Compensation and Mf: drive on V1, VIN, VOUT and VG
+* ---------------------------------------------------------------------------
+Vc1_in    c1_vin   0        {vin_op}
+Vc1_bn    c1_vbn   0        {vbn_op}
+Vc1_v1    c1_v1    0        {v1_op}   ac 1
+Vc1_vg    c1_vg    0        {vg_op}
+Vc1_out   c1_vout  0        {vout_op}
+xc1       c1_vin   0  c1_v1  c1_vg  c1_vout  c1_vbn  carlumo_comp
+
+Vc2_in    c2_vin   0        {vin_op}  ac 1
+Vc2_bn    c2_vbn   0        {vbn_op}
+Vc2_v1    c2_v1    0        {v1_op}
+Vc2_vg    c2_vg    0        {vg_op}
+Vc2_out   c2_vout  0        {vout_op}
+xc2       c2_vin   0  c2_v1  c2_vg  c2_vout  c2_vbn  carlumo_comp
+
+Vc3_in    c3_vin   0        {vin_op}
+Vc3_bn    c3_vbn   0        {vbn_op}
+Vc3_v1    c3_v1    0        {v1_op}
+Vc3_vg    c3_vg    0        {vg_op}
+Vc3_out   c3_vout  0        {vout_op} ac 1
+xc3       c3_vin   0  c3_v1  c3_vg  c3_vout  c3_vbn  carlumo_comp
+
+Vc4_in    c4_vin   0        {vin_op}
+Vc4_bn    c4_vbn   0        {vbn_op}
+Vc4_v1    c4_v1    0        {v1_op}
+Vc4_vg    c4_vg    0        {vg_op}   ac 1
+Vc4_out   c4_vout  0        {vout_op}
+xc4       c4_vin   0  c4_v1  c4_vg  c4_vout  c4_vbn  carlumo_comp
+
+* ---------------------------------------------------------------------------
+* Divider and sink: drive on VOUT
+* ---------------------------------------------------------------------------
+Vd1_out   d1_vout  0        {vout_op} ac 1
+Vd1_bn    d1_vbn   0        {vbn_op}
+xd1       d1_vout  d1_vfb  0  d1_vbn  carlumo_div
+
+* ---------------------------------------------------------------------------
+* Large-signal sweeps
+* ---------------------------------------------------------------------------
+* pass device over VSG and VSD
+Vps_in    ps_vin   0        {vin_op}
+Vps_sg    ps_vin   ps_vg    {vin_op - vg_op}
+Vps_sd    ps_vin   ps_vout  {vin_op - vout_op}
+xps       ps_vin   ps_vg  ps_vout  carlumo_pass
+
+* second stage over VG, with V1 off (sink alone) and at its operating point
+Vgs_in    gs_vin   0        {vin_op}
+Vgs_bp    gs_vin   gs_vbp   {vin_op - vbp_op}
+Vgs_bn    gs_vbn   0        {vbn_op}
+Vgs_vg    gs_vg    0        {vg_op}
+Vgs_v1a   gsa_v1   0        0
+Vgs_v1b   gsb_v1   0        {v1_op}
+Vgs_ma    gs_vg    gsa_vg   0
+Vgs_mb    gs_vg    gsb_vg   0
+xgsa      gs_vin   0  gsa_v1  gsa_vg  gs_vbn  gs_vbp  carlumo_gm2
+xgsb      gs_vin   0  gsb_v1  gsb_vg  gs_vbn  gs_vbp  carlumo_gm2
+
+* Mf over its diode's current (VBN) and VSD
+Vcf_in    cf_vin   0        {vin_op}
+Vcf_bn    cf_vbn   0        {vbn_op}
+Vcf_v1    cf_v1    0        {v1_op}
+Vcf_vg    cf_vg    0        {vg_op}
+Vcf_sd    cf_vin   cf_vout  {vin_op - vout_op}
+xcf       cf_vin   0  cf_v1  cf_vg  cf_vout  cf_vbn  carlumo_comp
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* ---- Operating points ----
+op
+wrdata blocks_op.dat i(vd1_out) i(vgs_mb) i(vcf_sd) v(xcf.vd)
+
+* ---- Small signal ----
+ac dec 10 100 10meg
+wrdata blocks_ea.dat i(vea1_v1) i(vea2_v1) i(vea3_v1)
+wrdata blocks_gm2.dat i(vg1_vg) i(vg1_v1) i(vg2_vg) i(vg3_vg)
+wrdata blocks_pass.dat i(vp1_vg) i(vp1_out) i(vp2_vg) i(vp2_out)
+wrdata blocks_comp.dat i(vc1_v1) i(vc1_out) v(xc1.vf) v(xc2.vf) v(xc3.vf) i(vc4_vg)
+wrdata blocks_div.dat i(vd1_out) v(d1_vfb)
+
+* ---- Pass device law ----
+dc vps_sg 0.2 $&vin_op 0.02 vps_sd 0.02 0.9 0.02
+wrdata blocks_pass_law.dat v(ps_vin,ps_vg) v(ps_vin,ps_vout) i(vps_sd)
+
+* ---- Second-stage laws ----
+dc vgs_vg 0 $&vin_op 0.01
+wrdata blocks_gm2_law.dat i(vgs_ma) i(vgs_mb)
+
+* ---- Mf law ----
+let bn_low = vbn_op - 0.1
+let bn_high = vbn_op + 0.1
+let sd_low = vin_op - vout_op - 0.15
+let sd_high = vin_op - vout_op + 0.15
+dc vcf_bn $&bn_low $&bn_high 0.005 vcf_sd $&sd_low $&sd_high 0.01
+wrdata blocks_mf_law.dat v(cf_vin,xcf.vd) v(cf_vin,cf_vout) i(vcf_sd)
+.endc
+
+.end

@@ -1,0 +1,38 @@
+Carlumo model: transistor side, operating point and supply sweeps
+* ---------------------------------------------------------------------------
+* model_regulator.sp -- extracted regulator for the model bench
+* ---------------------------------------------------------------------------
+* Run by carlumo.model in the run folder, beside the header and cell netlist
+* that signoff writes there. The header follows the testbench's defaults, so
+* that the corner's supply and the row's CL stand.
+
+.include ldo_env.inc
+.include header.spice
+.include cells.spice
+.include carlumo_ldo.spice
+
+Vsup   vsrc   0      dc {vdd} ac 1
+Viset  iset   0      500u
+xdut   vin    vout   vref   0      carlumo_ldo
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* ---- Operating point at the reference load, 500 uA ----
+save v(vin) v(vout) v(vref) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.xcore.vg) v(xdut.xcore.vbp) v(xdut.xcore.vbn) v(xdut.xcore.xcomp_vd) v(xdut.xcore.xcomp_vf)
+op
+wrdata regulator_op.dat v(vin) v(vout) v(vref) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.xcore.vg) v(xdut.xcore.vbp) v(xdut.xcore.vbn) v(xdut.xcore.xcomp_vd) v(xdut.xcore.xcomp_vf)
+
+* ---- Supply sweeps at each compared load ----
+save v(vin) v(vout)
+foreach load 50u 500u 5m
+  alter viset dc = $load
+  op
+  wrdata regulator_op_{$load}.dat v(vout)
+  ac dec 40 1k 10meg
+  wrdata regulator_ac_{$load}.dat v(vout) v(vin)
+end
+.endc
+
+.end

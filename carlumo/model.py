@@ -1,0 +1,448 @@
+# ---------------------------------------------------------------------------
+# model.py -- model card from block runs, and its supply rejection
+# ---------------------------------------------------------------------------
+
+import hashlib
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from carlumo import measure
+from carlumo.measure import MeasureError
+from carlumo.post import VOUT_HIGH, VOUT_LOW
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "carlumo_ldo_model.osdi"
+
+# ---- Loads and frequencies ----
+REFERENCE_LOAD = "500u"
+COMPARED_LOADS = ("50u", "500u", "5m")
+MODEL_LOADS    = ("50u", "150u", "500u", "1.5m", "5m")
+ROW_FREQUENCY  = {"10k": 1e4, "100k": 1e5}
+CAP_FREQUENCY  = 1e5        # Hz, where block capacitances are read
+PASS_TOP       = 20e-3      # A, largest pass current fitted, four times the load range
+LAW_FLOOR      = 1e-6       # A, floor of the relative error of a law fit
+MODULATION_KNEE = 0.01     # V, rounds |VDS| in the length modulation of the laws
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(text):
+    """A SPICE value with an optional scale suffix, such as 1.5m."""
+    lowered = text.strip().lower()
+    for suffix in sorted(SUFFIX, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            try:
+                return float(lowered[: -len(suffix)]) * SUFFIX[suffix]
+            except ValueError:
+                break
+    try:
+        return float(lowered)
+    except ValueError:
+        raise MeasureError(f"'{text}' is not a SPICE number") from None
+
+
+# ---------------------------------------------------------------------------
+# Device laws
+# ---------------------------------------------------------------------------
+# The same expressions stand in the Verilog-A source, so a card fitted here
+# gives the currents that the model computes.
+
+def _soft(x):
+    return np.logaddexp(0.0, x)
+
+
+def mos_law(params, vgs, vds, ut):
+    """EKV current of a MOSFET with source on bulk (magnitudes, PMOS as NMOS)."""
+    current, vt, n, sig, theta, lam = params
+    pinch = (vgs - vt + sig * vds) / n
+    forward = _soft(pinch / (2 * ut))
+    reverse = _soft((pinch - vds) / (2 * ut))
+    return (current * (forward ** 2 - reverse ** 2)
+            / (1 + theta * 2 * ut * forward) * (1 + lam * np.sqrt(vds ** 2 + MODULATION_KNEE ** 2)))
+
+
+def fit_mos(vgs, vds, current, ut):
+    """Law parameters (is, vt, n, sig, theta, lam) from a current sweep."""
+    vgs, vds, current = (np.asarray(a, dtype=float) for a in (vgs, vds, current))
+    if len(current) < 12:
+        raise MeasureError(f"a law needs at least 12 points, got {len(current)}")
+    weight = 1.0 / (np.abs(current) + LAW_FLOOR)
+
+    def residual(x):
+        params = (np.exp(x[0]), x[1], np.exp(x[2]), x[3], x[4], x[5])
+        return (mos_law(params, vgs, vds, ut) - current) * weight
+
+    start = np.array([np.log(np.abs(current).max() / 100), 0.45, np.log(1.3), 0.02, 0.1, 0.1])
+    lower = [-40, -0.5, np.log(1.0), -0.2, 0.0, 0.0]
+    upper = [5, 1.5, np.log(3.0), 0.5, 10.0, 5.0]
+    result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=4000)
+    x = result.x
+    params = (float(np.exp(x[0])), float(x[1]), float(np.exp(x[2])), float(x[3]), float(x[4]),
+              float(x[5]))
+    return params, float(np.max(np.abs(residual(x))))
+
+
+def tanh_law(params, v):
+    """Current of a device that leaves triode over a knee voltage, with length modulation."""
+    current, knee, lam = params
+    return current * np.tanh(v / knee) * (1 + lam * v)
+
+
+def fit_tanh(v, current):
+    """(current, knee, lam) of tanh_law from a sweep over the device's own voltage."""
+    v, current = np.asarray(v, dtype=float), np.asarray(current, dtype=float)
+    if len(current) < 12:
+        raise MeasureError(f"a law needs at least 12 points, got {len(current)}")
+    scale = np.abs(current).max()
+    if scale <= 0:
+        raise MeasureError("the swept device carries no current")
+
+    def residual(x):
+        return (tanh_law((x[0], np.exp(x[1]), x[2]), v) - current) / scale
+
+    result = least_squares(residual, [scale, np.log(0.1), 0.1], x_scale="jac", max_nfev=4000)
+    params = (float(result.x[0]), float(np.exp(result.x[1])), float(result.x[2]))
+    return params, float(np.max(np.abs(residual(result.x))))
+
+
+# ---------------------------------------------------------------------------
+# Gate network of Mf
+# ---------------------------------------------------------------------------
+# VF = (jw Cc V1 + (jw Cgsf + 1/RB) VIN + jw Cgdf VOUT) / (jw (Cc + Cgsf + Cgdf) + 1/RB),
+# with the diode of Mf taken to follow VIN. The port currents add Cm1 and the gm of Mf.
+
+def gate_network(params, omega):
+    cm1, cc, rb, cgsf, cgdf, gmf = params
+    jw = 1j * omega
+    total = jw * (cc + cgsf + cgdf) + 1 / rb
+    from_v1 = jw * cc / total
+    return {
+        "vf_v1": from_v1,
+        "vf_vin": (jw * cgsf + 1 / rb) / total,
+        "vf_vout": jw * cgdf / total,
+        "i_v1": -jw * (cm1 + cc * (1 - from_v1)),
+        "i_vout": jw * cm1 - gmf * from_v1 + jw * cgdf * from_v1,
+    }
+
+
+def fit_gate_network(freq, measured):
+    """(Cm1, Cc, RB, Cgsf, Cgdf, gmf) from the comp block's responses to V1, VIN and VOUT."""
+    omega = 2 * np.pi * np.asarray(freq, dtype=float)
+    names = ("vf_v1", "vf_vin", "vf_vout", "i_v1", "i_vout")
+    for name in names:
+        if name not in measured:
+            raise MeasureError(f"gate network: response {name} missing")
+
+    def residual(x):
+        model = gate_network(np.exp(x), omega)
+        parts = []
+        for name in names:
+            error = (model[name] - measured[name]) / (np.abs(measured[name]) + 1e-30)
+            parts += [error.real, error.imag]
+        return np.concatenate(parts)
+
+    start = np.log([5e-12, 1.5e-12, 1e6, 0.3e-12, 0.03e-12, 300e-6])
+    result = least_squares(residual, start, x_scale="jac", max_nfev=4000)
+    return tuple(float(v) for v in np.exp(result.x)), float(np.max(np.abs(residual(result.x))))
+
+
+# ---------------------------------------------------------------------------
+# Card
+# ---------------------------------------------------------------------------
+
+def _at(freq, values, at):
+    """Complex value at one frequency, interpolated on a log axis."""
+    freq = np.asarray(freq, dtype=float)
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the sweep")
+    log = np.log10(freq)
+    return complex(np.interp(np.log10(at), log, values.real)
+                   + 1j * np.interp(np.log10(at), log, values.imag))
+
+
+def card_parameters(folder, op, ut):
+    """Every card parameter from the block runs, with the worst error of each fit."""
+    folder = Path(folder)
+    load = lambda name, nested=False: measure.read_wrdata(folder / name, nested)
+    card, fits = {}, {}
+    omega_cap = 2 * np.pi * CAP_FREQUENCY
+
+    # ---- operating point ----
+    card.update(vin0=op["vin"], vref0=op["vref"], vfb0=op["vfb"], v10=op["v1"])
+    blocks_op = load("blocks_op.dat")
+    card["vdiode"] = op["vin"] - float(measure.vector(blocks_op, "v(xcf.vd)")[0])
+
+    # ---- first stage, loaded by the second stage's input ----
+    ea = load("blocks_ea.dat")
+    gm2_ac = load("blocks_gm2.dat")
+    freq = measure.vector(ea, "frequency")
+    out_fb = measure.vector(ea, "i(vea1_v1)", True)
+    out_vin = measure.vector(ea, "i(vea2_v1)", True)
+    out_v1 = measure.vector(ea, "i(vea3_v1)", True) + measure.vector(gm2_ac, "i(vg1_v1)", True)
+    card["gm1"] = float(out_fb[0].real)
+    card["gcm"] = float(out_vin[0].real)
+    card["go1"] = float(-out_v1[0].real)
+    card["c1"] = float(-_at(freq, out_v1, CAP_FREQUENCY).imag / omega_cap)
+
+    # ---- second stage ----
+    from_v1 = measure.vector(gm2_ac, "i(vg1_vg)", True)
+    from_vin = measure.vector(gm2_ac, "i(vg2_vg)", True)
+    from_vg = measure.vector(gm2_ac, "i(vg3_vg)", True)
+    card["cgin"] = float(_at(freq, from_vin, CAP_FREQUENCY).imag / omega_cap)
+    card["cgss"] = float(-_at(freq, from_vg, CAP_FREQUENCY).imag / omega_cap) - card["cgin"]
+
+    laws = load("blocks_gm2_law.dat")
+    vg = measure.vector(laws, "v-sweep")
+    sink = measure.vector(laws, "i(vgs_ma)")
+    mirror = sink - measure.vector(laws, "i(vgs_mb)")
+    (card["is2"], card["vs2"], card["ls2"]), fits["sink"] = fit_tanh(vg, sink)
+    (mirror_current, card["vm2"], card["lm2"]), fits["mirror"] = fit_tanh(op["vin"] - vg, mirror)
+    vsd = op["vin"] - op["vg"]
+    shape = np.tanh(vsd / card["vm2"]) * (1 + card["lm2"] * vsd)
+    card["im2"] = mirror_current
+    card["gm2"] = float(from_v1[0].real) / shape
+
+    # ---- pass device ----
+    law = load("blocks_pass_law.dat", nested=True)
+    vsg = measure.vector(law, "v(ps_vin,ps_vg)")
+    vsd = measure.vector(law, "v(ps_vin,ps_vout)")
+    current = -measure.vector(law, "i(vps_sd)")
+    keep = current < PASS_TOP
+    params, fits["pass"] = fit_mos(vsg[keep], vsd[keep], current[keep], ut)
+    card.update(zip(("isp", "vtp", "np", "sigp", "thp", "lamp"), params))
+
+    pass_ac = load("blocks_pass.dat")
+    gate_total = -_at(freq, measure.vector(pass_ac, "i(vp1_vg)", True), CAP_FREQUENCY).imag
+    card["cgd"] = float(_at(freq, measure.vector(pass_ac, "i(vp2_vg)", True),
+                            CAP_FREQUENCY).imag / omega_cap)
+    card["cgs"] = float(gate_total / omega_cap) - card["cgd"]
+    drain_total = -_at(freq, measure.vector(pass_ac, "i(vp2_out)", True), CAP_FREQUENCY).imag
+    card["cdb"] = float(drain_total / omega_cap) - card["cgd"]
+
+    # ---- Mf and its gate network ----
+    law = load("blocks_mf_law.dat", nested=True)
+    params, fits["mf"] = fit_mos(measure.vector(law, "v(cf_vin,xcf.vd)"),
+                                 measure.vector(law, "v(cf_vin,cf_vout)"),
+                                 -measure.vector(law, "i(vcf_sd)"), ut)
+    card.update(zip(("isf", "vtf", "nf", "sigf", "thf", "lamf"), params))
+
+    comp = load("blocks_comp.dat")
+    measured = {
+        "vf_v1": measure.vector(comp, "v(xc1.vf)", True),
+        "vf_vin": measure.vector(comp, "v(xc2.vf)", True),
+        "vf_vout": measure.vector(comp, "v(xc3.vf)", True),
+        "i_v1": measure.vector(comp, "i(vc1_v1)", True),
+        "i_vout": measure.vector(comp, "i(vc1_out)", True),
+    }
+    network, fits["gate_network"] = fit_gate_network(freq, measured)
+    card.update(zip(("cm1", "cc", "rb", "cgsf", "cgdf"), network[:5]))
+    card["cm2"] = float(-_at(freq, measure.vector(comp, "i(vc4_vg)", True),
+                             CAP_FREQUENCY).imag / omega_cap)
+
+    # ---- divider and sink ----
+    div = load("blocks_div.dat")
+    card["beta"] = float(measure.vector(div, "v(d1_vfb)", True)[0].real)
+    card["gdiv"] = float(-measure.vector(div, "i(vd1_out)", True)[0].real)
+    drawn = -float(measure.vector(blocks_op, "i(vd1_out)")[0])
+    card["isink"] = drawn - card["gdiv"] * op["vout"]
+
+    for name, value in card.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"card parameter {name} is not finite")
+    return card, fits
+
+
+def card_text(card):
+    lines = [".model carlumo_ldo_model_card carlumo_ldo_model"]
+    lines += [f"+ {name:<7} = {value: .6e}" for name, value in sorted(card.items())]
+    return "\n".join(lines) + "\n"
+
+
+def card_digest(text):
+    """Eight hex digits of the card's SHA-256, as a number that signoff can print."""
+    return int(hashlib.sha256(text.encode()).hexdigest()[:8], 16)
+
+
+# ---------------------------------------------------------------------------
+# Supply rejection
+# ---------------------------------------------------------------------------
+
+def psrr_db(freq, vout, vin, at):
+    return -measure.gain_db_at(freq, vout / vin, at)
+
+
+def read_psrr(folder, prefix, load):
+    """PSRR curve of one load's run, with its operating point held to the window."""
+    folder = Path(folder)
+    op = measure.read_wrdata(folder / f"{prefix}_op_{load}.dat")
+    vout = float(measure.vector(op, "v(vout)")[0])
+    if not VOUT_LOW <= vout <= VOUT_HIGH:
+        raise MeasureError(f"{prefix} at {load}: VOUT {vout:.4f} V lies outside "
+                           f"{VOUT_LOW} to {VOUT_HIGH} V, so it is not regulating")
+    ac = measure.read_wrdata(folder / f"{prefix}_ac_{load}.dat")
+    freq = measure.vector(ac, "frequency")
+    ratio = measure.vector(ac, "v(vout)", True) / measure.vector(ac, "v(vin)", True)
+    return freq, -20 * np.log10(np.abs(ratio))
+
+
+def figures(model, transistors, row_load):
+    """Printed figures from PSRR curves in dB, each a (freq, psrr) pair keyed by load."""
+    at = lambda curve, f: float(np.interp(np.log10(f), np.log10(curve[0]), curve[1]))
+    result = {
+        "psrr_10k_min_db": min(at(curve, 1e4) for curve in model.values()),
+        "psrr_10k_transistor_min_db": min(at(curve, 1e4) for curve in transistors.values()),
+    }
+    for name, frequency in ROW_FREQUENCY.items():
+        result[f"psrr_{name}_err_max_db"] = max(
+            abs(at(model[load], frequency) - at(transistors[load], frequency))
+            for load in transistors)
+    if row_load is not None:
+        if row_load not in transistors or row_load not in model:
+            raise MeasureError(f"row load {row_load} is not among the compared loads")
+        result["psrr_100k_model_db"] = at(model[row_load], 1e5)
+        result["psrr_100k_transistor_db"] = at(transistors[row_load], 1e5)
+        result["psrr_100k_err_db"] = abs(result["psrr_100k_model_db"]
+                                         - result["psrr_100k_transistor_db"])
+    return result
+
+
+def extracted_caps(netlist):
+    """Capacitors inside the extracted carlumo_core of a netlist."""
+    count, inside = 0, False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "carlumo_core"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "cC":
+            count += 1
+    return count
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def _ngspice(folder, deck, outputs):
+    log = folder / (Path(deck).stem + ".log")
+    with open(log, "w") as stream:
+        status = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder,
+                                stdout=stream, stderr=subprocess.STDOUT).returncode
+    text = log.read_text()
+    if status != 0 or "error" in text.lower().replace("reltol", ""):
+        raise MeasureError(f"{deck}: ngspice failed (exit {status}), see {log}")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise MeasureError(f"{deck}: {name} was not written, see {log}")
+
+
+def _oppoint(folder):
+    op = measure.read_wrdata(folder / "regulator_op.dat")
+    names = {"vin": "v(vin)", "vout": "v(vout)", "vref": "v(vref)", "vfb": "v(xdut.vfb)",
+             "v1": "v(xdut.xcore.v1)", "vg": "v(xdut.xcore.vg)", "vbp": "v(xdut.xcore.vbp)",
+             "vbn": "v(xdut.xcore.vbn)"}
+    values = {key: float(measure.vector(op, name)[0]) for key, name in names.items()}
+    if not VOUT_LOW <= values["vout"] <= VOUT_HIGH:
+        raise MeasureError(f"regulator at {REFERENCE_LOAD}: VOUT {values['vout']:.4f} V "
+                           f"is not regulating")
+    return values
+
+
+def run(folder, netlist, header, vdd, temp, cl, row_load):
+    folder = Path(folder)
+    if not OSDI.is_file():
+        raise MeasureError(f"{OSDI} is missing: run make model")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    if Path(header).resolve() != (folder / "header.spice").resolve():
+        shutil.copy(header, folder / "header.spice")
+    if Path(netlist).resolve() != (folder / "cells.spice").resolve():
+        shutil.copy(netlist, folder / "cells.spice")
+    for source in ("spice/carlumo_ldo.spice", "benches/ldo_env.inc",
+                   "benches/model_regulator.sp", "benches/model_blocks.sp",
+                   "benches/model_card.sp"):
+        shutil.copy(ROOT / source, folder)
+    shutil.copy(OSDI, folder)
+
+    # ---- transistors: operating point and supply sweeps ----
+    _ngspice(folder, "model_regulator.sp",
+             ["regulator_op.dat"] + [f"regulator_ac_{load}.dat" for load in COMPARED_LOADS])
+    op = _oppoint(folder)
+
+    # ---- blocks at that operating point ----
+    (folder / "oppoint.inc").write_text(
+        ".param " + " ".join(f"{key}_op={value:.10g}" for key, value in op.items()) + "\n"
+        ".csparam vin_op={vin_op} vbn_op={vbn_op} vout_op={vout_op}\n")
+    _ngspice(folder, "model_blocks.sp", ["blocks_op.dat", "blocks_mf_law.dat"])
+    ut = 8.617333262e-5 * (temp + 273.15)
+    card, fits = card_parameters(folder, op, ut)
+    text = card_text(card)
+    (folder / "card.inc").write_text(text)
+    (folder / "corner.inc").write_text(f".param vdd={vdd:.6g} cl={cl:.6g}\n.temp {temp:.6g}\n")
+
+    # ---- model over the load range ----
+    _ngspice(folder, "model_card.sp", [f"model_ac_{load}.dat" for load in MODEL_LOADS])
+    model = {load: read_psrr(folder, "model", load) for load in MODEL_LOADS}
+    transistors = {load: read_psrr(folder, "regulator", load) for load in COMPARED_LOADS}
+    _write_curves(folder / "model_psrr.dat", model, transistors)
+
+    result = figures(model, transistors, row_load)
+    result["extracted_caps"] = extracted_caps(folder / "cells.spice")
+    result["card_digest"] = card_digest(text)
+    for name, error in fits.items():
+        result[f"fit_{name}_err"] = error
+    return result
+
+
+def _write_curves(path, model, transistors):
+    freq = next(iter(model.values()))[0]
+    columns = [freq]
+    header = ["freq_hz"]
+    for prefix, curves in (("model", model), ("transistor", transistors)):
+        for load, (f, psrr) in curves.items():
+            if len(f) != len(freq) or np.any(f != freq):
+                raise MeasureError(f"{prefix} {load}: frequency grid differs")
+            header.append(f"{prefix}_{load}")
+            columns.append(psrr)
+    rows = np.column_stack(columns)
+    lines = [" ".join(header)] + [" ".join(f"{v:.6e}" for v in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    try:
+        environment = {name: os.environ[f"SIGNOFF_{name}"]
+                       for name in ("DIR", "NETLIST", "HEADER", "VDD", "TEMP", "CL")}
+    except KeyError as missing:
+        print(f"model: {missing.args[0]} is not set; run through signoff", file=sys.stderr)
+        return 2
+    row_load = os.environ.get("SIGNOFF_ILOAD") or None
+    try:
+        result = run(environment["DIR"], environment["NETLIST"], environment["HEADER"],
+                     float(environment["VDD"]), float(environment["TEMP"]),
+                     spice_number(environment["CL"]), row_load)
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

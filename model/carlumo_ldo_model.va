@@ -1,0 +1,150 @@
+// ---------------------------------------------------------------------------
+// carlumo_ldo_model.va -- behavioural model of the Carlumo regulator
+// ---------------------------------------------------------------------------
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module carlumo_ldo_model(VIN, VOUT, VREF, VSS);
+    inout VIN, VOUT, VREF, VSS;
+    electrical VIN, VOUT, VREF, VSS;
+    electrical V1, VG, VF;
+
+    // ---- Operating point of the card ----
+    parameter real vin0   = 1.8;
+    parameter real vref0  = 0.5;
+    parameter real vfb0   = 0.5;
+    parameter real v10    = 0.6;
+    parameter real vdiode = 0.6;          // VIN less the diode of Mf
+
+    // ---- First stage ----
+    parameter real gm1 = 20e-6;
+    parameter real gcm = 0.0;
+    parameter real go1 = 10e-9;
+    parameter real c1  = 50e-15;
+
+    // ---- Second stage: mirror from VIN, sink to VSS ----
+    parameter real im2  = 2e-6;           // mirror current at v10
+    parameter real gm2  = 40e-6;
+    parameter real vm2  = 0.1;
+    parameter real lm2  = 0.1;
+    parameter real is2  = 2e-6;
+    parameter real vs2  = 0.1;
+    parameter real ls2  = 0.05;
+    parameter real cgin = 10e-15;         // VG to VIN, besides the pass device
+    parameter real cgss = 10e-15;         // VG to VSS
+
+    // ---- Pass device ----
+    parameter real isp  = 1e-3;
+    parameter real vtp  = 0.5;
+    parameter real np   = 1.3;
+    parameter real sigp = 0.0;
+    parameter real thp  = 0.0;
+    parameter real lamp = 0.0;
+    parameter real cgs  = 1e-12;
+    parameter real cgd  = 0.1e-12;
+    parameter real cdb  = 0.1e-12;
+
+    // ---- Feedforward device Mf and its gate network ----
+    parameter real isf  = 1e-4;
+    parameter real vtf  = 0.5;
+    parameter real nf   = 1.3;
+    parameter real sigf = 0.0;
+    parameter real thf  = 0.0;
+    parameter real lamf = 0.0;
+    parameter real cc   = 1.8e-12;
+    parameter real rb   = 1.2e6;
+    parameter real cgsf = 0.3e-12;
+    parameter real cgdf = 0.05e-12;
+
+    // ---- Miller capacitors ----
+    parameter real cm1 = 6.7e-12;
+    parameter real cm2 = 5e-12;
+
+    // ---- Divider and minimum-load sink ----
+    parameter real beta  = 5.0 / 13.0;
+    parameter real gdiv  = 4e-6;
+    parameter real isink = 44e-6;
+
+    // ---- Rail clamps of V1 and VG ----
+    parameter real gclamp = 1e-3;
+    parameter real vclamp = 0.02;
+
+    real ut, vin, vout, vfb, vsg, vsd, vsgf, ip, ifw, imir, isnk;
+
+    analog function real soft;
+        input x;
+        real x;
+        begin
+            if (x > 40)
+                soft = x;
+            else
+                soft = ln(1 + exp(x));
+        end
+    endfunction
+
+    // EKV interpolation of one MOSFET with source on bulk: weak to strong inversion,
+    // triode to saturation, with drain-induced lowering, mobility loss and length modulation.
+    // The modulation takes a rounded |VDS|, so that a reversed device keeps its sign.
+    analog function real mos;
+        input vgs, vds, is, vt, n, sig, th, lam, ut;
+        real vgs, vds, is, vt, n, sig, th, lam, ut;
+        real vp, forward, reverse;
+        begin
+            vp      = (vgs - vt + sig * vds) / n;
+            forward = soft(vp / (2 * ut));
+            reverse = soft((vp - vds) / (2 * ut));
+            mos = is * (forward * forward - reverse * reverse)
+                  / (1 + th * 2 * ut * forward) * (1 + lam * sqrt(vds * vds + 1e-4));
+        end
+    endfunction
+
+    // current into a node beyond a rail, smooth at the rail
+    analog function real clamp;
+        input v, low, high, g, width;
+        real v, low, high, g, width;
+        begin
+            clamp = g * width * (soft((v - high) / width) - soft((low - v) / width));
+        end
+    endfunction
+
+    analog begin
+        ut   = $vt;
+        vin  = V(VIN, VSS);
+        vout = V(VOUT, VSS);
+        vfb  = beta * vout;
+
+        // ---- First stage at V1 ----
+        I(V1, VSS) <+ -gm1 * ((vfb - vfb0) - (V(VREF, VSS) - vref0)) - gcm * (vin - vin0)
+                      + go1 * (V(V1, VSS) - v10) + c1 * ddt(V(V1, VSS));
+        I(V1, VOUT) <+ cm1 * ddt(V(V1, VOUT));
+        I(V1, VF)   <+ cc * ddt(V(V1, VF));
+        I(V1, VSS)  <+ clamp(V(V1, VSS), 0, vin, gclamp, vclamp);
+
+        // ---- Gate network of Mf ----
+        I(VF, VSS)  <+ (V(VF, VSS) - (vin - vdiode)) / rb;
+        I(VF, VIN)  <+ cgsf * ddt(V(VF, VIN));
+        I(VF, VOUT) <+ cgdf * ddt(V(VF, VOUT));
+
+        // ---- Second stage at VG ----
+        imir = (im2 + gm2 * (V(V1, VSS) - v10)) * tanh(V(VIN, VG) / vm2) * (1 + lm2 * V(VIN, VG));
+        isnk = is2 * tanh(V(VG, VSS) / vs2) * (1 + ls2 * V(VG, VSS));
+        I(VIN, VG)  <+ imir;
+        I(VG, VSS)  <+ isnk;
+        I(VG, VIN)  <+ (cgs + cgin) * ddt(V(VG, VIN));
+        I(VG, VOUT) <+ (cm2 + cgd) * ddt(V(VG, VOUT));
+        I(VG, VSS)  <+ cgss * ddt(V(VG, VSS));
+        I(VG, VSS)  <+ clamp(V(VG, VSS), 0, vin, gclamp, vclamp);
+
+        // ---- Pass device and Mf into VOUT ----
+        vsg  = V(VIN, VG);
+        vsd  = V(VIN, VOUT);
+        vsgf = V(VIN, VF);
+        ip   = mos(vsg, vsd, isp, vtp, np, sigp, thp, lamp, ut);
+        ifw  = mos(vsgf, vsd, isf, vtf, nf, sigf, thf, lamf, ut);
+        I(VIN, VOUT) <+ ip + ifw + cdb * ddt(V(VIN, VOUT));
+
+        // ---- Divider and minimum-load sink ----
+        I(VOUT, VSS) <+ gdiv * vout + isink;
+    end
+endmodule

@@ -1,0 +1,158 @@
+# ---------------------------------------------------------------------------
+# test_model.py -- model card fits and model figures
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from carlumo import model
+from carlumo.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+UT = 0.02585
+
+
+# ---------------------------------------------------------------------------
+# Values and laws
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, value", [("50u", 50e-6), ("1.5m", 1.5e-3), ("100p", 1e-10),
+                                         ("2meg", 2e6), ("0.5", 0.5)])
+def test_spice_number(text, value):
+    assert model.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "5x", "m5"])
+def test_spice_number_garbled(text):
+    with pytest.raises(MeasureError):
+        model.spice_number(text)
+
+
+def test_mos_law_reverses_with_the_drain():
+    params = (1e-3, 0.5, 1.3, 0.05, 0.5, 2.0)
+    forward = model.mos_law(params, 1.2, 0.6, UT)
+    reverse = model.mos_law(params, 1.2 - 0.6, -0.6, UT)
+    assert forward > 0
+    assert reverse < 0
+
+
+def test_mos_fit_gives_the_small_signal_back():
+    truth = (2e-3, 0.55, 1.4, 0.06, 0.8, 0.3)
+    vgs, vds = np.meshgrid(np.arange(0.3, 1.6, 0.05), np.arange(0.05, 0.8, 0.05))
+    current = model.mos_law(truth, vgs.ravel(), vds.ravel(), UT)
+    params, error = model.fit_mos(vgs.ravel(), vds.ravel(), current, UT)
+    assert error < 1e-3
+
+    for point in [(0.7, 0.3), (1.2, 0.5)]:
+        step = 1e-4
+        for axis in range(2):
+            shift = np.array(point) + step * np.eye(2)[axis]
+            slope = lambda p: (model.mos_law(p, *shift, UT) - model.mos_law(p, *point, UT)) / step
+            assert slope(params) == pytest.approx(slope(truth), rel=0.02)
+
+
+def test_tanh_fit():
+    v = np.linspace(0, 1.5, 60)
+    current = model.tanh_law((3e-6, 0.12, 0.08), v)
+    params, error = model.fit_tanh(v, current)
+    assert params == pytest.approx((3e-6, 0.12, 0.08), rel=1e-3)
+    assert error < 1e-6
+
+
+def test_fits_refuse_short_sweeps():
+    with pytest.raises(MeasureError):
+        model.fit_tanh(np.linspace(0, 1, 5), np.linspace(0, 1e-6, 5))
+    with pytest.raises(MeasureError):
+        model.fit_mos(np.ones(5), np.ones(5), np.ones(5), UT)
+
+
+def test_gate_network_fit():
+    truth = (6.7e-12, 1.8e-12, 1.2e6, 0.35e-12, 0.04e-12, 430e-6)
+    freq = np.logspace(2, 7, 51)
+    measured = model.gate_network(truth, 2 * np.pi * freq)
+    params, error = model.fit_gate_network(freq, measured)
+    assert params == pytest.approx(truth, rel=1e-3)
+    assert error < 1e-6
+
+
+def test_gate_network_needs_every_response():
+    freq = np.logspace(2, 7, 51)
+    measured = model.gate_network((6.7e-12, 1.8e-12, 1.2e6, 0.35e-12, 0.04e-12, 4e-4),
+                                  2 * np.pi * freq)
+    del measured["vf_vin"]
+    with pytest.raises(MeasureError):
+        model.fit_gate_network(freq, measured)
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def flat(level_10k, level_100k):
+    freq = np.logspace(3, 7, 161)
+    return freq, np.interp(np.log10(freq), [3, 4, 5, 7], [level_10k, level_10k, level_100k, 0])
+
+
+def test_figures_pick_the_worst_load():
+    model_curves = {"50u": flat(45, 25), "150u": flat(41, 24), "500u": flat(44, 26),
+                    "1.5m": flat(46, 26), "5m": flat(43, 22)}
+    transistors = {"50u": flat(44, 24.5), "500u": flat(44.5, 27), "5m": flat(41, 26)}
+    result = model.figures(model_curves, transistors, "5m")
+    assert result["psrr_10k_min_db"] == pytest.approx(41)
+    assert result["psrr_10k_transistor_min_db"] == pytest.approx(41)
+    assert result["psrr_10k_err_max_db"] == pytest.approx(2)
+    assert result["psrr_100k_err_max_db"] == pytest.approx(4)
+    assert result["psrr_100k_err_db"] == pytest.approx(4)
+    assert model.figures(model_curves, transistors, "50u")["psrr_100k_err_db"] == pytest.approx(0.5)
+
+
+def test_figures_take_the_absolute_error():
+    low = {"50u": flat(40, 20), "500u": flat(40, 20), "5m": flat(40, 20)}
+    high = {"50u": flat(42, 23), "500u": flat(42, 23), "5m": flat(42, 23)}
+    one = model.figures(low, high, "5m")
+    other = model.figures(high, low, "5m")
+    for name in ("psrr_10k_err_max_db", "psrr_100k_err_max_db", "psrr_100k_err_db"):
+        assert one[name] == pytest.approx(other[name])
+    assert one["psrr_100k_err_db"] == pytest.approx(3)
+
+
+def test_figures_refuse_an_unknown_row_load():
+    curves = {"50u": flat(40, 20), "5m": flat(40, 20)}
+    with pytest.raises(MeasureError):
+        model.figures(curves, curves, "2m")
+
+
+def test_read_psrr():
+    freq, psrr = model.read_psrr(CASES / "model_ok", "model", "5m")
+    assert np.interp(4, np.log10(freq), psrr) == pytest.approx(40, abs=0.01)
+    assert np.interp(5, np.log10(freq), psrr) == pytest.approx(20, abs=0.01)
+
+
+def test_read_psrr_refuses_a_dead_output():
+    with pytest.raises(MeasureError, match="not regulating"):
+        model.read_psrr(CASES / "model_dead", "model", "5m")
+
+
+def test_read_psrr_refuses_a_missing_file():
+    with pytest.raises(MeasureError):
+        model.read_psrr(CASES / "model_ok", "model", "50u")
+
+
+def test_extracted_caps(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt carlumo_core VIN VOUT\nC0 VIN VOUT 1f\nC1 VOUT 0 2f\nXM1 a b c d nfet\n.ends\n"
+        ".subckt carlumo_ea VIN V1\nC9 VIN V1 1f\n.ends\n")
+    assert model.extracted_caps(netlist) == 2
+    netlist.write_text(".subckt carlumo_core VIN VOUT\nXM1 a b c d nfet\n.ends\n")
+    assert model.extracted_caps(netlist) == 0
+
+
+def test_card_digest_follows_the_card():
+    card = {"gm1": 5e-5, "cm1": 6.7e-12}
+    text = model.card_text(card)
+    assert model.card_digest(text) == model.card_digest(model.card_text(dict(card)))
+    assert model.card_digest(text) != model.card_digest(model.card_text({**card, "gm1": 5.1e-5}))
