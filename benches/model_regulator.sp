@@ -20,9 +20,9 @@ set wr_singlescale
 set wr_vecnames
 
 * ---- Operating point at the reference load, 500 uA ----
-save v(vin) v(vout) v(vref) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.xcore.vg) v(xdut.xcore.vbp) v(xdut.xcore.vbn) v(xdut.xcore.xcomp_vd) v(xdut.xcore.xcomp_vf)
+save v(vin) v(vout) v(vref) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.xcore.vg) v(xdut.xcore.vbp) v(xdut.xcore.vbn)
 op
-wrdata regulator_op.dat v(vin) v(vout) v(vref) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.xcore.vg) v(xdut.xcore.vbp) v(xdut.xcore.vbn) v(xdut.xcore.xcomp_vd) v(xdut.xcore.xcomp_vf)
+wrdata regulator_op.dat v(vin) v(vout) v(vref) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.xcore.vg) v(xdut.xcore.vbp) v(xdut.xcore.vbn)
 
 * ---- Supply sweeps at each compared load ----
 save v(vin) v(vout)
