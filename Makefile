@@ -7,8 +7,9 @@ VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 SIGNOFF     ?= signoff
 CONFIGS     := $(wildcard signoff/*.toml)
-RUN_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RUN_CONFIGS := $(filter-out %.limits.toml %.blocks.toml,$(CONFIGS))
 SIM_JOBS    ?= 3
+CORNERS     := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 # a table script that fails must fail the recipe, though tee follows it
 SHELL       := /bin/bash
@@ -76,11 +77,13 @@ test: gds model pytest signoff
 pytest: gmid gds model
 	$(PYTHON) -m pytest -q tests
 
+# One model card serves every load of a corner, so its digest must be alike in each run.
 signoff: gmid gds model
 	@set -e; for config in $(RUN_CONFIGS); do \
 	    echo "==== signoff run $$config"; \
 	    $(SIGNOFF) run $$config; \
 	done
+	$(PYTHON) -m carlumo.runs --corners $(CORNERS) digests build/signoff/carlumo
 
 # ---- Feedforward ablation: the loop with and without Mf ----
 # The copy without Mf is a record, not a planted fault: it drops the one line of XMF. Both runs

@@ -69,11 +69,12 @@ def split_case(run, corners):
     raise RunError(f"run {run} starts with none of the corners {', '.join(corners)}")
 
 
-def bench_runs(folder, bench, corners):
+def bench_runs(folder, bench, corners, log_name="post.log"):
     """Every run of one bench under a signoff sim output folder, in corner order.
 
     Returns (corner, conditions, figures, reason) tuples. A run without figures has its reason:
-    the post script's notes, or the missing post.log of a simulation that failed.
+    the post script's notes, or the missing log of a simulation that failed. A command bench
+    prints its figures into command.log.
     """
     base = Path(folder) / "spec" / bench
     if not base.is_dir():
@@ -81,9 +82,9 @@ def bench_runs(folder, bench, corners):
     runs = []
     for run in sorted(path for path in base.iterdir() if path.is_dir()):
         corner, conditions = split_case(run.name, corners)
-        log = run / "post.log"
+        log = run / log_name
         if not log.exists():
-            runs.append((corner, conditions, {}, f"no post.log, see {run / 'run.log'}"))
+            runs.append((corner, conditions, {}, f"no {log_name}, see {run / 'run.log'}"))
             continue
         figures, notes = read_figures(log)
         runs.append((corner, conditions, figures, "; ".join(notes) if not figures else ""))
@@ -154,6 +155,26 @@ def compare_table(with_folder, without_folder, bench, corners, names):
     return rows, missing
 
 
+def card_digests(folder, corners):
+    """Rows of the model card's digest at each corner, which every load's run must share."""
+    digests = {}
+    for corner, conditions, figures, reason in bench_runs(folder, "model", corners,
+                                                          "command.log"):
+        if "card_digest" not in figures:
+            raise RunError(f"model {corner} {conditions}: no card digest ({reason or 'not printed'})")
+        digests.setdefault(corner, {})[conditions or "-"] = int(figures["card_digest"])
+    rows = []
+    for corner in corners:
+        if corner not in digests:
+            raise RunError(f"model: no run at {corner}")
+        cases = digests[corner]
+        if len(set(cases.values())) != 1:
+            raise RunError(f"model {corner}: the card differs between runs: "
+                           + ", ".join(f"{case} {value:08x}" for case, value in cases.items()))
+        rows.append([corner, f"{next(iter(cases.values())):08x}", ", ".join(cases)])
+    return rows
+
+
 # ---------------------------------------------------------------------------
 # Command line
 # ---------------------------------------------------------------------------
@@ -173,6 +194,9 @@ def main(argv=None):
     compare.add_argument("with_folder")
     compare.add_argument("without_folder")
 
+    digests = commands.add_parser("digests", help="the model card of each corner, alike in every run")
+    digests.add_argument("folder")
+
     args = parser.parse_args(argv)
     corners = args.corners.split(",")
     try:
@@ -187,6 +211,8 @@ def main(argv=None):
                 missing += lost
                 print(simple_table(["bench", "corner", "case"] + names, rows))
                 print()
+        elif args.command == "digests":
+            print(simple_table(["corner", "card digest", "runs"], card_digests(args.folder, corners)))
         else:
             names = args.figures.split(",")
             rows, missing = compare_table(args.with_folder, args.without_folder, args.bench,

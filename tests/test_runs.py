@@ -128,3 +128,24 @@ def test_command_prints_a_table(capsys):
 def test_command_with_a_bad_part_fails(capsys):
     assert runs.main(["--corners", "tt", "table", "build/nothing"]) == 1
     assert "FOLDER:BENCH:FIGURES" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Model card digests
+# ---------------------------------------------------------------------------
+
+def test_card_digest_alike_in_every_run():
+    rows = runs.card_digests(CASES / "cards", ["tt", "ss_cold"])
+    assert rows[0][:2] == ["tt", f"{1555000001:08x}"]
+    assert rows[1][:2] == ["ss_cold", f"{4240860074:08x}"]
+    assert rows[0][2].count("iload") == 2
+
+
+def test_card_digest_that_differs_fails():
+    with pytest.raises(RunError, match="ss_cold: the card differs"):
+        runs.card_digests(CASES / "cards_differ", ["tt", "ss_cold"])
+
+
+def test_card_digest_of_a_missing_corner_fails():
+    with pytest.raises(RunError, match="no run at ff_hot"):
+        runs.card_digests(CASES / "cards", ["tt", "ss_cold", "ff_hot"])
