@@ -32,6 +32,9 @@ FIT_ZEROS      = 4
 FIT_POLES      = 6
 FIT_ERROR      = 0.15       # largest error of the fit, relative to |T|
 K_FREQUENCY    = 1e4        # Hz, where VG over VIN is read with the loop open
+DIVIDER_RATIO  = 13 / 5     # VOUT over VFB of an exact 8 : 5 divider
+SERVO_ERROR    = 1e-3       # V, largest VG error left by the offset servo
+SERVO_QUIET    = 10e-6      # V, largest drift of the servoed input over the quiet span
 
 
 def _load(folder, name):
@@ -50,9 +53,20 @@ def _operating_point(folder, name):
     return _regulating(float(measure.vector(columns, "v(vout)")[0]), "operating-point VOUT")
 
 
+def _means(columns, names, start, stop):
+    t = measure.vector(columns, "time")
+    return [measure.window_mean(t, measure.vector(columns, name), start, stop) for name in names]
+
+
 def _until(t, values, stop):
     keep = t <= stop
     return t[keep], values[keep]
+
+
+def _regulated_until(t, vout, stop):
+    kept_t, kept_vout = _until(t, vout, stop)
+    return measure.settled_final(kept_t, kept_vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE,
+                                 VOUT_LOW, VOUT_HIGH)
 
 
 # ---------------------------------------------------------------------------
@@ -180,12 +194,9 @@ def loadstep(folder):
     rise, _ = measure.edge_span(t, load, "rise")
     fall, _ = measure.edge_span(t, load, "fall", after=rise)
 
-    light_t, light_vout = _until(t, vout, rise)
-    before = measure.settled_final(light_t, light_vout, FINAL_SPAN, QUIET_SPAN,
-                                   SETTLE_SHARE, VOUT_LOW, VOUT_HIGH)
+    before = _regulated_until(t, vout, rise)
+    final = _regulated_until(t, vout, fall)
     heavy_t, heavy_vout = _until(t, vout, fall)
-    final = measure.settled_final(heavy_t, heavy_vout, FINAL_SPAN, QUIET_SPAN,
-                                  SETTLE_SHARE, VOUT_LOW, VOUT_HIGH)
 
     lowest, rise_highest = measure.window_extremes(t, vout, rise, fall)
     _, fall_highest = measure.window_extremes(t, vout, fall, t[-1])
@@ -300,6 +311,56 @@ def biasstart(folder):
     return {"settle_us": settle * 1e6, "i_on_ua": on * 1e6, "i_final_ua": final * 1e6}
 
 
+def budget(folder):
+    columns = _load(folder, "budget.dat")
+    t = measure.vector(columns, "time")
+    vout = measure.vector(columns, "v(vout)")
+    load = measure.vector(columns, "v(iset)")
+
+    rise, _ = measure.edge_span(t, load, "rise")
+    light = _regulated_until(t, vout, rise)
+    heavy = _regulated_until(t, vout, t[-1])
+
+    vref, vfb, v1 = _means(columns, ("v(vref)", "vfb", "v1"), rise - FINAL_SPAN, rise)
+
+    return {
+        "offset_mv": (vfb - vref) * DIVIDER_RATIO * 1e3,
+        "ratio_mv": vref * (light / vfb - DIVIDER_RATIO) * 1e3,
+        "load_mv": (light - heavy) * 1e3,
+        "vout_50u": light,
+        "vout_5m": heavy,
+        "v1_50u": v1,
+    }
+
+
+def budget_ea(folder):
+    columns = _load(folder, "budget_ea.dat")
+    t = measure.vector(columns, "time")
+    difference = measure.vector(columns, "v(vfb)") - measure.vector(columns, "v(vref)")
+    measure.check_quiet(t, difference, QUIET_SPAN, SERVO_QUIET)
+
+    start = t[-1] - FINAL_SPAN
+    v1, vg, vgset = _means(columns, ("v(v1)", "v(vg)", "v(vgset)"), start, t[-1])
+    if abs(vg - vgset) > SERVO_ERROR:
+        raise MeasureError(f"the servo leaves VG at {vg:.4f} V against {vgset:.4f} V, so V1 "
+                           f"is not at its regulating level")
+
+    offset = measure.window_mean(t, difference, start, t[-1])
+    return {"offset_mv": offset * DIVIDER_RATIO * 1e3, "v1": v1, "vg": vg}
+
+
+def budget_div(folder):
+    columns = _load(folder, "budget_div.dat")
+    t = measure.vector(columns, "time")
+    vout = measure.settled_final(t, measure.vector(columns, "v(vout)"), FINAL_SPAN, QUIET_SPAN,
+                                 SETTLE_SHARE, VOUT_LOW, VOUT_HIGH)
+    vfb = measure.settled_final(t, measure.vector(columns, "v(vfb)"), FINAL_SPAN, QUIET_SPAN,
+                                SETTLE_SHARE)
+    vref, = _means(columns, ("v(vref)",), t[-1] - FINAL_SPAN, t[-1])
+
+    return {"ratio_mv": vref * (vout / vfb - DIVIDER_RATIO) * 1e3, "vfb": vfb}
+
+
 BENCHES = {
     "reg": reg,
     "oppoint": oppoint,
@@ -310,6 +371,9 @@ BENCHES = {
     "startup": startup,
     "iq": iq,
     "biasstart": biasstart,
+    "budget": budget,
+    "budget_ea": budget_ea,
+    "budget_div": budget_div,
 }
 
 

@@ -282,6 +282,42 @@ def test_biasstart_short_window_fails(monkeypatch, capsys):
     fails(monkeypatch, capsys, "biasstart", "biasstart_short", "watches 50 us")
 
 
+def test_budget(monkeypatch, capsys):
+    # VFB sits 0.8 mV above VREF at 50 uA, and VOUT falls from 1.304 V to 1.2995 V at 5 mA
+    figures = passes(monkeypatch, capsys, "budget", "budget_ok")
+    assert figures["offset_mv"] == pytest.approx(0.8e-3 * 13 / 5 * 1e3)
+    assert figures["ratio_mv"] == pytest.approx(0.5 * (1.304 / 0.5008 - 13 / 5) * 1e3, rel=1e-5)
+    assert figures["load_mv"] == pytest.approx(4.5)
+    assert figures["vout_50u"] == pytest.approx(1.304)
+    assert figures["vout_5m"] == pytest.approx(1.2995)
+    assert figures["v1_50u"] == pytest.approx(0.7)
+
+
+def test_budget_dead_output_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "budget", "budget_dead", "outside 1.261 to 1.339")
+
+
+def test_budget_ea(monkeypatch, capsys):
+    # the servo holds VFB 1 mV below VREF
+    figures = passes(monkeypatch, capsys, "budget_ea", "budget_ea_ok")
+    assert figures == pytest.approx({"offset_mv": -2.6, "v1": 0.7, "vg": 0.75})
+
+
+def test_budget_ea_open_servo_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "budget_ea", "budget_ea_open", "servo leaves VG")
+
+
+def test_budget_div(monkeypatch, capsys):
+    figures = passes(monkeypatch, capsys, "budget_div", "budget_div_ok")
+    assert figures["ratio_mv"] == pytest.approx(0.5 * (1.3 / 0.4995 - 13 / 5) * 1e3)
+    assert figures["ratio_mv"] == pytest.approx(1.3013, abs=1e-4)
+    assert figures["vfb"] == pytest.approx(0.4995)
+
+
+def test_budget_div_off_output_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "budget_div", "budget_div_low", "outside 1.261 to 1.339")
+
+
 # ---------------------------------------------------------------------------
 # Damaged or missing inputs
 # ---------------------------------------------------------------------------
