@@ -25,8 +25,9 @@ ABLATION_CORNERS  := tt,ss_cold,ff_hot
 CROSSINGS         := signoff/crossings/carlumo_crossings.toml
 CROSSINGS_OUT     := build/crossings
 CROSSINGS_CORNERS := ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc,ff_hot_low_vin
+BUDGET_VALUES     := build/signoff/carlumo/spec/values.csv
 
-.PHONY: all venv gmid gds png sim test pytest signoff ablation crossings clean
+.PHONY: all venv gmid gds png sim test pytest signoff budget ablation crossings clean
 
 all: gmid gds
 
@@ -73,6 +74,11 @@ signoff: gmid gds
 	    echo "==== signoff run $$config"; \
 	    $(SIGNOFF) run $$config; \
 	done
+
+# ---- Output-error budget of the last sign-off run ----
+# The table is read, never remade: a missing run fails, and make signoff writes one.
+budget: venv
+	$(PYTHON) -m carlumo.budget $(BUDGET_VALUES)
 
 # ---- Feedforward ablation: the loop with and without Mf ----
 # The copy without Mf is a record, not a planted fault: it drops the one line of XMF. Both runs
