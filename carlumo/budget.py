@@ -358,7 +358,9 @@ def report(path, corners, budgets, limits):
         "",
         f"From {count} samples the true sigma lies within {low_bound:.2f} to {high_bound:.2f} "
         f"times the measured one at {CONFIDENCE:.0%} confidence, and the largest deviation of "
-        f"{count} samples from their mean is near {largest:.1f} sigma.",
+        f"{count} samples from their mean is near {largest:.1f} sigma. In a sign-off run the "
+        f"blocks alone draw other devices than the regulator under the same seeds, so they "
+        f"compare with it in mean and sigma, not sample by sample.",
     ]
     if over:
         text += ["", "Over the allowance: " + "; ".join(over) + "."]
