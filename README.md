@@ -130,7 +130,8 @@ Two records are kept outside CI. `make ablation` runs the loop bench with and wi
 feedforward device Mf, and `make crossings` runs the shortest bench of each block at the
 corner crossings of `signoff/crossings/carlumo_crossings.toml`. Their tables are in
 `doc/design_review.rst` and `doc/corner_crossings.rst`. `make png` renews the layout view with
-KLayout's module under `$PYTHON_EXE`.
+KLayout's module under `$PYTHON_EXE`. `make budget` prints the output-error budget of the last
+sign-off run as a Markdown table, described in `doc/error_budget.rst`.
 
 ## 5. Tools
 
@@ -161,4 +162,4 @@ The project is laid out as follows.
 | `carlumo/`           | gm/ID table generator, waveform measurements, bench post-processing |
 | `signoff/`           | sign-off configuration, locked limits and the pending list; `crossings/` holds the configuration of the corner crossings, which CI does not run |
 | `tests/`             | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/`               | design review, layout, corner crossings, the layout view and notes on design failures |
+| `doc/`               | design review, layout, corner crossings, error budget, the layout view and notes on design failures |
