@@ -166,11 +166,19 @@ def edge_span(t, y, direction, after=None):
 
 def plateau_end(t, y):
     """Last sample at which y still sits at its highest level."""
-    t = np.asarray(t, dtype=float)
+    return float(np.asarray(t, dtype=float)[_at_top(y)[-1]])
+
+
+def plateau_start(t, y):
+    """First sample at which y reaches its highest level."""
+    return float(np.asarray(t, dtype=float)[_at_top(y)[0]])
+
+
+def _at_top(y):
     y = np.asarray(y, dtype=float)
     high = float(y.max())
     slack = 1e-6 * max(high - float(y.min()), abs(high))
-    return float(t[np.flatnonzero(y >= high - slack)[-1]])
+    return np.flatnonzero(y >= high - slack)
 
 
 # ---------------------------------------------------------------------------
@@ -411,3 +419,38 @@ def dropout(t, vin, vout, nominal, share=0.01, after=None):
     level = nominal * (1 - share)
     moment = first_crossing(t, vout, level, "fall", after)
     return float(np.interp(moment, t, vin) - np.interp(moment, t, vout))
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+
+def integrated_noise(freq, density):
+    """RMS of a noise density (per root hertz) over its whole sweep.
+
+    The power density is taken as a power law of frequency between points, as
+    ngspice does, so a white or a 1/f density integrates exactly.
+    """
+    freq = np.asarray(freq, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if freq.size < 2 or np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies are not a positive rising sweep")
+    if np.any(power <= 0):
+        raise MeasureError("the noise density is zero or negative at some frequency")
+
+    ratio = freq[1:] / freq[:-1]
+    slope = np.log(power[1:] / power[:-1]) / np.log(ratio)
+    rising = slope + 1
+    flat = np.abs(rising) < 1e-9
+    safe = np.where(flat, 1.0, rising)
+    pieces = np.where(flat, power[:-1] * freq[:-1] * np.log(ratio),
+                      power[:-1] * freq[:-1] * (ratio ** safe - 1) / safe)
+    return float(math.sqrt(pieces.sum()))
+
+
+def density_at(freq, density, at):
+    """A noise density at one frequency, interpolated in log f and log density."""
+    freq = np.asarray(freq, dtype=float)
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:.3g} Hz lies outside the sweep")
+    return float(10 ** np.interp(math.log10(at), np.log10(freq), np.log10(density)))

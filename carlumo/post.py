@@ -3,13 +3,14 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from carlumo import measure
+from carlumo import measure, noise
 from carlumo.measure import MeasureError
 
 # ---- Regulation window and windows of the transient benches ----
@@ -27,6 +28,14 @@ BIAS_WINDOW    = 60e-6      # s, least run after the ramp: a dead core's lower b
 BIAS_LEAST     = 1e-6       # A, least current of a unit copy of a running core
 STARTUP_WINDOW = 60e-6      # s, least run after the ramp starts: a dead output's lower
                             # bound must exceed the 50 us of the start-up row
+LINE_TOP       = 1.98       # V, levels of the line step and the dropout curve
+LINE_LOW       = 1.6        # V
+DROPOUT_FROM   = 1.8        # V, source level of the nominal output
+NOISE_LOW      = 10.0       # Hz, band of the integrated output noise
+NOISE_HIGH     = 1e6        # Hz
+NOISE_SUM      = 0.02       # integral against ngspice's own, share
+CORE_PATH      = "xdut.xcore."
+POLY_BLOCKS    = {"divider": "VOUT", "bias": "VIN"}
 FIT_TOP        = 10e6       # Hz, top of the band of the pole-zero fit
 FIT_ZEROS      = 4
 FIT_POLES      = 6
@@ -143,7 +152,8 @@ def psrr(folder):
     }
 
 
-def _dropout_run(folder, name):
+def _sweep(folder, name):
+    """A falling input sweep: its vectors, the start of the fall and the output before it."""
     columns = _load(folder, name)
     t = measure.vector(columns, "time")
     source = measure.vector(columns, "v(vsrc)")
@@ -152,14 +162,22 @@ def _dropout_run(folder, name):
 
     fall = measure.plateau_end(t, source)
     before_t, before_vout = _until(t, vout, fall)
-    nominal = measure.settled_final(before_t, before_vout, FINAL_SPAN, QUIET_SPAN,
-                                    DROPOUT_SHARE, VOUT_LOW, VOUT_HIGH)
+    top = measure.settled_final(before_t, before_vout, FINAL_SPAN, QUIET_SPAN,
+                                DROPOUT_SHARE, VOUT_LOW, VOUT_HIGH)
+    return t, source, vin, vout, fall, top
+
+
+def _dropout_mv(name, t, vin, vout, nominal, fall):
     try:
-        value = measure.dropout(t, vin, vout, nominal, DROPOUT_SHARE, after=fall)
+        return measure.dropout(t, vin, vout, nominal, DROPOUT_SHARE, after=fall) * 1e3
     except MeasureError:
         raise MeasureError(f"{name}: VOUT never falls {DROPOUT_SHARE:.0%} below "
                            f"{nominal:.4f} V") from None
-    return value * 1e3, nominal
+
+
+def _dropout_run(folder, name):
+    t, _, vin, vout, fall, nominal = _sweep(folder, name)
+    return _dropout_mv(name, t, vin, vout, nominal, fall), nominal
 
 
 def dropout(folder):
@@ -300,6 +318,133 @@ def biasstart(folder):
     return {"settle_us": settle * 1e6, "i_on_ua": on * 1e6, "i_final_ua": final * 1e6}
 
 
+# ---------------------------------------------------------------------------
+# Datasheet curves
+# ---------------------------------------------------------------------------
+
+def _line_step(folder):
+    columns = _load(folder, "curves_line.dat")
+    t = measure.vector(columns, "time")
+    source = measure.vector(columns, "v(vsrc)")
+    vout = measure.vector(columns, "v(vout)")
+
+    top = measure.plateau_start(t, source)
+    fall, _ = measure.edge_span(t[t >= top], source[t >= top], "fall")
+    rise, _ = measure.edge_span(t[t >= top], source[t >= top], "rise", after=fall)
+
+    figures = {}
+    for edge, start, stop in (("fall", fall, rise), ("rise", rise, t[-1])):
+        before_t, before_vout = _until(t, vout, start)
+        before = measure.settled_final(before_t, before_vout, FINAL_SPAN, QUIET_SPAN,
+                                       SETTLE_SHARE, VOUT_LOW, VOUT_HIGH)
+        after = (t >= start) & (t <= stop)
+        final = measure.settled_final(t[after], vout[after], FINAL_SPAN, QUIET_SPAN,
+                                      SETTLE_SHARE, VOUT_LOW, VOUT_HIGH)
+        lowest, highest = measure.window_extremes(t, vout, start, stop)
+        recover = measure.settling_time(t[after], vout[after], final, SETTLE_SHARE * final, start)
+        figures[f"line_{edge}_dip_mv"] = (before - lowest) * 1e3
+        figures[f"line_{edge}_peak_mv"] = (highest - before) * 1e3
+        figures[f"line_{edge}_recover_us"] = recover * 1e6
+        if edge == "fall":
+            figures["line_fall_dip_pct"] = (before - lowest) / before * 100
+    return figures
+
+
+def _power_up(folder, load):
+    columns = _load(folder, f"curves_powerup_{load}.dat")
+    t = measure.vector(columns, "time")
+    vout = measure.vector(columns, "v(vout)")
+
+    ramp_start, _ = measure.edge_span(t, measure.vector(columns, "v(vsrc)"), "rise")
+    final = measure.settled_final(t, vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE,
+                                  VOUT_LOW, VOUT_HIGH)
+    _, highest = measure.window_extremes(t, vout, t[0], t[-1])
+    settle = measure.settling_time(t, vout, final, SETTLE_SHARE * final, ramp_start)
+    return {
+        f"noload_{load}_peak_v": highest,
+        f"noload_{load}_peak_pct": (highest - final) / final * 100,
+        f"noload_{load}_settle_us": settle * 1e6,
+    }
+
+
+def _dropout_curve(folder):
+    name = "curves_dropout.dat"
+    t, source, vin, vout, fall, top = _sweep(folder, name)
+
+    # nominal is the output at a 1.8 V source, read on the way down
+    at = {}
+    for level in (DROPOUT_FROM, LINE_LOW):
+        moment = measure.first_crossing(t, source, level, "fall", after=fall)
+        at[level] = _regulating(float(np.interp(moment, t, vout)),
+                                f"VOUT at a {level} V source")
+    return {
+        "sweep_dropout_mv": _dropout_mv(name, t, vin, vout, at[DROPOUT_FROM], fall),
+        "sweep_vout_nom": at[DROPOUT_FROM],
+        "line_reg_mv_v": (top - at[LINE_LOW]) / (LINE_TOP - LINE_LOW) * 1e3,
+    }
+
+
+def _noise(folder):
+    _operating_point(folder, "curves_noise_op.dat")
+    columns = _load(folder, "curves_noise.dat")
+    freq = measure.vector(columns, "frequency")
+    density = measure.vector(columns, "onoise_spectrum")
+    if not (math.isclose(freq[0], NOISE_LOW, rel_tol=1e-3)
+            and math.isclose(freq[-1], NOISE_HIGH, rel_tol=1e-3)):
+        raise MeasureError(f"the noise sweep runs from {freq[0]:.4g} to {freq[-1]:.4g} Hz, "
+                           f"not {NOISE_LOW:.4g} to {NOISE_HIGH:.4g} Hz")
+    total = measure.integrated_noise(freq, density)
+
+    totals = noise.read_totals(Path(folder) / "curves_noise_total.txt")
+    reported, devices = noise.device_noise(totals)
+    if abs(total - reported) > NOISE_SUM * reported:
+        raise MeasureError(f"the density integrates to {total * 1e6:.4g} uV rms, ngspice "
+                           f"reports {reported * 1e6:.4g} uV rms")
+
+    netlist = Path(folder) / "cells.spice"
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise MeasureError(f"{netlist.name}: cannot be read ({error.strerror or error})") from None
+    groups = noise.poly_groups(text, "carlumo_core", POLY_BLOCKS)
+
+    power = {"poly": 0.0, "ldo": 0.0, **{group: 0.0 for group in POLY_BLOCKS}}
+    for device, value in devices.items():
+        path = noise.instance_path(device)
+        if not path.startswith(CORE_PATH):
+            continue
+        power["ldo"] += value ** 2
+        inner = path[len(CORE_PATH):]
+        owners = [group for leaf, group in groups.items() if inner.startswith(leaf + ".")]
+        if owners:
+            power["poly"] += value ** 2
+            if owners[0] in POLY_BLOCKS:
+                power[owners[0]] += value ** 2
+    for group in POLY_BLOCKS:
+        if power[group] <= 0:
+            raise MeasureError(f"the poly resistors of the {group} make no noise")
+
+    figures = {
+        "noise_uv": total * 1e6,
+        "noise_ldo_uv": math.sqrt(power["ldo"]) * 1e6,
+        "noise_1k_nv": measure.density_at(freq, density, 1e3) * 1e9,
+        "noise_100k_nv": measure.density_at(freq, density, 1e5) * 1e9,
+        "poly_share_pct": power["poly"] / reported ** 2 * 100,
+    }
+    for group in POLY_BLOCKS:
+        figures[f"{group}_share_pct"] = power[group] / reported ** 2 * 100
+    return figures
+
+
+def curves(folder):
+    figures = _line_step(folder)
+    for load in ("10p", "100p"):
+        figures.update(_power_up(folder, load))
+    figures.update(_dropout_curve(folder))
+    figures.update(_noise(folder))
+    return figures
+
+
 BENCHES = {
     "reg": reg,
     "oppoint": oppoint,
@@ -310,6 +455,7 @@ BENCHES = {
     "startup": startup,
     "iq": iq,
     "biasstart": biasstart,
+    "curves": curves,
 }
 
 

@@ -124,6 +124,11 @@ def test_plateau_end():
     assert measure.plateau_end(t, [0.0, 1.8, 1.8, 1.2]) == 60.0
 
 
+def test_plateau_start():
+    t = np.array([0.0, 10.0, 60.0, 61.0, 100.0, 101.0])
+    assert measure.plateau_start(t, [0.0, 1.98, 1.98, 1.6, 1.6, 1.98]) == 10.0
+
+
 # ---------------------------------------------------------------------------
 # Settling
 # ---------------------------------------------------------------------------
@@ -493,3 +498,48 @@ def test_dropout_without_crossing_fails():
     t, vin, vout = dropout_sweep(1.0)
     with pytest.raises(MeasureError, match="no fall"):
         measure.dropout(t, vin, vout, 1.3)
+
+
+# ---------------------------------------------------------------------------
+# Noise
+# ---------------------------------------------------------------------------
+
+def test_integrated_white_noise():
+    # 100 nV per root hertz from 10 Hz to 1 MHz
+    freq = np.logspace(1, 6, 21)
+    total = measure.integrated_noise(freq, np.full(freq.size, 100e-9))
+    assert total == pytest.approx(100e-9 * math.sqrt(1e6 - 10), rel=1e-9)
+
+
+def test_integrated_flicker_noise():
+    # 1 uV per root hertz at 1 Hz falling as 1/f: the power is 1e-12 ln(f2/f1)
+    freq = np.logspace(1, 6, 11)
+    total = measure.integrated_noise(freq, 1e-6 / np.sqrt(freq))
+    assert total == pytest.approx(1e-6 * math.sqrt(math.log(1e5)), rel=1e-9)
+
+
+def test_integrated_noise_falling_as_f():
+    # density 1e-4/f: the power is 1e-8 (1/f1 - 1/f2)
+    freq = np.logspace(1, 3, 5)
+    total = measure.integrated_noise(freq, 1e-4 / freq)
+    assert total == pytest.approx(1e-4 * math.sqrt(1 / 10 - 1 / 1000), rel=1e-9)
+
+
+@pytest.mark.parametrize("freq, density, message", [
+    ([10.0, 10.0, 100.0], [1e-8, 1e-8, 1e-8], "rising"),
+    ([10.0, 100.0], [1e-8, 0.0], "zero or negative"),
+    ([10.0], [1e-8], "rising"),
+])
+def test_integrated_noise_of_damaged_sweep_fails(freq, density, message):
+    with pytest.raises(MeasureError, match=message):
+        measure.integrated_noise(freq, density)
+
+
+def test_density_at_interpolates_in_log_log():
+    # 1/f power between decades: sqrt(10) below at the geometric middle
+    freq = np.array([1e2, 1e3])
+    density = np.array([1e-6, 1e-6 / math.sqrt(10)])
+    assert measure.density_at(freq, density, math.sqrt(1e5)) == pytest.approx(
+        1e-6 / 10 ** 0.25, rel=1e-9)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.density_at(freq, density, 1e4)

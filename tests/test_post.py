@@ -282,6 +282,94 @@ def test_biasstart_short_window_fails(monkeypatch, capsys):
     fails(monkeypatch, capsys, "biasstart", "biasstart_short", "watches 50 us")
 
 
+def test_curves(monkeypatch, capsys):
+    # Line step: VOUT 1.300 V before the fall at 60 us, down to 1.150 V, over to 1.320 V and
+    # back to 1.299 V, leaving 1.299 V +- 12.99 mV last at 63.763 us; 1.299 V before the rise
+    # at 100 us, up to 1.339 V, down to 1.280 V and back to 1.3005 V, leaving its band last
+    # at 102.048 us. Power-up: peaks of 1.50 V over 1.300 V and 1.45 V over 1.302 V, each
+    # settling on the way down. Dropout curve: VOUT 1.30041 V at a 1.8 V source, 0.5 mV/V,
+    # 100 mV of headroom below the knee. Noise: 100 nV per root hertz with its 1/f corner at
+    # 10 kHz, 10% of the power from the divider, 1% from the bias resistor, 2% from RB and
+    # 4% from the reference resistor of the bench.
+    power = 1e-14 * ((1e6 - 10) + 1e4 * math.log(1e5))
+    figures = passes(monkeypatch, capsys, "curves", "curves_ok")
+    assert figures == pytest.approx({
+        "line_fall_dip_mv": 150.0,
+        "line_fall_peak_mv": 20.0,
+        "line_fall_recover_us": 3.7629,
+        "line_fall_dip_pct": 150 / 13,
+        "line_rise_dip_mv": 19.0,
+        "line_rise_peak_mv": 40.0,
+        "line_rise_recover_us": 2.0484,
+        "noload_10p_peak_v": 1.50,
+        "noload_10p_peak_pct": 0.2 / 1.3 * 100,
+        "noload_10p_settle_us": 28.7,
+        "noload_100p_peak_v": 1.45,
+        "noload_100p_peak_pct": 0.148 / 1.302 * 100,
+        "noload_100p_settle_us": 30.2405,
+        "sweep_dropout_mv": 100.0,
+        "sweep_vout_nom": 1.30041,
+        "line_reg_mv_v": 0.5,
+        "noise_uv": math.sqrt(power) * 1e6,
+        "noise_ldo_uv": math.sqrt(0.96 * power) * 1e6,
+        "noise_1k_nv": math.sqrt(11e-14) * 1e9,
+        "noise_100k_nv": math.sqrt(1.1e-14) * 1e9,
+        "poly_share_pct": 13.0,
+        "divider_share_pct": 10.0,
+        "bias_share_pct": 1.0,
+    }, rel=1e-4)
+
+
+def curves_copy(tmp_path, name, change):
+    for path in (CASES / "curves_ok").iterdir():
+        shutil.copy(path, tmp_path)
+    path = tmp_path / name
+    path.write_text(change(path.read_text()))
+    return tmp_path
+
+
+def test_curves_quiet_bias_resistor_fails(monkeypatch, capsys, tmp_path):
+    # the bias resistor's power moved to the transistor, so the devices still add up
+    def silence(text):
+        lines = dict(line.split(" = ") for line in text.splitlines())
+        bias = "onoise_total_r.xdut.xcore.x9.x0.rbody"
+        transistor = "onoise_total.m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8"
+        lines[transistor] = f"{math.hypot(float(lines[transistor]), float(lines[bias])):.10e}"
+        lines[bias] = "0.0"
+        return "\n".join(f"{name} = {value}" for name, value in lines.items()) + "\n"
+    folder = curves_copy(tmp_path, "curves_noise_total.txt", silence)
+    fails(monkeypatch, capsys, "curves", folder, "poly resistors of the bias make no noise")
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("curves_noise_total.txt",
+     lambda text: "".join(line for line in text.splitlines(True) if ".x1." not in line),
+     "add up"),
+    ("curves_noise_total.txt", lambda text: text + "Error: no such vector\n", "is not \"name"),
+    ("curves_noise.dat", lambda text: "".join(text.splitlines(True)[:-1]), "not 10 to 1e+06"),
+    ("curves_noise.dat", lambda text: text.replace("e-07 ", "e-06 "), "integrates to"),
+    ("curves_noise_op.dat", lambda text: text.replace("1.30000000e+00", "2.0e-02"),
+     "not regulating"),
+    ("cells.spice", lambda text: text.replace("res_high_po", "res_generic"), "no sky130"),
+    ("curves_powerup_10p.dat", lambda text: text.replace("1.30000000e+00", "1.35000000e+00"),
+     "outside 1.261 to 1.339"),
+    ("curves_line.dat", lambda text: "1.30300000e+00".join(text.rsplit("1.30050000e+00", 1)),
+     "not settled"),
+    ("curves_dropout.dat", lambda text: text.replace("1.09500000e+00", "1.29500000e+00"),
+     "never falls"),
+])
+def test_curves_damaged_run_fails(monkeypatch, capsys, tmp_path, name, change, message):
+    folder = curves_copy(tmp_path, name, change)
+    assert (folder / name).read_text() != (CASES / "curves_ok" / name).read_text()
+    fails(monkeypatch, capsys, "curves", folder, message)
+
+
+def test_curves_missing_netlist_fails(monkeypatch, capsys, tmp_path):
+    folder = curves_copy(tmp_path, "cells.spice", lambda text: text)
+    (folder / "cells.spice").unlink()
+    fails(monkeypatch, capsys, "curves", folder, "cells.spice: cannot be read")
+
+
 # ---------------------------------------------------------------------------
 # Damaged or missing inputs
 # ---------------------------------------------------------------------------
