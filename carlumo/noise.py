@@ -162,7 +162,8 @@ def poly_groups(text, top, groups):
     string, and a string belongs to the group whose net it touches. A string that
     touches none is "other", one that touches two is an error.
     """
-    resistors = [(path, nets[:2]) for path, nets, cell in leaf_instances(read_subcircuits(text), top)
+    leaves = leaf_instances(read_subcircuits(text), top)
+    resistors = [(path, nets[:2]) for path, nets, cell in leaves
                  if cell.startswith(POLY)]
     if not resistors:
         raise MeasureError(f"{top} holds no {POLY} resistor")
