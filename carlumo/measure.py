@@ -16,6 +16,15 @@ class MeasureError(Exception):
 # Waveform files
 # ---------------------------------------------------------------------------
 
+def read_text(path):
+    """A whole text file, or a MeasureError that names it."""
+    path = Path(path)
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path.name}: cannot be read ({error.strerror or error})") from None
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
@@ -23,12 +32,7 @@ def read_wrdata(path):
     returned as one complex array. The first column is the scale.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path.name}: cannot be read ({error.strerror or error})") from None
-
-    lines = [line.split() for line in text.splitlines() if line.strip()]
+    lines = [line.split() for line in read_text(path).splitlines() if line.strip()]
     if not lines:
         raise MeasureError(f"{path.name}: empty")
 

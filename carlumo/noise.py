@@ -6,7 +6,7 @@ import math
 import re
 from pathlib import Path
 
-from carlumo.measure import MeasureError
+from carlumo.measure import MeasureError, read_text
 
 TOTAL      = "onoise_total"
 SUM_ERROR  = 0.01           # devices against the total, share of its power
@@ -20,12 +20,7 @@ VALUE_LINE = re.compile(r"^(\S+) = (\S+)$")
 
 def read_totals(path):
     """The integrated noise of a run, as ngspice prints it: "name = value" lines."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"{path.name}: cannot be read ({error.strerror or error})") from None
-    return read_totals_text(text, path.name)
+    return read_totals_text(read_text(path), Path(path).name)
 
 
 def read_totals_text(text, name="totals"):

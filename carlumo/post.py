@@ -102,8 +102,8 @@ def oppoint(folder):
     }
 
 
-def loop(folder):
-    _operating_point(folder, "loop_op.dat")
+def loop_gain(folder):
+    """Frequencies and loop gain of a loop run, from its two injections."""
     voltage_run = _load(folder, "loop_vinj.dat")
     current_run = _load(folder, "loop_iinj.dat")
     freq = measure.vector(voltage_run, "frequency")
@@ -111,10 +111,23 @@ def loop(folder):
         raise MeasureError("the voltage and current injection runs have different frequencies")
 
     # i(vinj) flows from the amplifier side into the break, i(vsense) on into the divider
-    gain = measure.injected_loop_gain(measure.vector(voltage_run, "v(vfbi)", True),
-                                      measure.vector(voltage_run, "v(vfbo)", True),
-                                      -measure.vector(current_run, "i(vinj)", True),
-                                      measure.vector(current_run, "i(vsense)", True))
+    return freq, measure.injected_loop_gain(measure.vector(voltage_run, "v(vfbi)", True),
+                                            measure.vector(voltage_run, "v(vfbo)", True),
+                                            -measure.vector(current_run, "i(vinj)", True),
+                                            measure.vector(current_run, "i(vsense)", True))
+
+
+def psrr_curve(folder):
+    """Frequencies and PSRR in dB of a psrr run, positive where the supply is rejected."""
+    columns = _load(folder, "psrr_ac.dat")
+    freq = measure.vector(columns, "frequency")
+    ratio = measure.vector(columns, "v(vout)", True) / measure.vector(columns, "v(vin)", True)
+    return freq, -20 * np.log10(np.abs(ratio))
+
+
+def loop(folder):
+    _operating_point(folder, "loop_op.dat")
+    freq, gain = loop_gain(folder)
 
     figures = measure.loop_figures(freq, gain)
     result = {name: figures[name]
@@ -401,11 +414,7 @@ def _noise(folder):
         raise MeasureError(f"the density integrates to {total * 1e6:.4g} uV rms, ngspice "
                            f"reports {reported * 1e6:.4g} uV rms")
 
-    netlist = Path(folder) / "cells.spice"
-    try:
-        text = netlist.read_text()
-    except OSError as error:
-        raise MeasureError(f"{netlist.name}: cannot be read ({error.strerror or error})") from None
+    text = measure.read_text(Path(folder) / "cells.spice")
     groups = noise.poly_groups(text, "carlumo_core", POLY_BLOCKS)
 
     power = {"poly": 0.0, "ldo": 0.0, **{group: 0.0 for group in POLY_BLOCKS}}
