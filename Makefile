@@ -92,8 +92,9 @@ ablation: venv
 	$(PYTHON) -m carlumo.runs --corners $(ABLATION_CORNERS) compare loop pm_deg,gm_db,ugf_hz \
 	    $(ABLATION)/with_mf $(ABLATION_COPY)/build/signoff/loop | tee $(ABLATION)/table.rst
 
-# ---- Corner crossings: each block's shortest bench and the loop ----
-# The benches run on the drawn cells, the device figures of oppoint on the schematic.
+# ---- Corner crossings: every bench of a row, and oppoint ----
+# The benches run on the drawn cells at the conditions of their rows, the device figures of
+# oppoint on the schematic.
 crossings: venv gds
 	rm -rf $(CROSSINGS_OUT)
 	mkdir -p $(CROSSINGS_OUT)
@@ -105,11 +106,26 @@ crossings: venv gds
 	    --out $(CROSSINGS_OUT)/oppoint > $(CROSSINGS_OUT)/oppoint.log
 	$(SIGNOFF) sim $(CROSSINGS) loop -j $(SIM_JOBS) --at iload=50u,5m --at cl=10p,100p \
 	    --out $(CROSSINGS_OUT)/loop > $(CROSSINGS_OUT)/loop.log
+	$(SIGNOFF) sim $(CROSSINGS) psrr -j $(SIM_JOBS) --at iload=5m --at cl=100p \
+	    --out $(CROSSINGS_OUT)/psrr > $(CROSSINGS_OUT)/psrr.log
+	$(SIGNOFF) sim $(CROSSINGS) dropout -j $(SIM_JOBS) --at iload=5m \
+	    --out $(CROSSINGS_OUT)/dropout > $(CROSSINGS_OUT)/dropout.log
+	$(SIGNOFF) sim $(CROSSINGS) loadstep -j $(SIM_JOBS) --at cl=10p \
+	    --out $(CROSSINGS_OUT)/loadstep > $(CROSSINGS_OUT)/loadstep.log
+	$(SIGNOFF) sim $(CROSSINGS) startup -j $(SIM_JOBS) --at iload=50u,5m --at cl=10p,100p \
+	    --out $(CROSSINGS_OUT)/startup > $(CROSSINGS_OUT)/startup.log
+	$(SIGNOFF) sim $(CROSSINGS) iq -j $(SIM_JOBS) --at iload=50u \
+	    --out $(CROSSINGS_OUT)/iq > $(CROSSINGS_OUT)/iq.log
 	$(PYTHON) -m carlumo.runs --corners $(CROSSINGS_CORNERS) table \
 	    $(CROSSINGS_OUT)/biasstart:biasstart:settle_us,i_on_ua,i_final_ua \
 	    $(CROSSINGS_OUT)/reg:reg:vout \
 	    $(CROSSINGS_OUT)/oppoint:oppoint:pass_share,mf_ua,gmp_us,gmf_us,gm2_us \
 	    $(CROSSINGS_OUT)/loop:loop:pm_deg,gm_db,crossings,ugf_hz \
+	    $(CROSSINGS_OUT)/psrr:psrr:psrr_10k_db,psrr_100k_db \
+	    $(CROSSINGS_OUT)/dropout:dropout:dropout_mv,vout_nom \
+	    $(CROSSINGS_OUT)/loadstep:loadstep:undershoot_mv,settle_us,overshoot_mv,fall_settle_us \
+	    $(CROSSINGS_OUT)/startup:startup:settle_us,vout_peak,overshoot_pct,bias_settle_us \
+	    $(CROSSINGS_OUT)/iq:iq:iq_ua \
 	    | tee $(CROSSINGS_OUT)/table.rst
 
 clean:
