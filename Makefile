@@ -25,8 +25,13 @@ ABLATION_CORNERS  := tt,ss_cold,ff_hot
 CROSSINGS         := signoff/crossings/carlumo_crossings.toml
 CROSSINGS_OUT     := build/crossings
 CROSSINGS_CORNERS := ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc,ff_hot_low_vin
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CURVES_OUT        := build/datasheet/curves
+SIGNOFF_VALUES    := build/signoff/carlumo/spec/values.csv
+BUDGET_TABLE      := build/datasheet/budget.md
+STAMP             := $(PYTHON) -m carlumo.datasheet stamp
 
-.PHONY: all venv gmid gds png sim test pytest signoff ablation crossings clean
+.PHONY: all venv gmid gds png sim test pytest signoff ablation crossings datasheet clean
 
 all: gmid gds
 
@@ -127,6 +132,26 @@ crossings: venv gds
 	    $(CROSSINGS_OUT)/startup:startup:settle_us,vout_peak,overshoot_pct,bias_settle_us \
 	    $(CROSSINGS_OUT)/iq:iq:iq_ua \
 	    | tee $(CROSSINGS_OUT)/table.rst
+
+# ---- Datasheet ----
+# Each run is recorded (command, commit, date, digest of the sources) as it starts, and marked
+# finished only once it has passed, so the generator never names a run that failed.
+datasheet: venv gds
+	$(STAMP) signoff -- $(SIGNOFF) run signoff/carlumo.toml -j $(SIM_JOBS)
+	$(SIGNOFF) run signoff/carlumo.toml -j $(SIM_JOBS)
+	$(STAMP) signoff --done
+	$(STAMP) crossings -- make crossings
+	$(MAKE) crossings
+	$(STAMP) crossings --done
+	$(STAMP) curves -- $(SIGNOFF) sim signoff/carlumo.toml curves --corner $(DATASHEET_CORNERS) \
+	    -j $(SIM_JOBS) --out $(CURVES_OUT)
+	$(SIGNOFF) sim signoff/carlumo.toml curves --corner $(DATASHEET_CORNERS) -j $(SIM_JOBS) \
+	    --out $(CURVES_OUT)
+	$(STAMP) curves --done
+	$(STAMP) budget -- $(PYTHON) -m carlumo.budget $(SIGNOFF_VALUES)
+	$(PYTHON) -m carlumo.budget $(SIGNOFF_VALUES) > $(BUDGET_TABLE)
+	$(STAMP) budget --done
+	$(PYTHON) -m carlumo.datasheet write
 
 clean:
 	rm -rf build

@@ -1,0 +1,319 @@
+# ---------------------------------------------------------------------------
+# test_datasheet.py -- datasheet against its sources, and its readers
+# ---------------------------------------------------------------------------
+
+import shutil
+import subprocess
+
+import gdstk
+import numpy as np
+import pytest
+
+from carlumo import datasheet
+from carlumo.datasheet import DatasheetError
+
+ROOT = datasheet.ROOT
+CASES = ROOT / "tests" / "cases"
+
+
+# ---------------------------------------------------------------------------
+# Digest of the sources
+# ---------------------------------------------------------------------------
+
+def test_datasheet_without_digest_fails():
+    with pytest.raises(DatasheetError, match="records no digest"):
+        datasheet.recorded_digest("# Carlumo\n\nsources digest (SHA-256): `abc`\n")
+
+
+def test_digest_follows_every_source(tmp_path):
+    shutil.copytree(ROOT / "spice", tmp_path / "spice")
+    (tmp_path / "layout").mkdir()
+    shutil.copy(ROOT / "layout" / "carlumo_layout.py", tmp_path / "layout")
+    first = datasheet.sources_digest(tmp_path)
+    assert first == datasheet.sources_digest(ROOT)
+
+    layout = tmp_path / "layout" / "carlumo_layout.py"
+    layout.write_text(layout.read_text() + "\n")
+    assert datasheet.sources_digest(tmp_path) != first
+    shutil.copy(ROOT / "layout" / "carlumo_layout.py", layout)
+
+    (tmp_path / "spice" / "carlumo_pass.spice").rename(tmp_path / "spice" / "carlumo_pas.spice")
+    assert datasheet.sources_digest(tmp_path) != first
+
+
+def test_digest_without_sources_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no sources"):
+        datasheet.sources_digest(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Rows and their values
+# ---------------------------------------------------------------------------
+
+WINDOW = {"name": "vout", "min": 1.261, "max": 1.339}
+FLOOR = {"name": "pm", "min": 45}
+CEILING = {"name": "undershoot", "max": 250}
+
+
+@pytest.mark.parametrize("values", [[62.0, 60.0, 65.0], [60.0, 65.0, 62.0]])
+def test_worst_of_floor_in_both_orders(values):
+    assert datasheet.worst(FLOOR, values)[0] == 60.0
+
+
+@pytest.mark.parametrize("values", [[185.0, 82.0], [82.0, 185.0]])
+def test_worst_of_ceiling_in_both_orders(values):
+    assert datasheet.worst(CEILING, values)[0] == 185.0
+
+
+@pytest.mark.parametrize("values", [[1.2874, 1.3136], [1.3136, 1.2874]])
+def test_worst_of_window_is_nearest_bound(values):
+    # 25.4 mV under the top against 26.4 mV over the bottom
+    assert datasheet.worst(WINDOW, values)[0] == 1.3136
+
+
+def test_row_without_limit_fails():
+    with pytest.raises(DatasheetError, match="no limit"):
+        datasheet.worst({"name": "odd"}, [1.0])
+
+
+def test_summary_takes_worst_at_tt():
+    entries = [("tt cl=10p", 66.0, "deg"), ("ss_cold cl=10p", 61.0, "deg"),
+               ("tt cl=100p", 63.0, "deg"), ("ff_hot cl=100p", 70.0, "deg")]
+    assert datasheet.summary(FLOOR, entries) == (61.0, 63.0, 70.0)
+    assert datasheet.summary(FLOOR, entries[1:2]) == (61.0, None, 61.0)
+
+
+def test_conditions_and_limits_in_words():
+    row = {"name": "pm", "min": 45, "stretch": True,
+           "at": {"iload": ["50u", "5m"], "cl": ["10p", "100p"]}}
+    assert datasheet.conditions(row) == "IL 50 uA, 5 mA; CL 10 pF, 100 pF"
+    assert datasheet.limit_text(row) == "at least 45 (stretch)"
+    row = {"name": "v", "min": 1.261, "max": 1.339, "samples": 30, "corners": ["ss_cold"],
+           "at": {"vdd": [1.6, 1.98]}}
+    assert datasheet.conditions(row) == "VIN 1.6 V, 1.98 V; 30 mismatch samples; ss_cold only"
+    assert datasheet.limit_text(row) == "1.261 to 1.339"
+    assert datasheet.conditions({"name": "x", "max": 1}) == "every corner"
+
+
+def test_case_matches_row_conditions():
+    row = {"at": {"iload": ["50u", "5m"], "cl": "100p"}}
+    assert datasheet.case_matches(row, "cl=100p iload=5m")
+    assert not datasheet.case_matches(row, "cl=10p iload=5m")
+    assert datasheet.case_matches(row, "tramp=10u")
+
+
+VALUES = "row,where,value,unit,netlist\npm,tt cl=10p,66.1,deg,configured\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "header"),
+    ("row,where,value\n", "header"),
+    (VALUES + "pm,ss_cold cl=10p,abc,deg,configured\n", "line 3 has no number"),
+    (VALUES + "pm,ss_cold cl=10p,61.0,deg\n", "line 3 has 4 fields"),
+    (VALUES + "pm,ss_cold cl=10p,inf,deg,configured\n", "not finite"),
+    ("row,where,value,unit,netlist\n", "no values"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_values(path)
+
+
+def test_values_read_and_missing(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    assert datasheet.read_values(path) == {"pm": [("tt cl=10p", 66.1, "deg")]}
+    with pytest.raises(DatasheetError, match="cannot be read"):
+        datasheet.read_values(tmp_path / "absent.csv")
+
+
+def crossing_run(root, corner, case, text):
+    folder = root / datasheet.CROSSINGS_OUT / "loop" / "spec" / "loop" / f"{corner}_{case}"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+
+
+@pytest.mark.parametrize("margins", [(60.1, 62.5), (62.5, 60.1)])
+def test_crossing_worst_in_both_orders(tmp_path, margins):
+    crossing_run(tmp_path, "ss_hot_low_rc", "cl_100p_iload_50u", f"pm_deg = {margins[0]}\n")
+    crossing_run(tmp_path, "ff_hot_low_vin", "cl_100p_iload_50u", f"pm_deg = {margins[1]}\n")
+    crossing_run(tmp_path, "ff_hot_low_vin", "cl_1n_iload_50u", "pm_deg = 20\n")
+    row = {"name": "pm", "figure": "loop.pm_deg", "min": 45,
+           "at": {"iload": "50u", "cl": ["10p", "100p"]}}
+    corners = ["ss_hot_low_rc", "ff_hot_low_vin"]
+    (value, corner, case), reason = datasheet.crossing_worst(tmp_path, row, corners)
+    assert value == 60.1 and case == "cl=100p iload=50u" and reason == ""
+    assert corner == ("ss_hot_low_rc" if margins[0] == 60.1 else "ff_hot_low_vin")
+
+
+def test_crossing_without_runs_or_figure(tmp_path):
+    row = {"name": "pm", "figure": "loop.pm_deg", "min": 45}
+    assert datasheet.crossing_worst(tmp_path, row, ["tt"]) == (None,
+                                                                "loop not run at the crossings")
+    sampled = dict(row, samples=30)
+    assert datasheet.crossing_worst(tmp_path, sampled, ["tt"])[0] is None
+    crossing_run(tmp_path, "tt", "cl_100p", "gm_db = 17\n")
+    with pytest.raises(DatasheetError, match="has no pm_deg"):
+        datasheet.crossing_worst(tmp_path, row, ["tt"])
+
+
+# ---------------------------------------------------------------------------
+# Model, budget and run records
+# ---------------------------------------------------------------------------
+
+def test_model_psrr_of_made_up_file():
+    freq, model = datasheet.read_model_psrr(CASES / "datasheet" / "model_psrr.dat")
+    assert list(freq) == [1e3, 1e4, 1e5, 1e6, 1e7]
+    assert list(model) == [46.0, 40.0, 20.0, 4.0, 0.2]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("model_5m", "model_5mA"), "header"),
+    (lambda text: text.replace("20.0 ", "twenty "), "not numeric"),
+    (lambda text: text.replace("1e5 ", "1e2 "), "rising"),
+    (lambda text: text.splitlines()[0] + "\n", "rows do not match"),
+    (lambda text: text + "1e8 1.0 1.0\n", "not numeric|rows do not match"),
+])
+def test_garbled_model_file_fails(tmp_path, change, message):
+    path = tmp_path / "model_psrr.dat"
+    path.write_text(change((CASES / "datasheet" / "model_psrr.dat").read_text()))
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_model_psrr(path)
+
+
+def test_missing_model_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no run of the model bench at tt"):
+        datasheet.model_psrr(tmp_path, "tt")
+    folder = tmp_path / datasheet.SIGNOFF_OUT / "spec" / "model" / "tt_cl_100p_iload_5m"
+    folder.mkdir(parents=True)
+    with pytest.raises(DatasheetError, match="cannot be read"):
+        datasheet.model_psrr(tmp_path, "tt")
+    shutil.copy(CASES / "datasheet" / "model_psrr.dat", folder)
+    assert datasheet.model_psrr(tmp_path, "tt")[1][2] == 20.0
+
+
+def test_missing_budget_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no budget table"):
+        datasheet.budget_table(tmp_path)
+
+
+def test_run_records(tmp_path):
+    with pytest.raises(DatasheetError, match="no record of a finished signoff run"):
+        datasheet.read_stamp(tmp_path, "signoff")
+    with pytest.raises(DatasheetError, match="never started"):
+        datasheet.finish_stamp(tmp_path, "signoff")
+    folder = tmp_path / datasheet.STAMPS
+    folder.mkdir(parents=True)
+    (folder / "signoff").write_text("command: signoff run\ncommit: abc1234\n")
+    with pytest.raises(DatasheetError, match="garbled"):
+        datasheet.read_stamp(tmp_path, "signoff")
+
+
+def test_run_record_lifecycle(tmp_path):
+    shutil.copytree(ROOT / "spice", tmp_path / "spice")
+    (tmp_path / "layout").mkdir()
+    shutil.copy(ROOT / "layout" / "carlumo_layout.py", tmp_path / "layout")
+    git = ["git", "-c", "user.name=ci", "-c", "user.email=ci@localhost"]
+    subprocess.run(["git", "init", "-q"], cwd=tmp_path, check=True)
+    subprocess.run(["git", "add", "."], cwd=tmp_path, check=True)
+    subprocess.run(git + ["commit", "-q", "-m", "sources"], cwd=tmp_path, check=True)
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, check=True,
+                          capture_output=True, text=True).stdout.strip()
+
+    datasheet.start_stamp(tmp_path, "curves", "signoff sim signoff/carlumo.toml curves")
+    with pytest.raises(DatasheetError, match="no record"):
+        datasheet.read_stamp(tmp_path, "curves")
+    datasheet.finish_stamp(tmp_path, "curves")
+    stamp = datasheet.read_stamp(tmp_path, "curves")
+    assert stamp["command"] == "signoff sim signoff/carlumo.toml curves"
+    assert stamp["commit"] == head
+    assert stamp["sources"] == datasheet.sources_digest(ROOT)
+
+    (tmp_path / "layout" / "carlumo_layout.py").write_text("# changed\n")
+    datasheet.start_stamp(tmp_path, "curves", "signoff sim signoff/carlumo.toml curves")
+    datasheet.finish_stamp(tmp_path, "curves")
+    stamp = datasheet.read_stamp(tmp_path, "curves")
+    assert stamp["commit"] == head + "-dirty"
+    assert stamp["sources"] != datasheet.sources_digest(ROOT)
+
+
+# ---------------------------------------------------------------------------
+# Pins from the layout
+# ---------------------------------------------------------------------------
+
+def pin_cell(tmp_path, skip_shape=None):
+    cell = gdstk.Cell("carlumo_ldo")
+    cell.add(gdstk.rectangle((-10, -5), (90, 195), layer=235, datatype=4))
+    for name, layer, centre in (("VIN", 72, (20, 180)), ("VOUT", 72, (5, 170)),
+                                ("VREF", 71, (40, -2)), ("VSS", 71, (60, -2))):
+        if name != skip_shape:
+            cell.add(gdstk.rectangle((centre[0] - 3, centre[1] - 3), (centre[0] + 3, centre[1] + 3),
+                                     layer=layer, datatype=16))
+        cell.add(gdstk.Label(name, centre, layer=layer, texttype=5))
+    library = gdstk.Library()
+    library.add(cell)
+    path = tmp_path / "cell.gds"
+    library.write_gds(str(path))
+    return path
+
+
+def test_pins_from_labels(tmp_path):
+    found, size = datasheet.pins(pin_cell(tmp_path))
+    assert size == pytest.approx((100, 200))
+    assert found["VIN"][0] == "met5"
+    assert found["VIN"][1:] == pytest.approx((30, 185, 6, 6))
+    assert found["VSS"][0] == "met4"
+    assert found["VSS"][1:3] == pytest.approx((70, 3))
+
+
+def test_pin_without_shape_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="VREF has no pin shape"):
+        datasheet.pins(pin_cell(tmp_path, skip_shape="VREF"))
+
+
+def test_missing_layout_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="cannot be read"):
+        datasheet.pins(tmp_path / "absent.gds")
+
+
+@pytest.mark.parametrize("positions, placed", [
+    ([10.0, 15.0, 60.0], [10.0, 32.0, 60.0]),
+    ([15.0, 10.0, 60.0], [32.0, 10.0, 60.0]),
+])
+def test_labels_spread_apart_in_both_orders(positions, placed):
+    assert datasheet.spread_labels(positions, 22.0) == placed
+    assert np.all(np.diff(sorted(datasheet.spread_labels(positions, 22.0))) >= 22.0)
+
+
+# ---------------------------------------------------------------------------
+# PSRR with the model overlaid
+# ---------------------------------------------------------------------------
+
+STAMP = {"command": "signoff run signoff/carlumo.toml", "commit": "abc1234", "date": "2026-12-25",
+         "sources": "0" * 64}
+
+
+def psrr_tree(tmp_path, model):
+    run = tmp_path / datasheet.SIGNOFF_OUT / "spec" / "psrr" / f"tt_{datasheet.PSRR_RUN}"
+    run.mkdir(parents=True)
+    shutil.copy(CASES / "psrr_ok" / "psrr_ac.dat", run)
+    if model:
+        folder = tmp_path / datasheet.SIGNOFF_OUT / "spec" / "model" / "tt_cl_100p_iload_5m"
+        folder.mkdir(parents=True)
+        shutil.copy(CASES / "datasheet" / "model_psrr.dat", folder)
+    return tmp_path
+
+
+def test_psrr_plot_with_model(tmp_path):
+    root = psrr_tree(tmp_path, model=True)
+    path, missing = datasheet.plot_psrr(root, tmp_path, ["tt"], {"signoff": STAMP}, draft=False)
+    assert missing == [] and path.stat().st_size > 1000
+
+
+def test_psrr_plot_without_model_fails(tmp_path):
+    root = psrr_tree(tmp_path, model=False)
+    with pytest.raises(DatasheetError, match="no run of the model bench at tt"):
+        datasheet.plot_psrr(root, tmp_path, ["tt"], {"signoff": STAMP}, draft=False)
+    _, missing = datasheet.plot_psrr(root, tmp_path, ["tt"], {"signoff": STAMP}, draft=True)
+    assert missing == ["tt"]
