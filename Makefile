@@ -26,9 +26,13 @@ ABLATION_CORNERS  := tt,ss_cold,ff_hot
 CROSSINGS         := signoff/crossings/carlumo_crossings.toml
 CROSSINGS_OUT     := build/crossings
 CROSSINGS_CORNERS := ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc,ff_hot_low_vin
-BUDGET_VALUES     := build/signoff/carlumo/spec/values.csv
+DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CURVES_OUT        := build/datasheet/curves
+SIGNOFF_VALUES    := build/signoff/carlumo/spec/values.csv
+BUDGET_TABLE      := build/datasheet/budget.md
+STAMP             := $(PYTHON) -m carlumo.datasheet stamp
 
-.PHONY: all venv gmid gds model png sim test pytest signoff budget ablation crossings clean
+.PHONY: all venv gmid gds model png sim test pytest signoff budget ablation crossings datasheet clean
 
 all: gmid gds model
 
@@ -89,7 +93,7 @@ signoff: gmid gds model
 # ---- Output-error budget of the last sign-off run ----
 # The table is read, never remade: a missing run fails, and make signoff writes one.
 budget: venv
-	$(PYTHON) -m carlumo.budget $(BUDGET_VALUES)
+	$(PYTHON) -m carlumo.budget $(SIGNOFF_VALUES)
 
 # ---- Feedforward ablation: the loop with and without Mf ----
 # The copy without Mf is a record, not a planted fault: it drops the one line of XMF. Both runs
@@ -109,8 +113,9 @@ ablation: venv
 	$(PYTHON) -m carlumo.runs --corners $(ABLATION_CORNERS) compare loop pm_deg,gm_db,ugf_hz \
 	    $(ABLATION)/with_mf $(ABLATION_COPY)/build/signoff/loop | tee $(ABLATION)/table.rst
 
-# ---- Corner crossings: each block's shortest bench and the loop ----
-# The benches run on the drawn cells, the device figures of oppoint on the schematic.
+# ---- Corner crossings: every bench of a row, and oppoint ----
+# The benches run on the drawn cells at the conditions of their rows, the device figures of
+# oppoint on the schematic.
 crossings: venv gds
 	rm -rf $(CROSSINGS_OUT)
 	mkdir -p $(CROSSINGS_OUT)
@@ -122,12 +127,47 @@ crossings: venv gds
 	    --out $(CROSSINGS_OUT)/oppoint > $(CROSSINGS_OUT)/oppoint.log
 	$(SIGNOFF) sim $(CROSSINGS) loop -j $(SIM_JOBS) --at iload=50u,5m --at cl=10p,100p \
 	    --out $(CROSSINGS_OUT)/loop > $(CROSSINGS_OUT)/loop.log
+	$(SIGNOFF) sim $(CROSSINGS) psrr -j $(SIM_JOBS) --at iload=5m --at cl=100p \
+	    --out $(CROSSINGS_OUT)/psrr > $(CROSSINGS_OUT)/psrr.log
+	$(SIGNOFF) sim $(CROSSINGS) dropout -j $(SIM_JOBS) --at iload=5m \
+	    --out $(CROSSINGS_OUT)/dropout > $(CROSSINGS_OUT)/dropout.log
+	$(SIGNOFF) sim $(CROSSINGS) loadstep -j $(SIM_JOBS) --at cl=10p \
+	    --out $(CROSSINGS_OUT)/loadstep > $(CROSSINGS_OUT)/loadstep.log
+	$(SIGNOFF) sim $(CROSSINGS) startup -j $(SIM_JOBS) --at iload=50u,5m --at cl=10p,100p \
+	    --out $(CROSSINGS_OUT)/startup > $(CROSSINGS_OUT)/startup.log
+	$(SIGNOFF) sim $(CROSSINGS) iq -j $(SIM_JOBS) --at iload=50u \
+	    --out $(CROSSINGS_OUT)/iq > $(CROSSINGS_OUT)/iq.log
 	$(PYTHON) -m carlumo.runs --corners $(CROSSINGS_CORNERS) table \
 	    $(CROSSINGS_OUT)/biasstart:biasstart:settle_us,i_on_ua,i_final_ua \
 	    $(CROSSINGS_OUT)/reg:reg:vout \
 	    $(CROSSINGS_OUT)/oppoint:oppoint:pass_share,mf_ua,gmp_us,gmf_us,gm2_us \
 	    $(CROSSINGS_OUT)/loop:loop:pm_deg,gm_db,crossings,ugf_hz \
+	    $(CROSSINGS_OUT)/psrr:psrr:psrr_10k_db,psrr_100k_db \
+	    $(CROSSINGS_OUT)/dropout:dropout:dropout_mv,vout_nom \
+	    $(CROSSINGS_OUT)/loadstep:loadstep:undershoot_mv,settle_us,overshoot_mv,fall_settle_us \
+	    $(CROSSINGS_OUT)/startup:startup:settle_us,vout_peak,overshoot_pct,bias_settle_us \
+	    $(CROSSINGS_OUT)/iq:iq:iq_ua \
 	    | tee $(CROSSINGS_OUT)/table.rst
+
+# ---- Datasheet ----
+# Each run is recorded (command, commit, date, digest of the sources) as it starts, and marked
+# finished only once it has passed, so the generator never names a run that failed.
+datasheet: venv gds model
+	$(STAMP) signoff -- $(SIGNOFF) run signoff/carlumo.toml -j $(SIM_JOBS)
+	$(SIGNOFF) run signoff/carlumo.toml -j $(SIM_JOBS)
+	$(STAMP) signoff --done
+	$(STAMP) crossings -- make crossings
+	$(MAKE) crossings
+	$(STAMP) crossings --done
+	$(STAMP) curves -- $(SIGNOFF) sim signoff/carlumo.toml curves --corner $(DATASHEET_CORNERS) \
+	    -j $(SIM_JOBS) --out $(CURVES_OUT)
+	$(SIGNOFF) sim signoff/carlumo.toml curves --corner $(DATASHEET_CORNERS) -j $(SIM_JOBS) \
+	    --out $(CURVES_OUT)
+	$(STAMP) curves --done
+	$(STAMP) budget -- $(PYTHON) -m carlumo.budget $(SIGNOFF_VALUES)
+	$(PYTHON) -m carlumo.budget $(SIGNOFF_VALUES) > $(BUDGET_TABLE)
+	$(STAMP) budget --done
+	$(PYTHON) -m carlumo.datasheet write
 
 clean:
 	rm -rf build
