@@ -38,18 +38,18 @@ MOS = {
     # divider
     "XMK":   ("nfet_01v8",      2.0,   2.0,  8),
     # first stage: pair halves, tail units, mirror halves
-    "XM1A":  ("pfet_01v8_lvt",  8.0,   2.0,  1),
-    "XM1B":  ("pfet_01v8_lvt",  8.0,   2.0,  1),
-    "XM2A":  ("pfet_01v8_lvt",  8.0,   2.0,  1),
-    "XM2B":  ("pfet_01v8_lvt",  8.0,   2.0,  1),
-    "DPAIR": ("pfet_01v8_lvt",  8.0,   2.0,  1),
+    "XM1A":  ("pfet_01v8_lvt", 24.0,   2.0,  1),
+    "XM1B":  ("pfet_01v8_lvt", 24.0,   2.0,  1),
+    "XM2A":  ("pfet_01v8_lvt", 24.0,   2.0,  1),
+    "XM2B":  ("pfet_01v8_lvt", 24.0,   2.0,  1),
+    "DPAIR": ("pfet_01v8_lvt", 24.0,   2.0,  1),
     "XMT1":  ("pfet_01v8",      8.0,   2.0,  1),
     "XMT2":  ("pfet_01v8",      8.0,   2.0,  1),
-    "XM3A":  ("nfet_01v8",      3.0,   2.0,  1),
-    "XM3B":  ("nfet_01v8",      3.0,   2.0,  1),
-    "XM4A":  ("nfet_01v8",      3.0,   2.0,  1),
-    "XM4B":  ("nfet_01v8",      3.0,   2.0,  1),
-    "DMIR":  ("nfet_01v8",      3.0,   2.0,  1),
+    "XM3A":  ("nfet_01v8",      6.0,   4.0,  1),
+    "XM3B":  ("nfet_01v8",      6.0,   4.0,  1),
+    "XM4A":  ("nfet_01v8",      6.0,   4.0,  1),
+    "XM4B":  ("nfet_01v8",      6.0,   4.0,  1),
+    "DMIR":  ("nfet_01v8",      6.0,   4.0,  1),
     # second stage, its input in the middle of the mirror row
     "XMI":   ("nfet_01v8",      3.0,   2.0,  1),
     "XMD":   ("pfet_01v8",      4.0,   0.5,  1),
@@ -87,6 +87,7 @@ MIM = {
     "XCM1":  (29.0,   2, 2),
     "XCM2":  (25.0,   2, 2),
     "XCC":   (30.0,   1, 1),
+    "XCF":   (15.0,   1, 1),
 }
 
 # ---------------------------------------------------------------------------
@@ -884,6 +885,14 @@ def coupling_row(devices):
     return build
 
 
+def feedforward_row(devices):
+    """Cf, from the divider's tap to VOUT, its bottom plate on VOUT."""
+    def build(canvas, y):
+        buses, _, top = mim_array(canvas, devices, "XCF", 0.0, y, "VFBO", "VOUT")
+        return buses, top
+    return build
+
+
 # ---------------------------------------------------------------------------
 # Pass device
 # ---------------------------------------------------------------------------
@@ -984,7 +993,8 @@ def core(devices, bias_cell, bias_bands):
     # amplifier column
     pair = [mos_row(devices, entries, tail=clamp(devices) if index == 0 else None)
             for index, entries in enumerate(pair_rows())]
-    amplifier = [mirror_row(devices), load_row(devices), RING_ROOM, *pair, RING_ROOM, coupling_row(devices)]
+    amplifier = [mirror_row(devices), load_row(devices), RING_ROOM, *pair, RING_ROOM, coupling_row(devices),
+                 feedforward_row(devices)]
     spined = crossing(amplifier + passive) | set(EXPORTS)
     base = bias_cell.bounding_box()[1][1]
     amplifier_top, placed, bands = column(canvas, amplifier, spines, spined, y0=base + 1.0)

@@ -21,6 +21,9 @@ XRL3  N9   N10  VSS sky130_fd_pr__res_high_po w=1.41 l=85
 XRL4  N10  N11  VSS sky130_fd_pr__res_high_po w=1.41 l=85
 XRL5  N11  VSS  VSS sky130_fd_pr__res_high_po w=1.41 l=85
 
+* feedforward capacitor: its zero cancels the pole that the pair's gates make at VFB
+XCF   VFB  VOUT sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.45 pF, bottom plate on VOUT: zero at 1/(2 pi Rupper Cf), 2.2 MHz at tt
+
 * minimum-load sink
 XMK   VOUT VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ gm/ID 10, L 2: eight units, 44 uA, raises gmp at light load
 

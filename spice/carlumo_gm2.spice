@@ -5,7 +5,7 @@
 .subckt carlumo_gm2 VIN VSS V1 VG VBN VBP
 
 * input, gate on V1
-XMI   ND   V1   VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ gm/ID 15, L 2: half the first-stage mirror device at half its current, gm2 near 43 uS
+XMI   ND   V1   VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ gm/ID 15, L 2: half the W/L of the first-stage mirror device at half its current, gm2 near 43 uS
 
 * PMOS mirror
 XMD   ND   ND   VIN  VIN  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 12, L 0.5: low ro
@@ -19,10 +19,10 @@ XMS   VG   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 p
 * ---------------------------------------------------------------------------
 * Holds V1 about 50 mV below its operating point while the first stage is driven to its
 * low rail, as on start-up, so that V1 need not climb back 0.4 V before the pass device
-* turns off. XMCS copies the first-stage mirror device and outweighs XMCB four to one at
+* turns off. XMCS has the W/L of the first-stage mirror device and outweighs XMCB four to one at
 * the operating point, so CLAMP sits at VSS and XMCL is off in regulation.
 
-XMCS  CLAMP V1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=2   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ equal to the first-stage mirror device
+XMCS  CLAMP V1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=2   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ the W/L of the first-stage mirror device
 XMCB  CLAMP VBP   VIN  VIN  sky130_fd_pr__pfet_01v8 w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ a quarter of a bias unit
 XMCL  VIN   CLAMP V1   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ follower, sources up to the whole tail current
 

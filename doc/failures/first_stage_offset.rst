@@ -25,8 +25,32 @@ input sigma, which is 7.1 mV at VOUT and 21 mV at 3 sigma before the mirror adds
 simulated sigma at VOUT is 7.4 to 7.5 mV in the regulator and 8.2 to 8.4 mV in the amplifier
 alone, so the mirror adds about 1 to 1.7 mV of input sigma.
 
-No fix is made yet, and both rows stand in the pending list. An allowance of 18 mV at 3 sigma,
-with the mean near 1 mV, leaves about 2.2 mV of input sigma in all. The pair must therefore grow
-to at least twice its present area (64 um2 a side, for example w = 32 um at l = 2 um), and the
-mirror with it, in the schematic and in the layout script. The larger gates load VFB, VREF and
-V1, so the loop, start-up and load-step rows must be run again after the change.
+The estimate above took the pair for the main share, and it was wrong. Three attempts were
+recorded, each on the schematic amplifier alone (``signoff sim signoff/carlumo.toml budget_ea
+--corner ss_cold --samples 30``) and on the extracted regulator (the same with ``budget``):
+
+1. The pair at three times its area (w = 48 um a side, halves of 24 um in the layout) brought
+   3 sigma to 17.8 mV in the amplifier alone and left it at 23.2 mV in the regulator, with the
+   sigma at VOUT only falling from 7.4 to 7.2 mV. The wider gates moved the pole at VFB so that
+   the least phase margin fell to 54.5 degrees (ff_hot, 50 uA, 100 pF). A MIM of
+   0.45 pF from VFB to VOUT (XCF in carlumo_div), whose zero cancels that pole, gave it back:
+   62.0 degrees extracted. Sizes of 10, 12 and 15 um a side gave 58.4, 59.9 and 62.4 degrees on
+   the schematic.
+2. To find the share of each pair of devices, scratch copies of the amplifier alone set the
+   kit's ``mult`` instance parameter to 1e6 on the mirror or on the pair. In this kit ``mult``
+   divides only the mismatch term of the threshold, so those devices draw no mismatch. Sigma at
+   VOUT was 5.83 mV with every device drawn, 3.31 mV with the pair alone drawn and 4.30 mV with
+   the mirror alone drawn: the nfet mirror at 12 um2 a side, whose gm is larger than the pair's,
+   had become the main share.
+3. The mirror at four times its area and the same W/L (w = 12 um, l = 4 um, halves of 6 by
+   4 um) halves its share without moving its VGS. 3 sigma is 13.1 mV in the amplifier alone
+   and 14.7 mV in the regulator at ss_cold, inside 18 mV; the least phase margin is 60.6
+   degrees (ff_cold, 50 uA, 100 pF, extracted), and the cell grows to 50077 um2. The second
+   stage's input XMI and the clamp's XMCS keep their sizes, and so the W/L of the mirror.
+
+The pair at twice its area with the larger mirror gave 15.1 mV in the amplifier alone, less
+margin, and was not kept.
+
+The larger pair raises the start-up peak at ff_hot, 50 uA (see the design review, F8): 13.6%
+over on the schematic against 9.2% before, 11.3% with the pair at twice its area. No row limits
+the peak; the start-up row holds.
