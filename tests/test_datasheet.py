@@ -317,3 +317,14 @@ def test_psrr_plot_without_model_fails(tmp_path):
         datasheet.plot_psrr(root, tmp_path, ["tt"], {"signoff": STAMP}, draft=False)
     _, missing = datasheet.plot_psrr(root, tmp_path, ["tt"], {"signoff": STAMP}, draft=True)
     assert missing == ["tt"]
+
+
+# ---------------------------------------------------------------------------
+# The committed datasheet against the sources
+# ---------------------------------------------------------------------------
+
+def test_datasheet_follows_its_sources():
+    # the datasheet records the digest of spice/ and the layout script that its runs read
+    text = (ROOT / datasheet.DOCUMENT).read_text()
+    assert datasheet.recorded_digest(text) == datasheet.sources_digest(ROOT), \
+        "spice/ or the layout script moved on since the datasheet was made: run make datasheet"
