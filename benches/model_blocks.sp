@@ -131,13 +131,22 @@ Vgs_mb    gs_vg    gsb_vg   0
 xgsa      gs_vin   0  gsa_v1  gsa_vg  gs_vbn  gs_vbp  carlumo_gm2
 xgsb      gs_vin   0  gsb_v1  gsb_vg  gs_vbn  gs_vbp  carlumo_gm2
 
-* Mf over its diode's current (VBN) and VSD
+* Mf over its diode's current (VBN) and VSD, with V1 low so that the bleeder is off; V1 reaches
+* the gate of Mf only through Cc, so it moves no DC current of Mf
 Vcf_in    cf_vin   0        {vin_op}
 Vcf_bn    cf_vbn   0        {vbn_op}
-Vcf_v1    cf_v1    0        {v1_op}
+Vcf_v1    cf_v1    0        0
 Vcf_vg    cf_vg    0        {vg_op}
 Vcf_sd    cf_vin   cf_vout  {vin_op - vout_op}
 xcf       cf_vin   0  cf_v1  cf_vg  cf_vout  cf_vbn  carlumo_comp
+
+* bleeder over V1 and VOUT, with VIN on VOUT so that Mf carries nothing
+Vbl_v1    bl_v1    0        {v1_op}
+Vbl_out   bl_vout  0        {vout_op}
+Ebl_in    bl_vin   0        bl_vout  0  1
+Vbl_bn    bl_vbn   0        {vbn_op}
+Vbl_vg    bl_vg    0        {vg_op}
+xbl       bl_vin   0  bl_v1  bl_vg  bl_vout  bl_vbn  carlumo_comp
 
 .control
 set wr_singlescale
@@ -170,6 +179,12 @@ let sd_low = vin_op - vout_op - 0.15
 let sd_high = vin_op - vout_op + 0.15
 dc vcf_bn $&bn_low $&bn_high 0.005 vcf_sd $&sd_low $&sd_high 0.01
 wrdata blocks_mf_law.dat v(cf_vin,xcf.vd) v(cf_vin,cf_vout) i(vcf_sd)
+
+* ---- Bleeder law ----
+let bl_low = vout_op - 0.15
+let bl_high = vout_op + 0.15
+dc vbl_v1 0 $&vin_op 0.01 vbl_out $&bl_low $&bl_high 0.05
+wrdata blocks_bleeder_law.dat v(bl_v1) v(bl_vout) i(vbl_out)
 .endc
 
 .end

@@ -26,6 +26,7 @@ MODEL_LOADS    = ("50u", "150u", "500u", "1.5m", "5m")
 ROW_FREQUENCY  = {"10k": 1e4, "100k": 1e5}
 CAP_FREQUENCY  = 1e5        # Hz, where block capacitances are read
 PASS_TOP       = 20e-3      # A, largest pass current fitted, four times the load range
+BLEEDER_SPAN   = (-0.3, 0.35) # V about V1's operating point, the bleeder's fitted range
 LAW_FLOOR      = 1e-6       # A, floor of the relative error of a law fit
 MODULATION_KNEE = 0.01     # V, rounds |VDS| in the length modulation of the laws
 
@@ -124,7 +125,8 @@ def fit_tanh(v, current):
 # VF = (jw Cc V1 + (jw Cgsf + 1/RB) VIN + jw Cgdf VOUT) / (jw (Cc + Cgsf + Cgdf) + 1/RB),
 # with the diode of Mf taken to follow VIN. The port currents add Cm1 and the gm of Mf.
 
-def gate_network(params, omega):
+def gate_network(params, omega, gmb=0.0):
+    """Responses of the comp block to V1, VIN and VOUT; gmb is the bleeder's, from its own law."""
     cm1, cc, rb, cgsf, cgdf, gmf = params
     jw = 1j * omega
     total = jw * (cc + cgsf + cgdf) + 1 / rb
@@ -134,11 +136,11 @@ def gate_network(params, omega):
         "vf_vin": (jw * cgsf + 1 / rb) / total,
         "vf_vout": jw * cgdf / total,
         "i_v1": -jw * (cm1 + cc * (1 - from_v1)),
-        "i_vout": jw * cm1 - gmf * from_v1 + jw * cgdf * from_v1,
+        "i_vout": jw * cm1 - gmf * from_v1 + jw * cgdf * from_v1 - gmb,
     }
 
 
-def fit_gate_network(freq, measured):
+def fit_gate_network(freq, measured, gmb=0.0):
     """(Cm1, Cc, RB, Cgsf, Cgdf, gmf) from the comp block's responses to V1, VIN and VOUT."""
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
     names = ("vf_v1", "vf_vin", "vf_vout", "i_v1", "i_vout")
@@ -147,7 +149,7 @@ def fit_gate_network(freq, measured):
             raise MeasureError(f"gate network: response {name} missing")
 
     def residual(x):
-        model = gate_network(np.exp(x), omega)
+        model = gate_network(np.exp(x), omega, gmb)
         parts = []
         for name in names:
             error = (model[name] - measured[name]) / (np.abs(measured[name]) + 1e-30)
@@ -239,6 +241,18 @@ def card_parameters(folder, op, ut):
                                  -measure.vector(law, "i(vcf_sd)"), ut)
     card.update(zip(("isf", "vtf", "nf", "sigf", "thf", "lamf"), params))
 
+    # ---- bleeder, from VOUT with its gate on V1 ----
+    law = load("blocks_bleeder_law.dat", nested=True)
+    v1 = measure.vector(law, "v(bl_v1)")
+    keep = (v1 > op["v1"] + BLEEDER_SPAN[0]) & (v1 < op["v1"] + BLEEDER_SPAN[1])
+    params, fits["bleeder"] = fit_mos(v1[keep], measure.vector(law, "v(bl_vout)")[keep],
+                                      -measure.vector(law, "i(vbl_out)")[keep], ut)
+    card.update(zip(("isb", "vtb", "nb", "sigb", "thb", "lamb"), params))
+    step = 1e-3
+    gmb = float((mos_law(params, op["v1"] + step, op["vout"], ut)
+                 - mos_law(params, op["v1"] - step, op["vout"], ut)) / (2 * step))
+
+    # The bleeder's gm reaches VOUT from V1 beside Mf, so the gate network is fitted with it.
     comp = load("blocks_comp.dat")
     measured = {
         "vf_v1": measure.vector(comp, "v(xc1.vf)", True),
@@ -247,7 +261,7 @@ def card_parameters(folder, op, ut):
         "i_v1": measure.vector(comp, "i(vc1_v1)", True),
         "i_vout": measure.vector(comp, "i(vc1_out)", True),
     }
-    network, fits["gate_network"] = fit_gate_network(freq, measured)
+    network, fits["gate_network"] = fit_gate_network(freq, measured, gmb)
     card.update(zip(("cm1", "cc", "rb", "cgsf", "cgdf"), network[:5]))
     card["cm2"] = float(-_at(freq, measure.vector(comp, "i(vc4_vg)", True),
                              CAP_FREQUENCY).imag / omega_cap)

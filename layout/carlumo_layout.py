@@ -55,6 +55,8 @@ MOS = {
     "XMD":   ("pfet_01v8",      4.0,   0.5,  1),
     "XMO":   ("pfet_01v8",      4.0,   0.5,  1),
     "XMS":   ("nfet_01v8",      2.0,   4.0,  1),
+    # bleeder from VOUT, gate on V1
+    "XMB":   ("nfet_01v8",      8.0,   2.0,  2),
     # V1 clamp, its sense device in halves like the mirror
     "XMCSA": ("nfet_01v8",      3.0,   2.0,  1),
     "XMCSB": ("nfet_01v8",      3.0,   2.0,  1),
@@ -825,7 +827,7 @@ def mim_array(canvas, devices, instance, x0, y0, top_net, bottom_net):
 # ---------------------------------------------------------------------------
 
 def mirror_row(devices):
-    """First-stage mirror about the input of the second stage, and the sink of the second stage."""
+    """First-stage mirror about the input of the second stage, the sink of the second stage and the bleeder."""
     return mos_row(devices, [
         ("DMIR", "VSS", "VSS", "VSS", "VSS"),
         ("XM3A", "N1", "N1", "VSS", "VSS"),
@@ -835,6 +837,7 @@ def mirror_row(devices):
         ("XM3B", "N1", "N1", "VSS", "VSS"),
         ("DMIR", "VSS", "VSS", "VSS", "VSS"),
         ("XMS", "VG", "VBN", "VSS", "VSS"),
+        ("XMB", "VOUT", "V1", "VSS", "VSS"),
     ])
 
 

@@ -61,6 +61,14 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS);
     parameter real cm1 = 6.7e-12;
     parameter real cm2 = 5e-12;
 
+    // ---- Bleeder XMB from VOUT, gate on V1 ----
+    parameter real isb  = 1e-5;
+    parameter real vtb  = 0.5;
+    parameter real nb   = 1.3;
+    parameter real sigb = 0.0;
+    parameter real thb  = 0.0;
+    parameter real lamb = 0.0;
+
     // ---- Divider and minimum-load sink ----
     parameter real beta  = 5.0 / 13.0;
     parameter real gdiv  = 4e-6;
@@ -70,7 +78,7 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS);
     parameter real gclamp = 1e-3;
     parameter real vclamp = 0.02;
 
-    real ut, vin, vout, vfb, vsg, vsd, vsgf, ip, ifw, imir, isnk;
+    real ut, vin, vout, vfb, vsg, vsd, vsgf, ip, ifw, imir, isnk, ibl;
 
     analog function real soft;
         input x;
@@ -144,7 +152,8 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS);
         ifw  = mos(vsgf, vsd, isf, vtf, nf, sigf, thf, lamf, ut);
         I(VIN, VOUT) <+ ip + ifw + cdb * ddt(V(VIN, VOUT));
 
-        // ---- Divider and minimum-load sink ----
-        I(VOUT, VSS) <+ gdiv * vout + isink;
+        // ---- Bleeder, divider and minimum-load sink ----
+        ibl = mos(V(V1, VSS), vout, isb, vtb, nb, sigb, thb, lamb, ut);
+        I(VOUT, VSS) <+ ibl + gdiv * vout + isink;
     end
 endmodule

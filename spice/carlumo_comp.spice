@@ -22,4 +22,14 @@ XMFS  VD   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2  l=2   nf=1 ad=0.58  as=0.
 XMFD  VD   VD   VIN  VIN  sky130_fd_pr__pfet_01v8 w=14 l=0.5 nf=1 ad=4.06  as=4.06  pd=28.58  ps=28.58   $ gm/ID 16, L 0.5: one unit at a low density
 XMF   VOUT VF   VIN  VIN  sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=6 ad=12.18 as=16.24 pd=85.74  ps=114.32  $ six diodes, 27 uA and gmf 430 uS at tt
 
+* ---------------------------------------------------------------------------
+* Bleeder
+* ---------------------------------------------------------------------------
+* While VOUT stands above its target with the pass device off, as after a supply ramp with little
+* load, V1 sits at its upper rail, and as it comes back down Cc drags VF below its diode, so that
+* Mf keeps charging VOUT. XMB sinks from VOUT with its gate on V1: at the operating point it is a
+* small part of the minimum load, and with V1 raised it outweighs Mf and brings VOUT down.
+
+XMB   VOUT V1   VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ about five times XMI: a few bias units at the operating point, Mf's current at V1 0.2 V higher
+
 .ends carlumo_comp

@@ -78,6 +78,20 @@ def test_gate_network_fit():
     assert error < 1e-6
 
 
+def test_gate_network_fit_beside_the_bleeder():
+    # a block with a 120 uS bleeder: at 100 Hz VOUT's current from V1 is the bleeder's alone
+    truth = (6.7e-12, 1.8e-12, 1.2e6, 0.35e-12, 0.04e-12, 430e-6)
+    freq = np.logspace(2, 7, 51)
+    measured = model.gate_network(truth, 2 * np.pi * freq, gmb=120e-6)
+    assert measured["i_vout"][0].real == pytest.approx(-120e-6, rel=0.02)
+    params, error = model.fit_gate_network(freq, measured, gmb=120e-6)
+    assert params == pytest.approx(truth, rel=1e-3)
+    assert error < 1e-6
+    # the same response fitted as if there were no bleeder is wrong
+    _, error = model.fit_gate_network(freq, measured)
+    assert error > 0.1
+
+
 def test_gate_network_needs_every_response():
     freq = np.logspace(2, 7, 51)
     measured = model.gate_network((6.7e-12, 1.8e-12, 1.2e6, 0.35e-12, 0.04e-12, 4e-4),
