@@ -9,16 +9,18 @@ Carlumo design review
 1. Scope
 ========
 
-The plan was reviewed by hand calculation before the first cut was sized (R1 to R8), and the
-first cut and the layout plan were reviewed again before the layout was drawn (R9 to R21). This
+The plan was reviewed by hand calculation before the first cut was sized (R1 to R8), the first
+cut and the layout plan were reviewed again before the layout was drawn (R9 to R21), and the plan
+for the model, the error budget and the datasheet was reviewed a third time (R22 to R31). This
 document keeps each finding with its fix and the test or run that now covers it, and adds the
-findings made in simulation, layout and extraction (F1 to F13).
+findings made in simulation, layout and extraction (F1 to F13) and in the third round's work
+(F14 to F19).
 
-Unless a row names another run, its figures come from the ``.ci/run`` of commit 2b9ca9f
-(2026-12-24), whose ``signoff run signoff/carlumo.toml`` judged every row on the extracted
-carlumo_core and carlumo_bias. Schematic figures come from ``signoff sim signoff/carlumo.toml
-reg loop psrr dropout loadstep startup biasstart iq --schematic`` on the same commit. Both runs
-cover every corner, load and CL of each row, and 30 mismatch samples at ss_cold and ss_hot.
+Unless a row names another run, the figures of sections 2 to 4 come from the ``.ci/run`` of commit
+2b9ca9f (2026-12-24), whose ``signoff run signoff/carlumo.toml`` judged every row on the extracted
+carlumo_core and carlumo_bias. Schematic figures come from ``signoff sim signoff/carlumo.toml reg
+loop psrr dropout loadstep startup biasstart iq --schematic`` on the same commit. Both runs cover
+every corner, load and CL of each row, and 30 mismatch samples at ss_cold and ss_hot.
 
 2. Findings of the plan review
 ==============================
@@ -460,3 +462,194 @@ specification's ranges (ss with low passives at -20 and 95 C, ff with high passi
 No block stopped working and no row was missed there. The lowest phase margin is 60.1 degrees
 and the lowest gain margin 15.4 dB (ss_hot_low_rc, 50 uA, 100 pF). The tables are in the
 document on the corner crossings, section 2.
+
+5. Findings of the third round
+==============================
+
+The third review took the plan for the model, the error budget and the datasheet (R22 to R31).
+Its findings are listed in the following table. Unless a row names another run, the figures
+come from ``make datasheet`` on commit 628c765 (2026-12-25), whose ``signoff run signoff/carlumo.toml``
+gave SIGNOFF PASS, and whose runs the datasheet lists in its section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 26 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R22
+     - high
+     - A model with only V1, VG and VOUT leaves out the path through Cc that sets PSRR at
+       10 kHz below the RB Cc corner.
+     - The model has the internal node VF with the diode of Mf, RB, Cc, Cgsf and Cgdf, and the
+       first stage's common-mode path (gcm), beside the pass device, the PMOS mirror and the
+       sink of the second stage, Mf, the divider, the minimum-load sink and the bleeder (F18).
+     - The model bench prints model and transistors at 10 and 100 kHz at 50 uA, 500 uA and
+       5 mA. The largest differences are 1.83 dB at 10 kHz and 0.94 dB at 100 kHz.
+   * - R23
+     - high
+     - A card fitted at the row's own load agrees at that load by construction.
+     - One card per corner, fitted to the blocks at the regulator's operating point at 500 uA,
+       whatever the row's load; the bench prints its digest.
+     - ``make signoff`` compares the digests of the 50 uA and 5 mA runs of each corner
+       (``python -m carlumo.runs digests``); the project rows at three loads.
+   * - R24
+     - high
+     - The transistor side of the model bench could run the schematic while the row says
+       extracted.
+     - The command writes its decks with ``$SIGNOFF_HEADER``, ``$SIGNOFF_NETLIST`` and the top
+       level only, and counts the extracted capacitors of the netlist that it ran.
+     - The row model_extracted: 299 capacitors at every corner. Sign-off labels the model
+       rows "on the schematic", because the card is fitted to the blocks as schematics.
+   * - R25
+     - high
+     - A budget computed inside one command bench sees one draw.
+     - The budget rows of architecture 5.5 run with samples = 30 and the seeds of
+       vout_mismatch; ``python -m carlumo.budget`` reads them from spec/values.csv and fails on
+       fewer than 30 samples.
+     - budget_offset -14.3 to 15.1, budget_ratio -2.5 to 2.3, budget_load at most 0.18 (mV, worst over ss_cold and
+       ss_hot); pytest on a made-up 30-sample table and on a short one, which must fail.
+   * - R26
+     - medium
+     - A Verilog-A fault worth 1 dB passes a 3 dB row; a circuit fault could fail through the
+       model alone.
+     - The Verilog-A fault holds the diode of Mf at its operating point (the supply path
+       through the diode, RB and Cc left out). The circuit fault draws the amplifier's tail at
+       L 13 um, in the schematic and the layout script.
+     - Both faults are caught in CI. Their figures are in section 5.2.
+   * - R27
+     - low
+     - A signed error passes a model that reads low; a VOUT equation without the sink and Mf
+       puts the pass device off at 50 uA; a minimum over five corners hides the crossings.
+     - Absolute difference; the sink, Mf and the bleeder in the DC equation; the datasheet's
+       table gives the worst crossing beside each row.
+     - The model bench; the datasheet, section 4.
+   * - R28
+     - medium
+     - A 1.98 to 1.6 V input step in 1 us at 5 mA and 10 pF was not measured.
+     - The curves bench measures the dip, the peak and the recovery at every corner. The dip
+       reaches 183.6 mV (14.1%) at ss_cold; its cause is the inner Miller capacitor that couples the
+       falling pass gate into VOUT (note on the output dip on a falling input step). No fix
+       is kept.
+     - curves, in the datasheet, section 6.3.
+   * - R29
+     - medium
+     - Power-up with no external load at ff_hot peaks far above the 7% seen at 50 uA.
+     - Cause: Mf outweighs the sinks once the pass device is off, and Cc drags its gate down
+       as V1 leaves its upper rail. Three recorded attempts; a bleeder XMB from VOUT with its
+       gate on V1 is kept (note on the start-up overshoot with no external load). The peak
+       without load is 1.3954 V (7.0%) at ff_hot, 10 pF, against 1.6096 V (23.4%) before.
+     - curves, power-up without load, in the datasheet, section 6.4.
+   * - R30
+     - low
+     - The VIN and VOUT labels of the layout view overlap.
+     - The view names the top cell's pins apart, outside the outline, and hides the inner
+       cells' labels; the generator keeps names at least 32 um apart.
+     - pytest of the label placement; the datasheet, section 7, and doc/carlumo_ldo.png.
+   * - R31
+     - low
+     - The corner-crossings configuration repeated the cells and benches of carlumo.toml.
+     - Both include ``signoff/carlumo.blocks.toml``.
+     - ``make crossings`` in the datasheet run.
+
+5.1 Findings of the third round's work
+--------------------------------------
+
+The following table holds what the work on the model, the budget and the datasheet showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 26 30 30
+
+   * - ID
+     - Severity
+     - Finding
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - F14
+     - medium
+     - PSRR at 10 kHz is gm1 times the divider ratio against the supply that Cc couples into
+       V1 below the RB Cc corner, not the second stage's k: a shorter sink or a longer PMOS
+       mirror in scratch copies did not lower it.
+     - The model carries that path; the circuit fault starves the tail, which moves gm1.
+     - The fault ea_tail_long (section 5.2).
+   * - F15
+     - medium
+     - The model bench ran its transistors at 1.8 V at every corner, because its deck read the
+       bench defaults after the corner's header.
+     - Defaults first, header after (note on the model bench at 1.8 V).
+     - The card's vin0 is the corner's supply; the model bench at every corner.
+   * - F16
+     - medium
+     - The model's pass device drove current into VOUT when reversed, so the model found a
+       false operating point at 2.754 V at ff_cold, 50 uA.
+     - The length modulation takes a rounded magnitude of VDS, in the Verilog-A source and the
+       fit alike (note on the model holding VOUT above VIN).
+     - The model bench at every corner and five loads.
+   * - F17
+     - high
+     - The first-stage offset term missed its 18 mV at 3 sigma (23.5 mV at ss_cold). The NMOS
+       mirror, not the lvt pair, was its main share once the pair had grown.
+     - The pair at three times its area with a 0.45 pF MIM from VFB to VOUT for its gate pole,
+       then the mirror at four times its area and the same W/L (note on the first-stage offset,
+       three attempts).
+     - budget_offset and budget_ea_offset at ss_cold and ss_hot, 30 samples.
+   * - F18
+     - medium
+     - The larger pair raised the start-up peak at ff_hot, 50 uA, from 9.2 to 13.6% on the
+       schematic (9.7% extracted), and the peak without load to 23.4% (R29).
+     - The bleeder XMB (W 16 um, L 2 um) in carlumo_comp. Quiescent current at tt rises from
+       71.6 to 89.1 uA.
+     - startup and curves at every corner; the datasheet, sections 4 and 6.4.
+   * - F19
+     - low
+     - With the tail drawn at L 14 um or more, the faulted regulator stops regulating at
+       ff_hot, and the model bench gives no figure there, which sign-off does not count as a
+       catch.
+     - The fault draws the tail at L 13 um, where every corner regulates and two fail the row.
+     - The fault ea_tail_long in CI.
+
+5.2 Model faults
+----------------
+
+The figures below come from the fault checks of the same ``signoff run``, which applied each
+patch to a copy of the project, rebuilt it and ran the model bench at the rows' conditions, beside
+the clean figures of that run.
+
+Under ``ea_tail_long`` (the amplifier's tail at L 13 um) the model's and the transistors' worst
+PSRR at 10 kHz over the five loads fall together, by 14 to 17 dB, and two corners miss 30 dB,
+as listed in the following table (dB).
+
+=======  ==========  ===========  ==========  ===========
+Corner   Clean       Clean        Faulted     Faulted
+         model       transistors  model       transistors
+=======  ==========  ===========  ==========  ===========
+tt       47.87       47.28        31.99       31.58
+ss_cold  45.13       44.61        28.67       28.36
+ss_hot   45.93       45.39        29.92       29.63
+ff_cold  50.32       49.68        34.48       33.97
+ff_hot   54.01       52.28        40.03       38.73
+=======  ==========  ===========  ==========  ===========
+
+Under ``model_diode_fixed`` (the diode of Mf held at its operating point in the Verilog-A
+source) the transistors do not change, and the model's error at 100 kHz leaves 3 dB at every
+corner and load, as listed in the following table (dB).
+
+=======  =====  ==========  ==========  ===========  ===========
+Corner   Load   Clean       Faulted     Faulted      Faulted
+                error       model       transistors  error
+=======  =====  ==========  ==========  ===========  ===========
+tt       50u    0.54        32.77       26.86        5.90
+tt       5m     0.41        34.78       27.78        7.00
+ss_cold  50u    0.42        29.05       24.14        4.91
+ss_cold  5m     0.28        29.89       24.65        5.24
+ss_hot   50u    0.49        28.05       23.90        4.15
+ss_hot   5m     0.53        29.35       24.51        4.84
+ff_cold  50u    0.55        37.55       29.72        7.83
+ff_cold  5m     0.50        40.03       30.45        9.58
+ff_hot   50u    0.94        32.37       29.01        3.36
+ff_hot   5m     0.85        35.35       30.47        4.88
+=======  =====  ==========  ==========  ===========  ===========

@@ -66,10 +66,10 @@ be read.
 2. Results
 ==========
 
-The figures below come from ``signoff sim signoff/carlumo.toml budget budget_ea budget_div reg
---corner ss_cold,ss_hot -j 3`` on commit f6c98c1, with the regulator's core extracted and
-carlumo_ea, carlumo_gm2 and carlumo_div as schematics, 30 samples at each corner. They are
-listed in the following table, in mV at VOUT.
+The figures below come from the ``signoff run signoff/carlumo.toml -j 3`` of ``make datasheet``
+on commit 628c765 (2026-12-25), with the regulator's core extracted and carlumo_ea, carlumo_gm2
+and carlumo_div as schematics, 30 samples at each corner, as ``python -m carlumo.budget`` printed
+them. They are listed in the following table, in mV at VOUT unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -81,58 +81,62 @@ listed in the following table, in mV at VOUT.
      - ss_hot
    * - Offset term, mean and sigma
      -
-     - +1.01, 7.51
-     - +0.99, 7.42
+     - +0.44, 4.90
+     - +0.54, 4.78
    * - Offset term, 3 sigma about the mean
      - 18
-     - -21.50 to +23.53
-     - -21.27 to +23.25
+     - -14.27 to +15.14
+     - -13.79 to +14.86
    * - Ratio term, mean and sigma
      -
-     - -0.14, 0.99
-     - -0.14, 0.99
+     - -0.09, 0.80
+     - -0.10, 0.80
    * - Ratio term, 3 sigma about the mean
      - 5
-     - -3.12 to +2.84
-     - -3.11 to +2.83
+     - -2.50 to +2.31
+     - -2.49 to +2.30
    * - Load term, worst sample
      - 8
-     - +0.11
-     - +0.22
+     - +0.09
+     - +0.18
    * - Root sum of the random terms plus systematic
      - 26.7
-     - 23.48
-     - 23.08
+     - 15.15
+     - 14.78
    * - Predicted VOUT at 5 mA
      - 1.261 to 1.339 V
-     - 1.2780 to 1.3235 V
-     - 1.2782 to 1.3231 V
+     - 1.2853 to 1.3152 V
+     - 1.2857 to 1.3148 V
    * - Amplifier alone, offset term, mean and sigma
      -
-     - -0.22, 8.36
-     - -0.27, 8.20
+     - +0.56, 4.18
+     - +0.48, 4.07
    * - Divider alone, ratio term, mean and sigma
      -
      - +0.05, 0.94
      - +0.05, 0.93
    * - vout_mismatch, 3 sigma about the mean
      - 1.261 to 1.339 V
-     - 1.2786 to 1.3229 V
-     - 1.2788 to 1.3225 V
+     - 1.2853 to 1.3152 V
+     - 1.2857 to 1.3148 V
 
-The prediction matches the 30 samples of vout_mismatch, whose worst sample is 1.3136 V. The offset
-term misses its allowance at both corners, in the regulator and in the amplifier alone, while the
-output stays inside the specification. The cause is in ``doc/failures/first_stage_offset.rst``,
-and both rows stand in the pending list. From 30 samples the true sigma lies within 0.80 to 1.34
-times the measured one at 95% confidence, so the blocks' sigmas agree with the regulator's.
+Every term lies within its allowance at both corners, and the prediction matches the 30 samples
+of vout_mismatch, whose worst sample is 1.3110 V. The offset term met its allowance only after
+the first stage was changed: on commit f6c98c1 it reached 23.5 mV at ss_cold and 23.3 mV at
+ss_hot at 3 sigma, with the pair's threshold mismatch thought to be its main share. The note on
+the first-stage offset gives the three attempts, of which the larger NMOS mirror brought it
+inside. From 30 samples the true sigma lies within 0.80 to 1.34 times the measured one at 95%
+confidence, so the blocks' sigmas agree with the regulator's.
 
 3. Draws of the blocks
 ======================
 
 Whether two decks draw a device alike under one seed depends on the order in which ngspice meets
-the devices. The same samples were compared in the runs of section 2 and in ``signoff sim
-signoff/carlumo.toml budget budget_ea budget_div --corner ss_cold --schematic -j 3 --out
-build/signoff/budget_schematic`` on the same commit, with the results in the following table.
+the devices. The same samples were compared, on commit f6c98c1 (before the first stage changed), in
+``signoff sim signoff/carlumo.toml budget budget_ea budget_div reg --corner ss_cold,ss_hot -j 3``
+and in ``signoff sim signoff/carlumo.toml budget budget_ea budget_div --corner ss_cold --schematic
+-j 3 --out build/signoff/budget_schematic`` on the same commit, with the results in the following
+table.
 
 .. list-table::
    :header-rows: 1

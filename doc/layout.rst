@@ -39,11 +39,11 @@ top within each column.
 Region              Contents
 ==================  ===================================================================
 Bias                carlumo_bias, its K-side PMOS in their own guarded well
-Mirror row          XM3 and XM4 halves about XMI, end dummies, XMS
+Mirror row          XM3 and XM4 halves about XMI, end dummies, XMS, the bleeder XMB
 Load row            tail units, second-stage mirror, XMCB, Mf beside XMFD, XMFS
 Pair block          XM1 and XM2 crossed with dummies, in their guarded well on TAIL
 V1 clamp            XMCS halves and XMCL, right of the first pair row
-Cc                  top of the amplifier column
+Cc and Cf           top of the amplifier column, Cf (VFBO to VOUT) above Cc
 Spines              metal-4 spines of the nets that cross rows
 RB and Cm2          RB in 26 segments under Cm2
 Divider and Cm1     13 units with end dummies and the minimum-load sink, under Cm1
@@ -109,6 +109,8 @@ contact of the top divider unit.
 5. View
 -------
 
-``doc/carlumo_ldo.png`` is made by ``make png`` from the layout of commit d99bb95. The cell is
-149 um by 222 um (33080 um2 in ``signoff run signoff/carlumo_ldo.toml`` on that commit), against
-233 um by 336 um (78500 um2) before the floorplan was compacted.
+``doc/carlumo_ldo.png`` is made by ``make png`` from the layout of commit 628c765. The cell is
+170 um by 314 um (53304 um2 in ``signoff run signoff/carlumo_ldo.toml`` on the sources of that
+commit). On commit d99bb95 it was 149 um by 222 um (33080 um2), before the input pair and the
+first-stage mirror grew for the offset budget and the bleeder and Cf were added, and 233 um by
+336 um (78500 um2) before the floorplan was compacted.

@@ -54,3 +54,8 @@ margin, and was not kept.
 The larger pair raises the start-up peak at ff_hot, 50 uA (see the design review, F8): 13.6%
 over on the schematic against 9.2% before, 11.3% with the pair at twice its area. No row limits
 the peak; the start-up row holds.
+
+In the sign-off run of ``make datasheet`` on commit 628c765, which also holds the bleeder of the
+note on the start-up overshoot with no external load, the offset term lies within -14.27 to
++15.14 mV at ss_cold and -13.79 to +14.86 mV at ss_hot at 3 sigma, and in the amplifier alone
+within -11.98 to +13.11 and -11.71 to +12.68 mV.

@@ -142,3 +142,12 @@ start-up row, which judges settling and not the peak, holds with the overshoot (
 ff_hot, 50 uA). The peak of 8.5 to 9.2% at ff_hot, 50 uA stays an open finding of the design
 review. A bias of Mf whose gate follows VIN during the ramp without a slow RB, for example a
 second, faster path from VD to VF that stays out of the loop at its crossover, was not tried.
+
+5. Later fix
+------------
+
+The peak was reduced once the model, the error budget and the datasheet stood, by a bleeder XMB
+from VOUT with its gate on V1, which leaves the feedforward and its zero in place. Its attempts
+and figures are in the note on the start-up overshoot with no external load. At ff_hot, 50 uA,
+the extracted peak fell to 4.4% (``signoff sim signoff/carlumo.toml startup`` on commit
+628c765).

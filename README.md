@@ -8,9 +8,11 @@ Miller capacitor runs from VOUT to the first-stage output V1, the inner one from
 gate VG, and the feedforward device Mf drives VOUT from V1. Every bias current comes from one
 self-biased beta multiplier with its own start-up.
 
-This release is drawn and extracted. Every block is a hand-written SPICE subcircuit on the kit
-under `$PDK_ROOT`, and one gdstk script draws the whole regulator from the kit's own device
-generators. Every row of the specification is judged on the extracted layout.
+This release is drawn and extracted, with a Verilog-A model and a datasheet. Every block is a
+hand-written SPICE subcircuit on the kit under `$PDK_ROOT`, and one gdstk script draws the whole
+regulator from the kit's own device generators. Every row of the specification is judged on the
+extracted layout. The datasheet is [`doc/datasheet.md`](doc/datasheet.md). The regulator has no
+logic, so there is no OpenROAD flow.
 
 ## 1. Block diagram
 
@@ -49,64 +51,78 @@ The blocks are listed in the following table, one file each under `spice/`.
 | carlumo_ldo   | VIN VOUT VREF VSS           | top level, carlumo_core with the feedback node closed           |
 | carlumo_core  | VIN VOUT VREF VSS VFBO VFBI | every block, feedback node split for the loop bench             |
 | carlumo_bias  | VIN VSS VBP VBN             | beta multiplier with a res_high_po resistor, start-up inverter  |
-| carlumo_ea    | VIN VSS VREF VFB V1 VBP     | lvt PMOS pair, NMOS mirror load, PMOS tail                      |
+| carlumo_ea    | VIN VSS VREF VFB V1 VBP     | lvt PMOS pair (48 um a side), NMOS mirror load (12 by 4 um), PMOS tail |
 | carlumo_gm2   | VIN VSS V1 VG VBN VBP       | NMOS common source at half a bias unit, PMOS mirror, NMOS sink, V1 clamp |
 | carlumo_pass  | VIN VG VOUT                 | pfet_01v8 pass device, W 400 um, L 0.15 um                      |
-| carlumo_comp  | VIN VSS V1 VG VOUT VBN      | Cm1 6.7 pF, Cm2 5 pF (cap_mim_m3_1), Mf with its gate coupled to V1 through 1.8 pF and biased from its own diode through 1.2 MOhm |
-| carlumo_div   | VOUT VFB VSS VBN            | 13 res_high_po units 1.41 um wide (8 above VFB, 5 below), minimum-load sink of eight bias units |
+| carlumo_comp  | VIN VSS V1 VG VOUT VBN      | Cm1 6.7 pF, Cm2 5 pF (cap_mim_m3_1), Mf with its gate coupled to V1 through 1.8 pF and biased from its own diode through 1.2 MOhm, bleeder XMB from VOUT with its gate on V1 |
+| carlumo_div   | VOUT VFB VSS VBN            | 13 res_high_po units 1.41 um wide (8 above VFB, 5 below), 0.45 pF from VFB to VOUT, minimum-load sink of eight bias units |
 
 ## 2. Results
 
-The table below holds every locked row of the specification and the project's own gain-margin
-row, with the worst value over the row's corners, loads and mismatch samples on the schematic and
-on the extracted layout. The extracted figures come from the `signoff run signoff/carlumo.toml`
-of `.ci/run` on commit 2b9ca9f (2026-12-24), which simulates carlumo_core and carlumo_bias as
-Magic extracted them (capacitance only). The schematic figures come from `signoff sim
-signoff/carlumo.toml reg loop psrr dropout loadstep startup biasstart iq --schematic` on the same
-commit. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -20 and 95 C) and ff_cold
-and ff_hot (1.98 V, -20 and 95 C).
+The table below holds every row of `signoff/carlumo.toml`, the locked rows of the specification
+and the project's own, with the worst value over the row's corners, loads and mismatch samples.
+The figures come from the `signoff run signoff/carlumo.toml -j 3` of `make datasheet` on commit
+628c765 (2026-12-25), whose verdict was SIGNOFF PASS. It simulates carlumo_core and carlumo_bias
+as Magic extracted them (capacitance only). The corners are tt (1.8 V, 27 C), ss_cold and ss_hot
+(1.6 V, -20 and 95 C) and ff_cold and ff_hot (1.98 V, -20 and 95 C). The schematic was not run
+again after the first stage and the bleeder changed; the datasheet gives the corner crossings of
+the same commit beside each row.
 
-| Row              | What                                              | Limit            | Schematic | Extracted | Where (extracted)        | Status  |
-|------------------|---------------------------------------------------|------------------|-----------|-----------|--------------------------|---------|
-| vout_tt          | output at tt, 50 uA and 5 mA                      | 1.261 to 1.339 V | 1.30094 V | 1.30053 V | tt, 50 uA                | met     |
-| vout             | output over input, temperature, load and process  | 1.261 to 1.339 V | 1.30254 V | 1.30155 V | ff_hot, 50 uA, 1.6 V     | met     |
-| vout_mismatch    | output in 30 mismatch samples, 1.6 V, 5 mA, ss    | 1.261 to 1.339 V | 1.2839 to 1.3243 V | 1.2874 to 1.3136 V | ss_cold, 5 mA | met |
-| pm               | phase margin, 50 uA and 5 mA, CL 10 and 100 pF    | at least 45 deg  | 62.9 deg  | 62.6 deg  | ff_hot, 50 uA, 100 pF    | met     |
-| pm_stretch       | phase margin, stretch goal                        | at least 60 deg  | 62.9 deg  | 62.6 deg  | ff_hot, 50 uA, 100 pF    | met     |
-| gain_margin      | gain margin, same cases as pm (project's row)     | at least 10 dB   | 17.3 dB   | 17.2 dB   | ff_cold, 50 uA, 100 pF   | met     |
-| dropout          | dropout at 5 mA, ss, 95 C                         | at most 200 mV   | 75.2 mV   | 75.9 mV   | ss_hot, 5 mA             | met     |
-| psrr_10k         | PSRR at 10 kHz, 5 mA, 100 pF                      | at least 30 dB   | 43.5 dB   | 42.9 dB   | ss_cold, 5 mA, 100 pF    | met     |
-| psrr_100k        | PSRR at 100 kHz, stretch goal                     | at least 20 dB   | 23.3 dB   | 22.3 dB   | ss_hot, 5 mA, 100 pF     | met     |
-| undershoot       | undershoot, 50 uA to 5 mA in 1 us, 10 pF          | at most 250 mV   | 167.9 mV  | 185.0 mV  | ss_hot, 10 pF            | met     |
-| load_settle      | settling to 1% after that step                    | at most 5 us     | 2.32 us   | 2.59 us   | ss_hot, 10 pF            | met     |
-| startup          | output within 1% after a 10 us ramp               | at most 50 us    | 15.1 us   | 16.4 us   | ss_cold, 5 mA, 10 pF     | met     |
-| bias_start       | bias within 1% after a 10 us or 1 ms ramp         | at most 40 us    | 1.19 us   | 1.81 us   | ss_cold, 10 us ramp      | met     |
-| iq               | quiescent current at 50 uA, tt                    | at most 150 uA   | 74.9 uA   | 71.6 uA   | tt, 50 uA                | met     |
-| model_psrr_agree | model PSRR at 100 kHz against the transistors     | at most 3 dB     | none      | none      | the model is not written | pending |
-| model_psrr_range | worst model PSRR at 10 kHz over the load range    | at least 30 dB   | none      | none      | the model is not written | pending |
+| Row                    | What                                                    | Limit             | Worst        | Where                     | Status |
+|------------------------|---------------------------------------------------------|-------------------|--------------|---------------------------|--------|
+| vout_tt                | output at tt, 50 uA and 5 mA                            | 1.261 to 1.339 V  | 1.3011 to 1.3012 V | tt                  | met    |
+| vout                   | output over input, temperature, load and process        | 1.261 to 1.339 V  | 1.3011 to 1.3043 V | ff_hot, 50 uA, 1.6 V | met   |
+| vout_mismatch          | output in 30 mismatch samples, 1.6 V, 5 mA, ss          | 1.261 to 1.339 V  | 1.2921 to 1.3110 V | ss_cold, samples 5 and 1 | met |
+| pm                     | phase margin, 50 uA and 5 mA, CL 10 and 100 pF          | at least 45 deg   | 63.7 deg     | ff_cold, 50 uA, 100 pF    | met    |
+| pm_stretch             | phase margin, stretch goal                              | at least 60 deg   | 63.7 deg     | ff_cold, 50 uA, 100 pF    | met    |
+| gain_margin            | gain margin, same cases as pm (project)                 | at least 10 dB    | 26.5 dB      | ff_hot, 50 uA, 100 pF     | met    |
+| dropout                | dropout at 5 mA, ss, 95 C                               | at most 200 mV    | 75.7 mV      | ss_hot, 5 mA              | met    |
+| psrr_10k               | PSRR at 10 kHz, 5 mA, 100 pF                            | at least 30 dB    | 44.7 dB      | ss_cold                   | met    |
+| psrr_100k              | PSRR at 100 kHz, stretch goal                           | at least 20 dB    | 24.5 dB      | ss_hot                    | met    |
+| undershoot             | undershoot, 50 uA to 5 mA in 1 us, 10 pF                | at most 250 mV    | 168.7 mV     | ss_hot                    | met    |
+| load_settle            | settling to 1% after that step                          | at most 5 us      | 2.35 us      | ss_hot                    | met    |
+| startup                | output within 1% after a 10 us ramp                     | at most 50 us     | 16.2 us      | ss_cold, 5 mA, 10 pF      | met    |
+| bias_start             | bias within 1% after a 10 us or 1 ms ramp               | at most 40 us     | 1.81 us      | ss_cold, 10 us ramp       | met    |
+| iq                     | quiescent current at 50 uA, tt                          | at most 150 uA    | 89.1 uA      | tt                        | met    |
+| model_psrr_agree       | model PSRR at 100 kHz against the transistors           | at most 3 dB      | 0.94 dB      | ff_hot, 50 uA             | met    |
+| model_psrr_range       | worst model PSRR at 10 kHz over five loads              | at least 30 dB    | 45.1 dB      | ss_cold                   | met    |
+| model_psrr_10k_spread  | largest model error at 10 kHz, 50 uA, 500 uA, 5 mA (project) | at most 3 dB | 1.83 dB      | ff_hot                    | met    |
+| model_psrr_100k_spread | largest model error at 100 kHz, same loads (project)    | at most 3 dB      | 0.94 dB      | ff_hot                    | met    |
+| model_extracted        | extracted capacitors on the model's transistor side (project) | at least 1  | 299          | every corner              | met    |
+| budget_offset          | first-stage offset term, 3 sigma about the mean (project) | -18 to 18 mV    | -14.3 to 15.1 mV | ss_cold               | met    |
+| budget_ratio           | divider ratio term, 3 sigma about the mean (project)    | -5 to 5 mV        | -2.5 to 2.3 mV | ss_cold                 | met    |
+| budget_load            | load term, every sample (project)                       | -8 to 8 mV        | 0.18 mV      | ss_hot, sample 5          | met    |
+| budget_ea_offset       | offset term of the amplifier alone (project, schematic) | -18 to 18 mV      | -12.0 to 13.1 mV | ss_cold               | met    |
+| budget_div_ratio       | ratio term of the divider alone (project, schematic)    | -5 to 5 mV        | -2.8 to 2.9 mV | ss_cold                 | met    |
 
-The verdict of that run is SIGNOFF OPEN for the regulator, where every transistor row is met and
-the two model rows are pending, and SIGNOFF PASS for both drawn cells (section 3). Its planted
-faults are caught: the start-up device that never conducts fails bias_start and startup on the
-extracted cells, and the divider tap taken one unit off in the layout script fails LVS.
+The model rows compare the Verilog-A model (`model/carlumo_ldo_model.va`, compiled by `make
+model`) with the extracted regulator. Its card is fitted at each corner to the blocks simulated
+alone as schematics at the regulator's operating point with 500 uA, so sign-off labels these rows
+"on the schematic"; the transistor side runs the extracted core, which model_extracted holds. The
+planted faults are all caught in that run: the start-up device that never conducts fails
+bias_start and startup, the divider tap taken one unit off in the layout script fails LVS, the
+amplifier's tail drawn at L 13 um fails model_psrr_range in the model and the transistors alike,
+and the diode of Mf held still in the model fails model_psrr_agree. Their figures are in
+`doc/design_review.rst`, section 5.2, and the error budget in `doc/error_budget.rst`.
 
-The rows still open, and every part of the specification not built yet, are listed with their
-reasons in `signoff/pending`, which CI prints. The review findings and the test or run that covers
-each are in `doc/design_review.rst`, and the runs at the crossings of the corners outside CI in
-`doc/corner_crossings.rst`.
+`signoff/pending`, which CI prints, lists every row still open and every part of the
+specification not built yet, with its reason. After this run it is empty. The review findings and
+the test or run that covers each are in `doc/design_review.rst`, and the older runs at the
+crossings of the corners in `doc/corner_crossings.rst`.
 
 ## 3. Layout
 
 `layout/carlumo_layout.py` draws three cells with devices from the kit's generators in Magic, and
 `make gds` writes them under `build/gds`. Each drawn cell has a sign-off configuration of its own,
 which runs DRC in KLayout and Magic's full rules, LVS in netgen and extraction, as listed in the
-following table (CI run of 2b9ca9f).
+following table. The carlumo_ldo and carlumo_bias figures come from `signoff run` of each
+configuration on the sources of commit 628c765, and the carlumo_core row from the run of section 2.
 
 | Cell         | Size             | Configuration               | Row                              | Verdict       |
 |--------------|------------------|-----------------------------|----------------------------------|---------------|
-| carlumo_ldo  | 149 x 222 um (33080 um2) | `signoff/carlumo_ldo.toml`  | vout at every corner, 1.3003 to 1.3014 V | SIGNOFF PASS |
-| carlumo_bias | 3413 um2         | `signoff/carlumo_bias.toml` | bias start-up, worst 1.81 us     | SIGNOFF PASS  |
-| carlumo_core | inside carlumo_ldo | `signoff/carlumo.toml` (extraction) | every row of the specification | SIGNOFF OPEN |
+| carlumo_ldo  | 170 x 314 um (53304 um2) | `signoff/carlumo_ldo.toml`  | vout at every corner, 1.3011 to 1.3041 V | SIGNOFF PASS |
+| carlumo_bias | 3413 um2         | `signoff/carlumo_bias.toml` | bias start-up, met               | SIGNOFF PASS  |
+| carlumo_core | inside carlumo_ldo | `signoff/carlumo.toml` (extraction) | every row of the specification | SIGNOFF PASS |
 
 The floorplan, guard rings and the resistance of the load-current paths are described in
 `doc/layout.rst`. The view below is `doc/carlumo_ldo.png`, made by `make png`.
@@ -126,12 +142,18 @@ Both build the Python venv in `build/venv` from `requirements.txt`. `make test` 
 gm/ID tables in `build/gmid` (also `make gmid`) and the layout in `build/gds` (also `make gds`).
 `.ci/run` installs what is missing and calls `make test`.
 
-Two records are kept outside CI. `make ablation` runs the loop bench with and without the
-feedforward device Mf, and `make crossings` runs the shortest bench of each block at the
-corner crossings of `signoff/crossings/carlumo_crossings.toml`. Their tables are in
-`doc/design_review.rst` and `doc/corner_crossings.rst`. `make png` renews the layout view with
-KLayout's module under `$PYTHON_EXE`. `make budget` prints the output-error budget of the last
-sign-off run as a Markdown table, described in `doc/error_budget.rst`.
+`make model` compiles the Verilog-A model into `build/model` with OpenVAF, and `make test`
+builds it too.
+
+Some records are kept outside CI. `make datasheet` runs the whole sign-off, the corner
+crossings, the `curves` bench at the five corners and the error budget, and writes
+`doc/datasheet.md` with its plots in `doc/datasheet/`; it records each run's command, commit and
+date, and a digest of `spice/` and the layout script, which a test holds against the sources.
+`make budget` prints the output-error budget of the last sign-off run (`doc/error_budget.rst`).
+`make ablation` runs the loop bench with and without the feedforward device Mf, and `make
+crossings` runs the shortest bench of each block at the corner crossings of
+`signoff/crossings/carlumo_crossings.toml`. `make png` renews the layout view with KLayout's
+module under `$PYTHON_EXE`.
 
 ## 5. Tools
 
@@ -144,7 +166,7 @@ The project needs the following tools on PATH, with the sky130A kit under `$PDK_
 | Magic    | the kit's device generators, DRC and extraction of the layout          |
 | netgen   | LVS of the layout                                                     |
 | KLayout  | DRC and the PNG view of the layout                                    |
-| OpenVAF  | compiles the Verilog-A model (once written)                           |
+| OpenVAF  | compiles the Verilog-A model for ngspice                              |
 | Python 3 | layout script (gdstk), gm/ID tables and bench measurements (numpy, scipy, matplotlib, pytest) |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN
@@ -158,8 +180,9 @@ The project is laid out as follows.
 |----------------------|-----------------------------------------------------------------|
 | `spice/`             | the hand-written subcircuits                                    |
 | `layout/`            | the layout script and the PNG view script                       |
+| `model/`             | the Verilog-A model of the regulator                            |
 | `benches/`           | one ngspice testbench per locked figure group, and the shared rail, reference and load |
-| `carlumo/`           | gm/ID table generator, waveform measurements, bench post-processing |
+| `carlumo/`           | gm/ID table generator, waveform measurements, bench post-processing, the model's card fit, the error budget and the datasheet generator |
 | `signoff/`           | sign-off configuration, locked limits and the pending list; `crossings/` holds the configuration of the corner crossings, which CI does not run |
 | `tests/`             | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/`               | design review, layout, corner crossings, error budget, the layout view and notes on design failures |
+| `doc/`               | datasheet with its plots, design review, layout, corner crossings, error budget, the layout view and notes on design failures |
