@@ -26,11 +26,16 @@ ABLATION_CORNERS  := tt,ss_cold,ff_hot
 CROSSINGS         := signoff/crossings/carlumo_crossings.toml
 CROSSINGS_OUT     := build/crossings
 CROSSINGS_CORNERS := ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc,ff_hot_low_vin
-DATASHEET_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CURVES_OUT        := build/datasheet/curves
 SIGNOFF_VALUES    := build/signoff/carlumo/spec/values.csv
 BUDGET_TABLE      := build/datasheet/budget.md
 STAMP             := $(PYTHON) -m carlumo.datasheet stamp
+
+# ---- Runs that the datasheet names, each recorded as it is run ----
+SIGNOFF_RUN       := $(SIGNOFF) run signoff/carlumo.toml -j $(SIM_JOBS)
+CURVES_RUN        := $(SIGNOFF) sim signoff/carlumo.toml curves --corner $(CORNERS) -j $(SIM_JOBS) \
+                     --out $(CURVES_OUT)
+BUDGET_RUN        := $(PYTHON) -m carlumo.budget $(SIGNOFF_VALUES)
 
 .PHONY: all venv gmid gds model png sim test pytest signoff budget ablation crossings datasheet clean
 
@@ -93,7 +98,7 @@ signoff: gmid gds model
 # ---- Output-error budget of the last sign-off run ----
 # The table is read, never remade: a missing run fails, and make signoff writes one.
 budget: venv
-	$(PYTHON) -m carlumo.budget $(SIGNOFF_VALUES)
+	$(BUDGET_RUN)
 
 # ---- Feedforward ablation: the loop with and without Mf ----
 # The copy without Mf is a record, not a planted fault: it drops the one line of XMF. Both runs
@@ -153,19 +158,17 @@ crossings: venv gds
 # Each run is recorded (command, commit, date, digest of the sources) as it starts, and marked
 # finished only once it has passed, so the generator never names a run that failed.
 datasheet: venv gds model
-	$(STAMP) signoff -- $(SIGNOFF) run signoff/carlumo.toml -j $(SIM_JOBS)
-	$(SIGNOFF) run signoff/carlumo.toml -j $(SIM_JOBS)
+	$(STAMP) signoff -- $(SIGNOFF_RUN)
+	$(SIGNOFF_RUN)
 	$(STAMP) signoff --done
 	$(STAMP) crossings -- make crossings
 	$(MAKE) crossings
 	$(STAMP) crossings --done
-	$(STAMP) curves -- $(SIGNOFF) sim signoff/carlumo.toml curves --corner $(DATASHEET_CORNERS) \
-	    -j $(SIM_JOBS) --out $(CURVES_OUT)
-	$(SIGNOFF) sim signoff/carlumo.toml curves --corner $(DATASHEET_CORNERS) -j $(SIM_JOBS) \
-	    --out $(CURVES_OUT)
+	$(STAMP) curves -- $(CURVES_RUN)
+	$(CURVES_RUN)
 	$(STAMP) curves --done
-	$(STAMP) budget -- $(PYTHON) -m carlumo.budget $(SIGNOFF_VALUES)
-	$(PYTHON) -m carlumo.budget $(SIGNOFF_VALUES) > $(BUDGET_TABLE)
+	$(STAMP) budget -- $(BUDGET_RUN)
+	$(BUDGET_RUN) > $(BUDGET_TABLE)
 	$(STAMP) budget --done
 	$(PYTHON) -m carlumo.datasheet write
 

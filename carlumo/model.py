@@ -26,7 +26,7 @@ MODEL_LOADS    = ("50u", "150u", "500u", "1.5m", "5m")
 ROW_FREQUENCY  = {"10k": 1e4, "100k": 1e5}
 CAP_FREQUENCY  = 1e5        # Hz, where block capacitances are read
 PASS_TOP       = 20e-3      # A, largest pass current fitted, four times the load range
-BLEEDER_SPAN   = (-0.3, 0.35) # V about V1's operating point, the bleeder's fitted range
+BLEEDER_SPAN   = (-0.3, 0.35)  # V about V1's operating point, the bleeder's fitted range
 LAW_FLOOR      = 1e-6       # A, floor of the relative error of a law fit
 MODULATION_KNEE = 0.01     # V, rounds |VDS| in the length modulation of the laws
 
@@ -123,7 +123,8 @@ def fit_tanh(v, current):
 # Gate network of Mf
 # ---------------------------------------------------------------------------
 # VF = (jw Cc V1 + (jw Cgsf + 1/RB) VIN + jw Cgdf VOUT) / (jw (Cc + Cgsf + Cgdf) + 1/RB),
-# with the diode of Mf taken to follow VIN. The port currents add Cm1 and the gm of Mf.
+# with the diode of Mf taken to follow VIN. The port currents add Cm1 and the gm of Mf,
+# and VOUT's the gm of the bleeder.
 
 def gate_network(params, omega, gmb=0.0):
     """Responses of the comp block to V1, VIN and VOUT; gmb is the bleeder's, from its own law."""
