@@ -17,7 +17,7 @@ vtend  tend   0      {1u+tramp}
 * ---------------------------------------------------------------------------
 * Block and loads
 * ---------------------------------------------------------------------------
-xdut   vin    0      vbp vbn carlumo_bias
+xdut   vin    0      vbp vbn 0 vin carlumo_bias
 
 * regulator sinks, 60 um2 of gate
 xloadn vin    vbn    0   0   sky130_fd_pr__nfet_01v8 w=30 l=2 nf=1 ad=8.7  as=8.7  pd=60.58 ps=60.58

@@ -6,6 +6,7 @@ Carlumo budget: offset, ratio and load terms of the output error
 .include spice/carlumo_core.spice
 .include spice/carlumo_ldo.spice
 .include benches/ldo_env.inc
+.include benches/ldo_pins.inc
 
 * ---- Stimulus ----
 * power-up at the light load, then the heavy load from 100 us on
@@ -13,7 +14,7 @@ Carlumo budget: offset, ratio and load terms of the output error
 
 Vsup   vsrc   0      pwl(0 0 10u {vdd})
 Viset  iset   0      pwl(0 {ilight} 100u {ilight} 101u {iheavy})
-xdut   vin    vout   vref   0      carlumo_ldo
+xdut   vin    vout   vref   0      en     rng    carlumo_ldo
 
 .control
 set wr_singlescale

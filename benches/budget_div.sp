@@ -10,8 +10,9 @@ Carlumo budget_div: ratio of the feedback divider alone
 * current comes from the VOUT source and never passes through the string.
 Vout   vout   0      pwl(0 0 10u 1.3)
 Vref   vref   0      0.5
+Vsel   sel    0      1.8
 
-xdiv   vout   vfb    0      0      carlumo_div
+xdiv   vout   vfb    0      0      0      sel    0      carlumo_div
 
 .control
 set wr_singlescale

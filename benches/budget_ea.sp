@@ -17,9 +17,9 @@ Vref   nref   0      0.5
 Rref   nref   vref   10k
 
 * ---- Blocks, in the order of the regulator ----
-xbias  vin    0      vbp    vbn    carlumo_bias
+xbias  vin    0      vbp    vbn    0      vin    carlumo_bias
 xea    vin    0      vref   vfb    v1     vbp    carlumo_ea
-xgm2   vin    0      v1     vg     vbn    vbp    carlumo_gm2
+xgm2   vin    0      v1     vg     vbn    vbp    0      vin    carlumo_gm2
 
 * ---- Servo ----
 * An integrator moves VFB about VREF until VG sits one pass-device gate drive below VIN, as it

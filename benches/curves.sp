@@ -6,6 +6,7 @@ Carlumo curves: line step, power-up without load, dropout curve and output noise
 .include spice/carlumo_core.spice
 .include spice/carlumo_ldo.spice
 .include benches/ldo_env.inc
+.include benches/ldo_pins.inc
 
 * ---------------------------------------------------------------------------
 * Supply
@@ -20,7 +21,7 @@ Vsup   vsrc   0      dc {vdd} ac 1 pwl(0 0 10u {vdd + line*(vfirst - vdd)}
 +                    {tfall} {vdd + line*(vfirst - vdd)} {tfall + tdown} {vdd + line*(vstep - vdd)}
 +                    {trise} {vdd + line*(vstep - vdd)} {trise + tup} {vdd + line*(vfirst - vdd)})
 Viset  iset   0      {iload}
-xdut   vin    vout   vref   0      carlumo_ldo
+xdut   vin    vout   vref   0      en     rng    carlumo_ldo
 
 .control
 set wr_singlescale

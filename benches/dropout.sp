@@ -6,6 +6,7 @@ Carlumo dropout: input swept down from 1.8 V at a fixed load
 .include spice/carlumo_core.spice
 .include spice/carlumo_ldo.spice
 .include benches/ldo_env.inc
+.include benches/ldo_pins.inc
 
 * The sweep runs from 1.8 V whatever the corner's supply, because nominal is the
 * output at 1.8 V input. It is run at two rates, and the figures must agree to
@@ -14,7 +15,7 @@ Carlumo dropout: input swept down from 1.8 V at a fixed load
 
 Vsup   vsrc   0      pwl(0 0 10u {vtop} 60u {vtop} {60u + tfall} {vbottom})
 Viset  iset   0      {iload}
-xdut   vin    vout   vref   0      carlumo_ldo
+xdut   vin    vout   vref   0      en     rng    carlumo_ldo
 
 .control
 set wr_singlescale

@@ -6,6 +6,7 @@ Carlumo loadstep: 50 uA to 5 mA and back after power-up
 .include spice/carlumo_core.spice
 .include spice/carlumo_ldo.spice
 .include benches/ldo_env.inc
+.include benches/ldo_pins.inc
 
 * ---- Stimulus ----
 * 1 us edges at 60 us and 100 us, well after the 10 us power-up ramp
@@ -13,7 +14,7 @@ Carlumo loadstep: 50 uA to 5 mA and back after power-up
 
 Vsup   vsrc   0      pwl(0 0 10u {vdd})
 Viset  iset   0      pwl(0 {ilight} 60u {ilight} 61u {iheavy} 100u {iheavy} 101u {ilight})
-xdut   vin    vout   vref   0      carlumo_ldo
+xdut   vin    vout   vref   0      en     rng    carlumo_ldo
 
 .control
 set wr_singlescale

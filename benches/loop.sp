@@ -5,10 +5,11 @@ Carlumo loop: loop gain across the split feedback node by two injections
 
 .include spice/carlumo_core.spice
 .include benches/ldo_env.inc
+.include benches/ldo_pins.inc
 
 Vsup   vsrc   0      dc {vdd} ac 0
 Viset  iset   0      {iload}
-xdut   vin    vout   vref   0      vfbo   vfbi   carlumo_core
+xdut   vin    vout   vref   0      vfbo   vfbi   en     rng    carlumo_core
 
 * ---- Loop break ----
 * Vinj injects in series and Iinj into the break, so the divider tap still sees the

@@ -43,21 +43,21 @@ Vg1_bp    g1_vin   g1_vbp   {vin_op - vbp_op}
 Vg1_bn    g1_vbn   0        {vbn_op}
 Vg1_v1    g1_v1    0        {v1_op}   ac 1
 Vg1_vg    g1_vg    0        {vg_op}
-xg1       g1_vin   0  g1_v1  g1_vg  g1_vbn  g1_vbp  carlumo_gm2
+xg1       g1_vin   0  g1_v1  g1_vg  g1_vbn  g1_vbp  0  g1_vin  carlumo_gm2
 
 Vg2_in    g2_vin   0        {vin_op}  ac 1
 Vg2_bp    g2_vin   g2_vbp   {vin_op - vbp_op}
 Vg2_bn    g2_vbn   0        {vbn_op}
 Vg2_v1    g2_v1    0        {v1_op}
 Vg2_vg    g2_vg    0        {vg_op}
-xg2       g2_vin   0  g2_v1  g2_vg  g2_vbn  g2_vbp  carlumo_gm2
+xg2       g2_vin   0  g2_v1  g2_vg  g2_vbn  g2_vbp  0  g2_vin  carlumo_gm2
 
 Vg3_in    g3_vin   0        {vin_op}
 Vg3_bp    g3_vin   g3_vbp   {vin_op - vbp_op}
 Vg3_bn    g3_vbn   0        {vbn_op}
 Vg3_v1    g3_v1    0        {v1_op}
 Vg3_vg    g3_vg    0        {vg_op}   ac 1
-xg3       g3_vin   0  g3_v1  g3_vg  g3_vbn  g3_vbp  carlumo_gm2
+xg3       g3_vin   0  g3_v1  g3_vg  g3_vbn  g3_vbp  0  g3_vin  carlumo_gm2
 
 * ---------------------------------------------------------------------------
 * Pass device: drive on VG and VOUT
@@ -80,35 +80,36 @@ Vc1_bn    c1_vbn   0        {vbn_op}
 Vc1_v1    c1_v1    0        {v1_op}   ac 1
 Vc1_vg    c1_vg    0        {vg_op}
 Vc1_out   c1_vout  0        {vout_op}
-xc1       c1_vin   0  c1_v1  c1_vg  c1_vout  c1_vbn  carlumo_comp
+xc1       c1_vin   0  c1_v1  c1_vg  c1_vout  c1_vbn  c1_vin  carlumo_comp
 
 Vc2_in    c2_vin   0        {vin_op}  ac 1
 Vc2_bn    c2_vbn   0        {vbn_op}
 Vc2_v1    c2_v1    0        {v1_op}
 Vc2_vg    c2_vg    0        {vg_op}
 Vc2_out   c2_vout  0        {vout_op}
-xc2       c2_vin   0  c2_v1  c2_vg  c2_vout  c2_vbn  carlumo_comp
+xc2       c2_vin   0  c2_v1  c2_vg  c2_vout  c2_vbn  c2_vin  carlumo_comp
 
 Vc3_in    c3_vin   0        {vin_op}
 Vc3_bn    c3_vbn   0        {vbn_op}
 Vc3_v1    c3_v1    0        {v1_op}
 Vc3_vg    c3_vg    0        {vg_op}
 Vc3_out   c3_vout  0        {vout_op} ac 1
-xc3       c3_vin   0  c3_v1  c3_vg  c3_vout  c3_vbn  carlumo_comp
+xc3       c3_vin   0  c3_v1  c3_vg  c3_vout  c3_vbn  c3_vin  carlumo_comp
 
 Vc4_in    c4_vin   0        {vin_op}
 Vc4_bn    c4_vbn   0        {vbn_op}
 Vc4_v1    c4_v1    0        {v1_op}
 Vc4_vg    c4_vg    0        {vg_op}   ac 1
 Vc4_out   c4_vout  0        {vout_op}
-xc4       c4_vin   0  c4_v1  c4_vg  c4_vout  c4_vbn  carlumo_comp
+xc4       c4_vin   0  c4_v1  c4_vg  c4_vout  c4_vbn  c4_vin  carlumo_comp
 
 * ---------------------------------------------------------------------------
 * Divider and sink: drive on VOUT
 * ---------------------------------------------------------------------------
 Vd1_out   d1_vout  0        {vout_op} ac 1
 Vd1_bn    d1_vbn   0        {vbn_op}
-xd1       d1_vout  d1_vfb  0  d1_vbn  carlumo_div
+Vd1_sw    d1_sw    0        {vin_op}
+xd1       d1_vout  d1_vfb  0  d1_vbn  0  d1_sw  0  carlumo_div
 
 * ---------------------------------------------------------------------------
 * Large-signal sweeps
@@ -128,8 +129,8 @@ Vgs_v1a   gsa_v1   0        0
 Vgs_v1b   gsb_v1   0        {v1_op}
 Vgs_ma    gs_vg    gsa_vg   0
 Vgs_mb    gs_vg    gsb_vg   0
-xgsa      gs_vin   0  gsa_v1  gsa_vg  gs_vbn  gs_vbp  carlumo_gm2
-xgsb      gs_vin   0  gsb_v1  gsb_vg  gs_vbn  gs_vbp  carlumo_gm2
+xgsa      gs_vin   0  gsa_v1  gsa_vg  gs_vbn  gs_vbp  0  gs_vin  carlumo_gm2
+xgsb      gs_vin   0  gsb_v1  gsb_vg  gs_vbn  gs_vbp  0  gs_vin  carlumo_gm2
 
 * Mf over its diode's current (VBN) and VSD, with V1 low so that the bleeder is off; V1 reaches
 * the gate of Mf only through Cc, so it moves no DC current of Mf
@@ -138,7 +139,7 @@ Vcf_bn    cf_vbn   0        {vbn_op}
 Vcf_v1    cf_v1    0        0
 Vcf_vg    cf_vg    0        {vg_op}
 Vcf_sd    cf_vin   cf_vout  {vin_op - vout_op}
-xcf       cf_vin   0  cf_v1  cf_vg  cf_vout  cf_vbn  carlumo_comp
+xcf       cf_vin   0  cf_v1  cf_vg  cf_vout  cf_vbn  cf_vin  carlumo_comp
 
 * bleeder over V1 and VOUT, with VIN on VOUT so that Mf carries nothing
 Vbl_v1    bl_v1    0        {v1_op}
@@ -146,7 +147,7 @@ Vbl_out   bl_vout  0        {vout_op}
 Ebl_in    bl_vin   0        bl_vout  0  1
 Vbl_bn    bl_vbn   0        {vbn_op}
 Vbl_vg    bl_vg    0        {vg_op}
-xbl       bl_vin   0  bl_v1  bl_vg  bl_vout  bl_vbn  carlumo_comp
+xbl       bl_vin   0  bl_v1  bl_vg  bl_vout  bl_vbn  bl_vin  carlumo_comp
 
 .control
 set wr_singlescale

@@ -7,13 +7,14 @@ Carlumo model: transistor side, operating point and supply sweeps
 * that the corner's supply and the row's CL stand.
 
 .include ldo_env.inc
+.include ldo_pins.inc
 .include header.spice
 .include cells.spice
 .include carlumo_ldo.spice
 
 Vsup   vsrc   0      dc {vdd} ac 1
 Viset  iset   0      500u
-xdut   vin    vout   vref   0      carlumo_ldo
+xdut   vin    vout   vref   0      en     rng    carlumo_ldo
 
 .control
 set wr_singlescale

@@ -7,12 +7,13 @@ Carlumo oppoint: device operating points after a power-up transient
 .include spice/carlumo_core.spice
 .include spice/carlumo_ldo.spice
 .include benches/ldo_env.inc
+.include benches/ldo_pins.inc
 
 .param iload=50u
 
 Vsup   vsrc   0      pwl(0 0 10u {vdd})
 Viset  iset   0      {iload}
-xdut   vin    vout   vref   0      carlumo_ldo
+xdut   vin    vout   vref   0      en     rng    carlumo_ldo
 
 .control
 set wr_singlescale

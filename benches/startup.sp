@@ -6,10 +6,11 @@ Carlumo startup: output and bias after a 10 us supply ramp
 .include spice/carlumo_core.spice
 .include spice/carlumo_ldo.spice
 .include benches/ldo_env.inc
+.include benches/ldo_pins.inc
 
 Vsup   vsrc   0      pwl(0 0 10u {vdd})
 Viset  iset   0      {iload}
-xdut   vin    vout   vref   0      carlumo_ldo
+xdut   vin    vout   vref   0      en     rng    carlumo_ldo
 
 * ---- Bias current ----
 * The bias settles in current, read from a unit copy of the sinks with its gate on VBN

@@ -14,7 +14,7 @@ from scipy.optimize import least_squares
 
 from carlumo import measure
 from carlumo.measure import MeasureError
-from carlumo.post import VOUT_HIGH, VOUT_LOW
+from carlumo.post import vout_window
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "carlumo_ldo_model.osdi"
@@ -304,9 +304,10 @@ def read_psrr(folder, prefix, load):
     folder = Path(folder)
     op = measure.read_wrdata(folder / f"{prefix}_op_{load}.dat")
     vout = float(measure.vector(op, "v(vout)")[0])
-    if not VOUT_LOW <= vout <= VOUT_HIGH:
+    low, high = vout_window()
+    if not low <= vout <= high:
         raise MeasureError(f"{prefix} at {load}: VOUT {vout:.4f} V lies outside "
-                           f"{VOUT_LOW} to {VOUT_HIGH} V, so it is not regulating")
+                           f"{low} to {high} V, so it is not regulating")
     ac = measure.read_wrdata(folder / f"{prefix}_ac_{load}.dat")
     freq = measure.vector(ac, "frequency")
     ratio = measure.vector(ac, "v(vout)", True) / measure.vector(ac, "v(vin)", True)
@@ -373,7 +374,8 @@ def _oppoint(folder):
              "v1": "v(xdut.xcore.v1)", "vg": "v(xdut.xcore.vg)", "vbp": "v(xdut.xcore.vbp)",
              "vbn": "v(xdut.xcore.vbn)"}
     values = {key: float(measure.vector(op, name)[0]) for key, name in names.items()}
-    if not VOUT_LOW <= values["vout"] <= VOUT_HIGH:
+    low, high = vout_window()
+    if not low <= values["vout"] <= high:
         raise MeasureError(f"regulator at {REFERENCE_LOAD}: VOUT {values['vout']:.4f} V "
                            f"is not regulating")
     return values
@@ -388,7 +390,7 @@ def run(folder, netlist, header, vdd, temp, cl, row_load):
         shutil.copy(header, folder / "header.spice")
     if Path(netlist).resolve() != (folder / "cells.spice").resolve():
         shutil.copy(netlist, folder / "cells.spice")
-    for source in ("spice/carlumo_ldo.spice", "benches/ldo_env.inc",
+    for source in ("spice/carlumo_ldo.spice", "benches/ldo_env.inc", "benches/ldo_pins.inc",
                    "benches/model_regulator.sp", "benches/model_blocks.sp",
                    "benches/model_card.sp"):
         shutil.copy(ROOT / source, folder)

@@ -13,9 +13,12 @@ import numpy as np
 from carlumo import measure, noise
 from carlumo.measure import MeasureError
 
-# ---- Regulation window and windows of the transient benches ----
-VOUT_LOW       = 1.261      # V
-VOUT_HIGH      = 1.339      # V
+# ---- Output ranges, by the level of RANGE ----
+# Each target is VREF times the ratio of its divider tap, and the row's range sets it.
+RANGES         = {0: (1.3, 13 / 5), 1: (1.4, 14 / 5)}   # V, VOUT over VFB
+WINDOW_SHARE   = 0.03       # regulation window, share of the target
+
+# ---- Windows of the transient benches ----
 SETTLE_SHARE   = 0.01       # settling band, share of the target
 DROPOUT_SHARE  = 0.01       # dropout level, share below nominal
 FINAL_SPAN     = 5e-6       # s, mean taken as a final value
@@ -41,9 +44,27 @@ FIT_ZEROS      = 4
 FIT_POLES      = 6
 FIT_ERROR      = 0.15       # largest error of the fit, relative to |T|
 K_FREQUENCY    = 1e4        # Hz, where VG over VIN is read with the loop open
-DIVIDER_RATIO  = 13 / 5     # VOUT over VFB of an exact 8 : 5 divider
 SERVO_ERROR    = 1e-3       # V, largest VG error left by the offset servo
 SERVO_QUIET    = 10e-6      # V, largest drift of the servoed input over the quiet span
+
+
+def output_range(environ=None):
+    """Target and divider ratio of the range that the row sets; range A where it sets none."""
+    environ = os.environ if environ is None else environ
+    text = environ.get("SIGNOFF_RANGE", "0").strip()
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"range {text!r} is not a number") from None
+    if value not in RANGES:
+        raise MeasureError(f"range {text!r} is neither 0 (range A) nor 1 (range B)")
+    return RANGES[int(value)]
+
+
+def vout_window(environ=None):
+    """Lowest and highest regulated output of the row's range."""
+    target, _ = output_range(environ)
+    return round(target * (1 - WINDOW_SHARE), 6), round(target * (1 + WINDOW_SHARE), 6)
 
 
 def _load(folder, name):
@@ -51,8 +72,9 @@ def _load(folder, name):
 
 
 def _regulating(value, what):
-    if not VOUT_LOW <= value <= VOUT_HIGH:
-        raise MeasureError(f"{what} {value:.4f} V lies outside {VOUT_LOW} to {VOUT_HIGH} V, "
+    low, high = vout_window()
+    if not low <= value <= high:
+        raise MeasureError(f"{what} {value:.4f} V lies outside {low} to {high} V, "
                            f"so the regulator is not regulating")
     return value
 
@@ -75,7 +97,7 @@ def _until(t, values, stop):
 def _regulated_until(t, vout, stop):
     kept_t, kept_vout = _until(t, vout, stop)
     return measure.settled_final(kept_t, kept_vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE,
-                                 VOUT_LOW, VOUT_HIGH)
+                                 *vout_window())
 
 
 # ---------------------------------------------------------------------------
@@ -96,7 +118,7 @@ def oppoint(folder):
     columns = _load(folder, "oppoint.dat")
     t = measure.vector(columns, "time")
     measure.settled_final(t, measure.vector(columns, "v(vout)"), FINAL_SPAN, QUIET_SPAN,
-                          SETTLE_SHARE, VOUT_LOW, VOUT_HIGH)
+                          SETTLE_SHARE, *vout_window())
 
     start, stop = t[-1] - FINAL_SPAN, t[-1]
     values = {name: measure.window_mean(t, measure.vector(columns, name), start, stop)
@@ -190,7 +212,7 @@ def _sweep(folder, name):
     fall = measure.plateau_end(t, source)
     before_t, before_vout = _until(t, vout, fall)
     top = measure.settled_final(before_t, before_vout, FINAL_SPAN, QUIET_SPAN,
-                                DROPOUT_SHARE, VOUT_LOW, VOUT_HIGH)
+                                DROPOUT_SHARE, *vout_window())
     return t, source, vin, vout, fall, top
 
 
@@ -262,16 +284,17 @@ def startup(folder):
         raise MeasureError(f"the run watches {window * 1e6:.3g} us from the start of the ramp, "
                            f"less than {STARTUP_WINDOW * 1e6:.3g} us")
     end = measure.window_mean(t, vout, t[-1] - FINAL_SPAN, t[-1])
-    if end < VOUT_LOW * (1 - SETTLE_SHARE):
+    low, _ = vout_window()
+    if end < low * (1 - SETTLE_SHARE):
         # An output that ends below every regulated value less the band has not settled
         # within the run: its settling time is at least the whole run, which is printed.
-        print(f"post startup: VOUT ends at {end:.4f} V, below {VOUT_LOW} V less "
+        print(f"post startup: VOUT ends at {end:.4f} V, below {low} V less "
               f"{SETTLE_SHARE:.0%}: the regulator never starts, and settle_us is the whole run "
               f"from the start of the ramp, a lower bound", file=sys.stderr)
         return {"settle_us": window * 1e6, "vout_min": lowest, "vout_peak": highest}
 
     final = measure.settled_final(t, vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE,
-                                  VOUT_LOW, VOUT_HIGH)
+                                  *vout_window())
     settle = measure.settling_time(t, vout, final, SETTLE_SHARE * final, ramp_start)
 
     bias = measure.window_mean(t, unit, t[-1] - FINAL_SPAN, t[-1])
@@ -297,7 +320,7 @@ def iq(folder):
     vout = measure.vector(columns, "v(vout)")
     idle = measure.vector(columns, "iin") - measure.vector(columns, "iload")
 
-    measure.settled_final(t, vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE, VOUT_LOW, VOUT_HIGH)
+    measure.settled_final(t, vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE, *vout_window())
     current = measure.settled_final(t, idle, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE)
     return {"iq_ua": current * 1e6}
 
@@ -355,8 +378,8 @@ def budget(folder):
     vref, vfb, v1 = _means(columns, ("v(vref)", "vfb", "v1"), rise - FINAL_SPAN, rise)
 
     return {
-        "offset_mv": (vfb - vref) * DIVIDER_RATIO * 1e3,
-        "ratio_mv": vref * (light / vfb - DIVIDER_RATIO) * 1e3,
+        "offset_mv": (vfb - vref) * output_range()[1] * 1e3,
+        "ratio_mv": vref * (light / vfb - output_range()[1]) * 1e3,
         "load_mv": (light - heavy) * 1e3,
         "vout_50u": light,
         "vout_5m": heavy,
@@ -377,19 +400,19 @@ def budget_ea(folder):
                            f"is not at its regulating level")
 
     offset = measure.window_mean(t, difference, start, t[-1])
-    return {"offset_mv": offset * DIVIDER_RATIO * 1e3, "v1": v1, "vg": vg}
+    return {"offset_mv": offset * output_range()[1] * 1e3, "v1": v1, "vg": vg}
 
 
 def budget_div(folder):
     columns = _load(folder, "budget_div.dat")
     t = measure.vector(columns, "time")
     vout = measure.settled_final(t, measure.vector(columns, "v(vout)"), FINAL_SPAN, QUIET_SPAN,
-                                 SETTLE_SHARE, VOUT_LOW, VOUT_HIGH)
+                                 SETTLE_SHARE, *vout_window())
     vfb = measure.settled_final(t, measure.vector(columns, "v(vfb)"), FINAL_SPAN, QUIET_SPAN,
                                 SETTLE_SHARE)
     vref, = _means(columns, ("v(vref)",), t[-1] - FINAL_SPAN, t[-1])
 
-    return {"ratio_mv": vref * (vout / vfb - DIVIDER_RATIO) * 1e3, "vfb": vfb}
+    return {"ratio_mv": vref * (vout / vfb - output_range()[1]) * 1e3, "vfb": vfb}
 # ---------------------------------------------------------------------------
 # Datasheet curves
 # ---------------------------------------------------------------------------
@@ -408,10 +431,10 @@ def _line_step(folder):
     for edge, start, stop in (("fall", fall, rise), ("rise", rise, t[-1])):
         before_t, before_vout = _until(t, vout, start)
         before = measure.settled_final(before_t, before_vout, FINAL_SPAN, QUIET_SPAN,
-                                       SETTLE_SHARE, VOUT_LOW, VOUT_HIGH)
+                                       SETTLE_SHARE, *vout_window())
         after = (t >= start) & (t <= stop)
         final = measure.settled_final(t[after], vout[after], FINAL_SPAN, QUIET_SPAN,
-                                      SETTLE_SHARE, VOUT_LOW, VOUT_HIGH)
+                                      SETTLE_SHARE, *vout_window())
         lowest, highest = measure.window_extremes(t, vout, start, stop)
         recover = measure.settling_time(t[after], vout[after], final, SETTLE_SHARE * final, start)
         figures[f"line_{edge}_dip_mv"] = (before - lowest) * 1e3
@@ -429,7 +452,7 @@ def _power_up(folder, load):
 
     ramp_start, _ = measure.edge_span(t, measure.vector(columns, "v(vsrc)"), "rise")
     final = measure.settled_final(t, vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE,
-                                  VOUT_LOW, VOUT_HIGH)
+                                  *vout_window())
     _, highest = measure.window_extremes(t, vout, t[0], t[-1])
     settle = measure.settling_time(t, vout, final, SETTLE_SHARE * final, ramp_start)
     return {

@@ -1099,7 +1099,7 @@ def ldo(core_cell, pins):
 # Output
 # ---------------------------------------------------------------------------
 
-BLOCKS = ["carlumo_bias", "carlumo_ea", "carlumo_gm2", "carlumo_pass", "carlumo_comp", "carlumo_div",
+BLOCKS = ["carlumo_ctl", "carlumo_bias", "carlumo_ea", "carlumo_gm2", "carlumo_pass", "carlumo_comp", "carlumo_div",
           "carlumo_core", "carlumo_ldo"]
 
 def lvs_schematic(folder):

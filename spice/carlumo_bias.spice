@@ -2,7 +2,7 @@
 * carlumo_bias.spice -- beta multiplier bias with start-up
 * ---------------------------------------------------------------------------
 
-.subckt carlumo_bias VIN VSS VBP VBN
+.subckt carlumo_bias VIN VSS VBP VBN ENB ENI
 
 * ---------------------------------------------------------------------------
 * Core
@@ -29,8 +29,20 @@ XR1   VIN  SRC  VSS       sky130_fd_pr__res_high_po w=1.41 l=100.5  $ 23.4 kOhm 
 * inverter switches at 0.57 to 0.67 V over the corners, below the 0.75 to 0.77 V
 * of a running core, so XMS1 ends with its gate some 0.7 V below its source.
 
-XMS2  KICK VBN  VIN  VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak pull-up, L 20: 19 nA once the core runs
+XMS2  KICK VBN  KSRC VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak pull-up, L 20: 19 nA once the core runs
 XMS3  KICK VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ L 8: holds KICK high until VBN nears its final value
 XMS1  VBP  KICK VBN  VSS  sky130_fd_pr__nfet_01v8 w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 1 to 5 uA of kick through XMP3
+
+* ---------------------------------------------------------------------------
+* Power-down
+* ---------------------------------------------------------------------------
+* With ENB high the core is held in its zero-current state and the start-up is
+* cut from VIN and held low, because a live start-up would join VBP to VBN
+* through XMS1 and draw from VIN through the two holding devices.
+
+XMEN  VBN  ENB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds VBN at VSS
+XMEP  VBP  ENI  VIN  VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds VBP at VIN
+XMES  KSRC ENB  VIN  VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ in series with XMS2, a small part of its L 20
+XMEK  KICK ENB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds XMS1 off
 
 .ends carlumo_bias

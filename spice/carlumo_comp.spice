@@ -2,7 +2,7 @@
 * carlumo_comp.spice -- nested Miller capacitors and feedforward PMOS
 * ---------------------------------------------------------------------------
 
-.subckt carlumo_comp VIN VSS V1 VG VOUT VBN
+.subckt carlumo_comp VIN VSS V1 VG VOUT VBN ENI
 
 * Miller capacitors, bottom plates on VOUT
 XCM1  V1   VOUT sky130_fd_pr__cap_mim_m3_1 w=58 l=58  $ outer, 6.7 pF: crossover 330 to 570 kHz, 60 deg at the crossings of passives and process
@@ -31,5 +31,13 @@ XMF   VOUT VF   VIN  VIN  sky130_fd_pr__pfet_01v8 w=84 l=0.5 nf=6 ad=12.18 as=16
 * small part of the minimum load, and with V1 raised it outweighs Mf and brings VOUT down.
 
 XMB   VOUT V1   VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16  $ about five times XMI: a few bias units at the operating point, Mf's current at V1 0.2 V higher
+
+* ---------------------------------------------------------------------------
+* Power-down
+* ---------------------------------------------------------------------------
+* Mf is turned off at its diode node, because 0.1 uA into VF through RB would
+* already move its current.
+
+XMED  VD   ENI  VIN  VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds VD, and through RB VF, at VIN
 
 .ends carlumo_comp

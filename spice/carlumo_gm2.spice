@@ -2,7 +2,7 @@
 * carlumo_gm2.spice -- second stage, NMOS folded through PMOS mirror
 * ---------------------------------------------------------------------------
 
-.subckt carlumo_gm2 VIN VSS V1 VG VBN VBP
+.subckt carlumo_gm2 VIN VSS V1 VG VBN VBP ENB ENI
 
 * input, gate on V1
 XMI   ND   V1   VSS  VSS  sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58  ps=6.58   $ gm/ID 15, L 2: half the W/L of the first-stage mirror device at half its current, gm2 near 43 uS
@@ -25,5 +25,15 @@ XMS   VG   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 p
 XMCS  CLAMP V1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=2   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ the W/L of the first-stage mirror device
 XMCB  CLAMP VBP   VIN  VIN  sky130_fd_pr__pfet_01v8 w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ a quarter of a bias unit
 XMCL  VIN   CLAMP V1   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ follower, sources up to the whole tail current
+
+* ---------------------------------------------------------------------------
+* Power-down
+* ---------------------------------------------------------------------------
+* V1 and CLAMP float once the bias stops, so both are held at VSS, which keeps XMI,
+* XMCL and the bleeder off. The pass gate is pulled to VIN.
+
+XMEV  V1    ENB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds V1 at VSS
+XMEC  CLAMP ENB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds CLAMP at VSS
+XMEG  VG    ENI   VIN  VIN  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ turns the pass device off within 0.1 us through Cm2
 
 .ends carlumo_gm2

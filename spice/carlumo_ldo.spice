@@ -2,8 +2,8 @@
 * carlumo_ldo.spice -- Carlumo regulator, top level
 * ---------------------------------------------------------------------------
 
-.subckt carlumo_ldo VIN VOUT VREF VSS
+.subckt carlumo_ldo VIN VOUT VREF VSS EN RANGE
 
-xcore VIN VOUT VREF VSS VFB VFB carlumo_core
+xcore VIN VOUT VREF VSS VFB VFB EN RANGE carlumo_core
 
 .ends carlumo_ldo
