@@ -35,8 +35,26 @@ MOS = {
     "XMS2":  ("pfet_01v8",      0.42, 20.0,  1),
     "XMS3":  ("nfet_01v8",      0.42,  8.0,  1),
     "XMS1":  ("nfet_01v8",      1.0,   1.0,  1),
+    "XMEN":  ("nfet_01v8",      0.42,  0.5,  1),
+    "XMEK":  ("nfet_01v8",      0.42,  0.5,  1),
+    "XMEP":  ("pfet_01v8",      0.42,  0.5,  1),
+    "XMES":  ("pfet_01v8",      0.42,  0.5,  1),
+    # pin pull-downs and inverters
+    "XMPE":  ("nfet_01v8",      0.42, 15.0,  1),
+    "XMPR":  ("nfet_01v8",      0.42, 15.0,  1),
+    "XIE1N": ("nfet_01v8",      0.42,  1.0,  1),
+    "XIE1P": ("pfet_01v8",      1.26,  1.0,  1),
+    "XIE2N": ("nfet_01v8",      0.42,  1.0,  1),
+    "XIE2P": ("pfet_01v8",      1.26,  1.0,  1),
+    "XIR1N": ("nfet_01v8",      0.42,  1.0,  1),
+    "XIR1P": ("pfet_01v8",      1.26,  1.0,  1),
+    "XIR2N": ("nfet_01v8",      0.42,  1.0,  1),
+    "XIR2P": ("pfet_01v8",      1.26,  1.0,  1),
     # divider
     "XMK":   ("nfet_01v8",      2.0,   2.0,  8),
+    "XMSA":  ("nfet_01v8",      1.0,   0.5,  1),
+    "XMSB":  ("nfet_01v8",      1.0,   0.5,  1),
+    "XMDS":  ("nfet_01v8",      1.0,   0.5,  1),
     # first stage: pair halves, tail units, mirror halves
     "XM1A":  ("pfet_01v8_lvt", 24.0,   2.0,  1),
     "XM1B":  ("pfet_01v8_lvt", 24.0,   2.0,  1),
@@ -55,6 +73,9 @@ MOS = {
     "XMD":   ("pfet_01v8",      4.0,   0.5,  1),
     "XMO":   ("pfet_01v8",      4.0,   0.5,  1),
     "XMS":   ("nfet_01v8",      2.0,   4.0,  1),
+    "XMEV":  ("nfet_01v8",      0.42,  0.5,  1),
+    "XMEC":  ("nfet_01v8",      0.42,  0.5,  1),
+    "XMEG":  ("pfet_01v8",      1.0,   0.5,  1),
     # bleeder from VOUT, gate on V1
     "XMB":   ("nfet_01v8",      8.0,   2.0,  2),
     # V1 clamp, its sense device in halves like the mirror
@@ -65,6 +86,7 @@ MOS = {
     # feedforward with its diode, and pass device
     "XMFS":  ("nfet_01v8",      2.0,   2.0,  1),
     "XMFD":  ("pfet_01v8",     14.0,   0.5,  1),
+    "XMED":  ("pfet_01v8",      0.42,  0.5,  1),
     "XMF":   ("pfet_01v8",     14.0,   0.5,  6),
     "XMP":   ("pfet_01v8",     10.0,   0.15, 40),
 }
@@ -74,16 +96,20 @@ RES = {
     "XR1":   ("res_high_po_1p41", 25.125, 4),
     # divider, one unit
     "XRDIV": ("res_high_po_1p41", 85.0,   1),
+    # split unit: between the taps, and below the range B tap
+    "XRM":   ("res_high_po_1p41", 14.19,  2),
+    "XRL0":  ("res_high_po_1p41", 26.5,   2),
     # gate bias of Mf
     "XRB":   ("res_high_po_0p35", 50.0,  26),
 }
 
-# Divider row, numbered from the right: a dummy, 13 units symmetric about the centre
-# (U above the tap, L below it), a dummy. Both strings have their centroid on
-# the middle unit.
-DIVIDER = "DUULULULULULUUD"
-UPPER_ORDER = [13, 12, 10, 8, 6, 4, 2, 1]      # from VOUT down to the tap
-LOWER_ORDER = [3, 5, 7, 9, 11]                  # from the tap down to VSS
+# Divider row, numbered from the right: a dummy, 12 units symmetric about the centre
+# (U above the range A tap, L below the split unit) with a dummy in the middle, a
+# dummy. Both strings have their centroid on the middle position. The split unit
+# stands beside the row.
+DIVIDER = "DUULULUDULULUUD"
+UPPER_ORDER = [13, 12, 10, 8, 6, 4, 2, 1]      # from VOUT down to TAPA
+LOWER_ORDER = [3, 5, 9, 11]                     # from the split unit down to VSS
 
 MIM = {
     "XCM1":  (29.0,   2, 2),
@@ -546,8 +572,8 @@ def clearance(build, y, spines, spined, busy, margin=1.0):
 # ---------------------------------------------------------------------------
 
 SPINE_ORDER = ["VSS", "VIN", "VBP", "VBN", "KICK", "SRC", "VOUT", "VFBO", "VFBI", "V1", "VG", "VREF", "VF", "VD",
-               "CLAMP", "TAIL", "N1", "ND"]
-EXPORTS = ["VIN", "VSS", "VBP", "VBN", "VOUT", "VFBO", "VFBI", "VREF", "V1", "VG"]
+               "CLAMP", "TAIL", "N1", "ND", "ENB", "ENI", "RNGB", "RNGI", "EN", "RANGE"]
+EXPORTS = ["VIN", "VSS", "VBP", "VBN", "VOUT", "VFBO", "VFBI", "VREF", "V1", "VG", "EN", "RANGE", "ENB", "ENI"]
 
 
 def mos_row(devices, entries, x0=0.0, tail=None):
@@ -668,10 +694,14 @@ def bias(devices):
         ("XMN2", "VBP", "VBN", "VSS", "VSS"),
         ("XMS1", "VBP", "KICK", "VBN", "VSS"),
         ("XMS3", "KICK", "VBN", "VSS", "VSS"),
+        ("XMEN", "VBN", "ENB", "VSS", "VSS"),
+        ("XMEK", "KICK", "ENB", "VSS", "VSS"),
     ]
     diode = [
         ("XMP3", "VBP", "VBP", "VIN", "VIN"),
-        ("XMS2", "KICK", "VBN", "VIN", "VIN"),
+        ("XMS2", "KICK", "VBN", "KSRC", "VIN"),
+        ("XMES", "KSRC", "ENB", "VIN", "VIN"),
+        ("XMEP", "VBP", "ENI", "VIN", "VIN"),
     ]
     k_side = [(name, "VBN", "VBP", "SRC", "SRC") for name in ("XMP4A", "XMP4B", "XMP4C", "XMP4D")]
 
@@ -688,7 +718,7 @@ def bias(devices):
         return stubs, y + device.height
 
     rows = [mos_row(devices, sinks), mos_row(devices, diode), k_side_row]
-    exports = ["VIN", "VSS", "VBP", "VBN"]
+    exports = ["VIN", "VSS", "VBP", "VBN", "ENB", "ENI"]
     top, _, bands = column(canvas, rows, spines, crossing(rows) | set(exports))
     spines.draw(canvas, {net: (top, top) for net in exports})
     for net in exports:
@@ -734,6 +764,18 @@ def divider_row(devices, x0, marks):
         rings.reverse()
         stubs = place_mos(canvas, sink, right + GAP, low + unit.height - sink.height, "VOUT", "VBN", "VSS", "VSS")
 
+        # split unit, tap switches and discharge, right of the sink
+        x = right + GAP + mos_width(sink) + GAP
+        for instance, first, last in (("XRM", "TAPA", "TAPB"), ("XRL0", "TAPB", "N8")):
+            more, x = chain(canvas, res_device(devices, instance), x, low, RES[instance][2], first, last, "VSS")
+            stubs += more
+            x += GAP
+        for instance, drain, gate, source in (("XMSA", "TAPA", "RNGB", "VFBO"), ("XMSB", "TAPB", "RNGI", "VFBO"),
+                                              ("XMDS", "VOUT", "ENB", "VSS")):
+            device = mos_device(devices, instance)
+            stubs += place_mos(canvas, device, x, low + unit.height - device.height, drain, gate, source, "VSS")
+            x += mos_width(device) + GAP
+
         # dummies tied to the ring at both ends
         for index, kind in enumerate(DIVIDER):
             if kind == "D":
@@ -743,7 +785,7 @@ def divider_row(devices, x0, marks):
         # strings: links alternate between the bottom and the top ends
         top_stubs = []
         bottom_stubs = []
-        for order, head, tail in ((UPPER_ORDER, "VOUT", "VFBO"), (LOWER_ORDER, "VFBO", "VSS")):
+        for order, head, tail in ((UPPER_ORDER, "VOUT", "TAPA"), (LOWER_ORDER, "N8", "VSS")):
             if head != "VOUT":
                 top_stubs.append(pad_stub(canvas, ends[order[0]][1], head))
             for step, (first, second) in enumerate(zip(order, order[1:])):
@@ -838,6 +880,8 @@ def mirror_row(devices):
         ("DMIR", "VSS", "VSS", "VSS", "VSS"),
         ("XMS", "VG", "VBN", "VSS", "VSS"),
         ("XMB", "VOUT", "V1", "VSS", "VSS"),
+        ("XMEV", "V1", "ENB", "VSS", "VSS"),
+        ("XMEC", "CLAMP", "ENB", "VSS", "VSS"),
     ])
 
 
@@ -852,6 +896,24 @@ def load_row(devices):
         ("XMF", "VOUT", "VF", "VIN", "VIN"),
         ("XMFD", "VD", "VD", "VIN", "VIN"),
         ("XMFS", "VD", "VBN", "VSS", "VSS"),
+        ("XMEG", "VG", "ENI", "VIN", "VIN"),
+        ("XMED", "VD", "ENI", "VIN", "VIN"),
+    ])
+
+
+def control_row(devices):
+    """Pull-downs and inverters of EN and RANGE, under the amplifier they drive."""
+    return mos_row(devices, [
+        ("XMPE", "EN", "VIN", "VSS", "VSS"),
+        ("XIE1N", "ENB", "EN", "VSS", "VSS"),
+        ("XIE1P", "ENB", "EN", "VIN", "VIN"),
+        ("XIE2N", "ENI", "ENB", "VSS", "VSS"),
+        ("XIE2P", "ENI", "ENB", "VIN", "VIN"),
+        ("XIR1N", "RNGB", "RANGE", "VSS", "VSS"),
+        ("XIR1P", "RNGB", "RANGE", "VIN", "VIN"),
+        ("XIR2N", "RNGI", "RNGB", "VSS", "VSS"),
+        ("XIR2P", "RNGI", "RNGB", "VIN", "VIN"),
+        ("XMPR", "RANGE", "VIN", "VSS", "VSS"),
     ])
 
 
@@ -996,12 +1058,12 @@ def core(devices, bias_cell, bias_bands):
     # amplifier column
     pair = [mos_row(devices, entries, tail=clamp(devices) if index == 0 else None)
             for index, entries in enumerate(pair_rows())]
-    amplifier = [mirror_row(devices), load_row(devices), RING_ROOM, *pair, RING_ROOM, coupling_row(devices),
+    amplifier = [control_row(devices), mirror_row(devices), load_row(devices), RING_ROOM, *pair, RING_ROOM, coupling_row(devices),
                  feedforward_row(devices)]
     spined = crossing(amplifier + passive) | set(EXPORTS)
     base = bias_cell.bounding_box()[1][1]
     amplifier_top, placed, bands = column(canvas, amplifier, spines, spined, y0=base + 1.0)
-    for net in ("VIN", "VSS", "VBP", "VBN"):
+    for net in ("VIN", "VSS", "VBP", "VBN", "ENB", "ENI"):
         spines.touch(net, base - 0.6)
 
     # pair block guard rings, from the first row to the channel of the last
@@ -1053,7 +1115,7 @@ def core(devices, bias_cell, bias_bands):
     for net in ("VFBO", "VFBI"):
         spines.touch(net, amplifier_top + 1.0)
         pins[net] = (M4, (spines.x[net] - SPINE / 2, amplifier_top, spines.x[net] + SPINE / 2, amplifier_top + 1.3))
-    for net in ("VREF", "VSS"):
+    for net in ("VREF", "VSS", "EN", "RANGE"):
         spines.touch(net, -2.0)
         pins[net] = (M4, (spines.x[net] - SPINE / 2, -2.3, spines.x[net] + SPINE / 2, -1.0))
     spines.draw(canvas)
@@ -1088,7 +1150,7 @@ def ldo(core_cell, pins):
     outer = pins["VFBO"][1]
     inner = pins["VFBI"][1]
     canvas.rect(M4, min(outer[0], inner[0]), outer[3] - 0.8, max(outer[2], inner[2]), outer[3])
-    for net in ("VIN", "VOUT", "VREF", "VSS"):
+    for net in ("VIN", "VOUT", "VREF", "VSS", "EN", "RANGE"):
         metal, box = pins[net]
         canvas.rect(metal, *box)
         canvas.label(metal, net, *box)

@@ -34,6 +34,6 @@ XMCL  VIN   CLAMP V1   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.
 
 XMEV  V1    ENB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds V1 at VSS
 XMEC  CLAMP ENB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds CLAMP at VSS
-XMEG  VG    ENI   VIN  VIN  sky130_fd_pr__pfet_01v8 w=1    l=0.15 nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ turns the pass device off within 0.1 us through Cm2
+XMEG  VG    ENI   VIN  VIN  sky130_fd_pr__pfet_01v8 w=1    l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ turns the pass device off within 0.5 us through Cm2
 
 .ends carlumo_gm2

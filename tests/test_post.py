@@ -212,7 +212,7 @@ def test_loop_bench_on_known_loop(monkeypatch, capsys, tmp_path):
     from scipy.optimize import brentq
     (tmp_path / "benches").mkdir()
     (tmp_path / "spice").mkdir()
-    for name in ("loop.sp", "ldo_env.inc"):
+    for name in ("loop.sp", "ldo_env.inc", "ldo_pins.inc"):
         shutil.copy(ROOT / "benches" / name, tmp_path / "benches")
     shutil.copy(CASES / "known_loop" / "carlumo_core.spice", tmp_path / "spice")
     result = subprocess.run(["ngspice", "-b", "benches/loop.sp"], cwd=tmp_path,
