@@ -115,6 +115,7 @@ MIM = {
     "XCM1":  (29.0,   2, 2),
     "XCM2":  (25.0,   2, 2),
     "XCC":   (30.0,   1, 1),
+    "XCX":   (20.0,   1, 1),
     "XCF":   (15.0,   1, 1),
 }
 
@@ -950,6 +951,14 @@ def coupling_row(devices):
     return build
 
 
+def supply_coupling_row(devices):
+    """Cx, from the gate of Mf to VIN, its bottom plate on VIN."""
+    def build(canvas, y):
+        buses, _, top = mim_array(canvas, devices, "XCX", 0.0, y, "VF", "VIN")
+        return buses, top
+    return build
+
+
 def feedforward_row(devices):
     """Cf, from the divider's tap to VOUT, its bottom plate on VOUT."""
     def build(canvas, y):
@@ -1059,7 +1068,7 @@ def core(devices, bias_cell, bias_bands):
     pair = [mos_row(devices, entries, tail=clamp(devices) if index == 0 else None)
             for index, entries in enumerate(pair_rows())]
     amplifier = [control_row(devices), mirror_row(devices), load_row(devices), RING_ROOM, *pair, RING_ROOM, coupling_row(devices),
-                 feedforward_row(devices)]
+                 supply_coupling_row(devices), feedforward_row(devices)]
     spined = crossing(amplifier + passive) | set(EXPORTS)
     base = bias_cell.bounding_box()[1][1]
     amplifier_top, placed, bands = column(canvas, amplifier, spines, spined, y0=base + 1.0)

@@ -16,6 +16,7 @@ XCM2  VG   VOUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ inner, 5 pF: gm2/Cm2 kep
 * runs at a low current density, so Mf gets twice the gm per microampere of a VBP copy.
 
 XCC   VF   V1   sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, about five times the gate of Mf
+XCX   VF   VIN  sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ 0.8 pF: VF follows a supply ramp, where RB alone left it 0.1 V behind VD
 XRB   VD   VF   VSS sky130_fd_pr__res_high_po w=0.35 l=1300  $ 1.2 MOhm: corner near 60 kHz, so VIN no longer reaches V1 through Cc at 100 kHz
 
 XMFS  VD   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2  l=2   nf=1 ad=0.58  as=0.58  pd=4.58   ps=4.58    $ one bias unit
