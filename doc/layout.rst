@@ -17,15 +17,15 @@ following table.
 =============  =====================================  ===================================
 Cell           Pins                                   Contents
 =============  =====================================  ===================================
-carlumo_bias   VIN VSS VBP VBN                        beta multiplier, start-up, RB
-carlumo_core   VIN VOUT VREF VSS VFBO VFBI            carlumo_bias and every other block
-carlumo_ldo    VIN VOUT VREF VSS                      carlumo_core, VFBO strapped to VFBI
+carlumo_bias   VIN VSS VBP VBN ENB ENI                beta multiplier, start-up, its stop
+carlumo_core   VIN VOUT VREF VSS VFBO VFBI EN RANGE   carlumo_bias and every other block
+carlumo_ldo    VIN VOUT VREF VSS EN RANGE             carlumo_core, VFBO strapped to VFBI
 =============  =====================================  ===================================
 
 Every terminal leaves its device on metal 2 and rises to a channel of metal-3 tracks above its
 row. Nets that cross rows run on metal-4 spines. The MIM capacitors are arrays of equal square
 units whose total area is the schematic's (Cm1 four units of 29 um, Cm2 four of 25 um, Cc one of
-30 um).
+30 um, Cx one of 20 um, Cf one of 15 um).
 
 2. Floorplan
 ------------
@@ -38,17 +38,24 @@ top within each column.
 ==================  ===================================================================
 Region              Contents
 ==================  ===================================================================
-Bias                carlumo_bias, its K-side PMOS in their own guarded well
-Mirror row          XM3 and XM4 halves about XMI, end dummies, XMS, the bleeder XMB
-Load row            tail units, second-stage mirror, XMCB, Mf beside XMFD, XMFS
+Bias                carlumo_bias with the devices that stop it, its K-side PMOS in their own guarded well
+Control row         pull-downs and the two inverters of EN and of RANGE
+Mirror row          XM3 and XM4 halves about XMI, end dummies, XMS, the bleeder XMB, the V1 and CLAMP holds
+Load row            tail units, second-stage mirror, XMCB, Mf beside XMFD, XMFS, the VG and VD pull-ups
 Pair block          XM1 and XM2 crossed with dummies, in their guarded well on TAIL
 V1 clamp            XMCS halves and XMCL, right of the first pair row
-Cc and Cf           top of the amplifier column, Cf (VFBO to VOUT) above Cc
+Cc, Cx and Cf       top of the amplifier column, Cx (VF to VIN) above Cc, Cf (VFBO to VOUT) on top
 Spines              metal-4 spines of the nets that cross rows
 RB and Cm2          RB in 26 segments under Cm2
-Divider and Cm1     13 units with end dummies and the minimum-load sink, under Cm1
+Divider and Cm1     12 units about a middle dummy, with end dummies, under Cm1, then the minimum-load
+                    sink, the split unit, the tap switches and the discharge device
 Pass device         VIN pin over its source band, VOUT pin at its drain strap
 ==================  ===================================================================
+
+The split unit (two segments between the taps and two below TAPB, each pair joined at the bottom
+so that its ends lie at the top of the row) stands beside the twelve units, because its segments
+are shorter. EN and RANGE are pins on metal 4 at the foot of their spines, on the bottom edge beside
+VREF and VSS.
 
 No MIM lies over the pass device, because its VIN and VOUT straps fill metals 3 to 5 there.
 Cm1 and Cm2 lie over the divider and RB instead, and Cc over the top of the amplifier column.
