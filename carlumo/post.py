@@ -44,6 +44,8 @@ FIT_ZEROS      = 4
 FIT_POLES      = 6
 FIT_ERROR      = 0.15       # largest error of the fit, relative to |T|
 K_FREQUENCY    = 1e4        # Hz, where VG over VIN is read with the loop open
+HELD_PM        = 45.0       # deg, least phase margin of a held load capacitance
+HELD_GM        = 10.0       # dB, least gain margin of a held load capacitance
 SERVO_ERROR    = 1e-3       # V, largest VG error left by the offset servo
 SERVO_QUIET    = 10e-6      # V, largest drift of the servoed input over the quiet span
 
@@ -186,6 +188,18 @@ def loop(folder):
     follow = measure.vector(supply_run, "vg", True) / measure.vector(supply_run, "v(vin)", True)
     result["k_open"] = 10 ** (measure.gain_db_at(supply_freq, follow, K_FREQUENCY) / 20)
     return result
+
+
+def margins(folder):
+    """Margins of a loop run from its crossings alone, also where the loop fails them."""
+    _operating_point(folder, "loop_op.dat")
+    freq, gain = loop_gain(folder)
+    ugf, phase_margin = measure.phase_margin(freq, gain)
+    gain_margin = measure.gain_margin(freq, gain)
+    crossings = len(measure.unity_crossings(freq, gain))
+    held = crossings == 1 and phase_margin >= HELD_PM and gain_margin >= HELD_GM
+    return {"pm_deg": phase_margin, "gm_db": gain_margin, "ugf_hz": ugf,
+            "crossings": crossings, "held": int(held)}
 
 
 def psrr(folder):
@@ -540,6 +554,7 @@ BENCHES = {
     "reg": reg,
     "oppoint": oppoint,
     "loop": loop,
+    "margins": margins,
     "psrr": psrr,
     "dropout": dropout,
     "loadstep": loadstep,

@@ -180,6 +180,40 @@ def test_loop_with_negative_gain_margin_fails(monkeypatch, capsys):
     fails(monkeypatch, capsys, "loop", "loop_inverted", "gain margin -7.8")
 
 
+def test_margins_of_a_held_loop(monkeypatch, capsys):
+    # the three-pole loop of test_loop, from its crossings alone
+    figures = passes(monkeypatch, capsys, "margins", "loop_ok")
+    loop = passes(monkeypatch, capsys, "loop", "loop_ok")
+    for name in ("pm_deg", "gm_db", "ugf_hz", "crossings"):
+        assert figures[name] == pytest.approx(loop[name])
+    assert figures["held"] == 1
+
+
+def test_margins_of_a_loop_with_three_crossings(monkeypatch, capsys):
+    figures = passes(monkeypatch, capsys, "margins", "loop_peaked")
+    assert figures["crossings"] == 3
+    assert figures["held"] == 0
+
+
+def test_margins_of_an_unstable_loop(monkeypatch, capsys):
+    # 20 / (1 + s/p)^3: |T| = 2.5 where the phase is -180 deg
+    figures = passes(monkeypatch, capsys, "margins", "loop_inverted")
+    assert figures["gm_db"] == pytest.approx(-20 * math.log10(2.5), abs=0.2)
+    assert figures["pm_deg"] < 0
+    assert figures["held"] == 0
+
+
+def test_margins_dead_operating_point_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "margins", "loop_dead", "not regulating")
+
+
+def test_margins_missing_run_fails(monkeypatch, capsys, tmp_path):
+    for path in (CASES / "loop_ok").iterdir():
+        if path.name != "loop_iinj.dat":
+            shutil.copy(path, tmp_path)
+    fails(monkeypatch, capsys, "margins", tmp_path, "loop_iinj.dat: cannot be read")
+
+
 def test_loop_dead_operating_point_fails(monkeypatch, capsys):
     fails(monkeypatch, capsys, "loop", "loop_dead", "not regulating")
 
