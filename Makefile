@@ -27,6 +27,8 @@ CROSSINGS         := signoff/crossings/carlumo_crossings.toml
 CROSSINGS_OUT     := build/crossings
 CROSSINGS_CORNERS := ss_cold_low_rc,ss_hot_low_rc,ff_cold_high_rc,ff_hot_high_rc,ff_hot_low_vin
 CURVES_OUT        := build/datasheet/curves
+MARGINS_OUT       := build/datasheet/margins
+MARGINS_LOADS     := 1p,2.2p,4.7p,10p,22p,47p,100p,150p,220p,330p,470p,680p,1n
 SIGNOFF_VALUES    := build/signoff/carlumo/spec/values.csv
 BUDGET_TABLE      := build/datasheet/budget.md
 STAMP             := $(PYTHON) -m carlumo.datasheet stamp
@@ -34,7 +36,10 @@ STAMP             := $(PYTHON) -m carlumo.datasheet stamp
 # ---- Runs that the datasheet names, each recorded as it is run ----
 SIGNOFF_RUN       := $(SIGNOFF) run signoff/carlumo.toml -j $(SIM_JOBS)
 CURVES_RUN        := $(SIGNOFF) sim signoff/carlumo.toml curves --corner $(CORNERS) -j $(SIM_JOBS) \
-                     --out $(CURVES_OUT)
+                     --at range=0,1 --out $(CURVES_OUT)
+MARGINS_RUN       := $(SIGNOFF) sim signoff/carlumo.toml margins --corner $(CORNERS) -j $(SIM_JOBS) \
+                     --samples 0 --at range=0,1 --at iload=50u,5m --at cl=$(MARGINS_LOADS) \
+                     --out $(MARGINS_OUT)
 BUDGET_RUN        := $(PYTHON) -m carlumo.budget $(SIGNOFF_VALUES)
 
 .PHONY: all venv gmid gds model png sim test pytest signoff budget ablation crossings datasheet clean
@@ -167,6 +172,9 @@ datasheet: venv gds model
 	$(STAMP) curves -- $(CURVES_RUN)
 	$(CURVES_RUN)
 	$(STAMP) curves --done
+	$(STAMP) margins -- $(MARGINS_RUN)
+	$(MARGINS_RUN)
+	$(STAMP) margins --done
 	$(STAMP) budget -- $(BUDGET_RUN)
 	$(BUDGET_RUN) > $(BUDGET_TABLE)
 	$(STAMP) budget --done

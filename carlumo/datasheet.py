@@ -28,19 +28,22 @@ CROSSINGS_CONFIG = "signoff/crossings/carlumo_crossings.toml"
 SIGNOFF_OUT      = "build/signoff/carlumo"
 CROSSINGS_OUT    = "build/crossings"
 CURVES_OUT       = "build/datasheet/curves"
+MARGINS_OUT      = "build/datasheet/margins"
 BUDGET_TABLE     = "build/datasheet/budget.md"
 STAMPS           = "build/datasheet/stamps"
 GDS              = "build/gds/carlumo_ldo.gds"
 README           = "README.md"
-SOURCES          = ("spice/*.spice", "layout/carlumo_layout.py")
+SOURCES          = ("spice/*.spice", "layout/*.py", "benches/*.sp", "benches/*.inc",
+                    "model/*.va", "carlumo/measure.py", "carlumo/post.py", "carlumo/model.py",
+                    "carlumo/noise.py", "carlumo/budget.py", "carlumo/runs.py")
 
 # ---- Outputs ----
 DOCUMENT         = "doc/datasheet.md"
 FIGURES          = "doc/datasheet"
-MAX_FIGURES      = 8
+MAX_FIGURES      = 10
 
 # ---- Runs named in the datasheet, in the order make datasheet makes them ----
-RUN_NAMES        = ("signoff", "crossings", "curves", "budget")
+RUN_NAMES        = ("signoff", "crossings", "curves", "margins", "budget")
 
 # ---- Plots ----
 DPI              = 80
@@ -48,6 +51,7 @@ WIDTH            = 7.0       # in
 MODEL_HEADER     = ["freq_hz", "model_50u", "model_150u", "model_500u", "model_1.5m",
                     "model_5m", "transistor_50u", "transistor_500u", "transistor_5m"]
 MODEL_COLUMN     = "model_5m"
+MISMATCH_ROWS    = ("vout_mismatch", "vout_mismatch_b")
 PSRR_RUN         = "cl_100p_iload_5m"
 LOOP_RUNS        = ("cl_100p_iload_50u", "cl_10p_iload_5m")
 LOADSTEP_RUN     = "cl_10p"
@@ -70,10 +74,12 @@ LAYERS = [
 ]
 METALS = {68: "met1", 69: "met2", 70: "met3", 71: "met4", 72: "met5"}
 PIN_FUNCTIONS = {
-    "VIN":  "input rail, 1.6 to 1.98 V",
-    "VOUT": "regulated output, 1.3 V",
-    "VREF": "0.5 V reference, driven through 10 kOhm",
-    "VSS":  "ground and substrate",
+    "VIN":   "input rail, 1.6 to 1.98 V",
+    "VOUT":  "regulated output, 1.3 V (range A) or 1.4 V (range B)",
+    "VREF":  "0.5 V reference, driven through 10 kOhm",
+    "VSS":   "ground and substrate",
+    "EN":    "enable, CMOS input: low at most 0.3 VIN, high at least 0.7 VIN, weak pull-down",
+    "RANGE": "range select, CMOS input: low selects range A, high range B, weak pull-down",
 }
 LABEL_SPACE      = 32.0      # um, least distance between two pin names in the view
 
@@ -173,11 +179,17 @@ def today():
 
 
 def start_stamp(root, name, command):
-    """Record a run as it starts. It counts only once finish_stamp has marked it done."""
+    """Record a run as it starts. It counts only once finish_stamp has marked it done.
+
+    The tree must be clean, so that every figure names the commit that made it."""
+    made = commit(root)
+    if made.endswith("-dirty"):
+        raise DatasheetError(f"the tree has uncommitted changes, so the {name} run would "
+                             f"name no commit: commit them first")
     folder = Path(root) / STAMPS
     folder.mkdir(parents=True, exist_ok=True)
     (folder / name).unlink(missing_ok=True)
-    lines = [f"command: {command}", f"commit: {commit(root)}", f"date: {today()}",
+    lines = [f"command: {command}", f"commit: {made}", f"date: {today()}",
              f"sources: {sources_digest(root)}"]
     (folder / f"{name}.part").write_text("\n".join(lines) + "\n")
 
@@ -383,19 +395,28 @@ def figure_text(value, unit=""):
 # Run data
 # ---------------------------------------------------------------------------
 
-def run_folder(root, bench, corner, case=""):
+def run_folder(root, bench, corner, case="", output_range=0):
+    """A sign-off run of a bench, at range A or at a range B row's conditions."""
     name = f"{corner}_{case}" if case else corner
-    folder = Path(root) / SIGNOFF_OUT / "spec" / bench / name
+    base = Path(root) / SIGNOFF_OUT / "spec" / bench
+    if output_range:
+        found = [folder for folder in sorted(base.glob(f"{name}_range_*"))
+                 if output_range_of(runs.split_case(folder.name, [corner])[1]) == output_range]
+        if not found:
+            raise DatasheetError(f"{base}: no run {name} at range {output_range} in the sign-off")
+        return found[0]
+    folder = base / name
     if not folder.is_dir():
         raise DatasheetError(f"{folder}: no such run of the sign-off")
     return folder
 
 
-def model_psrr(root, corner):
+def model_psrr(root, corner, output_range=0):
     """Frequencies and the model's PSRR at 5 mA from the model bench's run of a corner."""
     base = Path(root) / SIGNOFF_OUT / "spec" / "model"
     folders = sorted(base.glob(f"{corner}_*")) + sorted(base.glob(corner))
-    folders = [folder for folder in folders if folder.is_dir()]
+    folders = [folder for folder in folders if folder.is_dir()
+               and output_range_of(runs.split_case(folder.name, [corner])[1]) == output_range]
     folders.sort(key=lambda folder: "iload_5m" not in folder.name)
     if not folders:
         raise DatasheetError(f"{base}: no run of the model bench at {corner}, so the model "
@@ -419,23 +440,77 @@ def read_model_psrr(path):
     return table[:, 0], table[:, MODEL_HEADER.index(MODEL_COLUMN)]
 
 
+def output_range_of(case):
+    """The range of a run's conditions such as "range=1.0", range A where none is given."""
+    conditions = dict(part.split("=") for part in case.split())
+    try:
+        return int(float(conditions.get("range", "0")))
+    except ValueError:
+        raise DatasheetError(f"run conditions {case!r} name no range") from None
+
+
 def curve_figures(root, corners):
-    """{corner: figures} of the curves runs."""
+    """{corner: {range: figures}} of the curves runs, at both ranges."""
     found = {}
-    for corner, _, figures, reason in runs.bench_runs(Path(root) / CURVES_OUT, "curves",
-                                                      corners):
+    for corner, case, figures, reason in runs.bench_runs(Path(root) / CURVES_OUT, "curves",
+                                                         corners):
         if not figures:
-            raise DatasheetError(f"curves at {corner}: {reason}")
-        found[corner] = figures
-    missing = [corner for corner in corners if corner not in found]
+            raise DatasheetError(f"curves at {corner} {case}: {reason}")
+        found.setdefault(corner, {})[output_range_of(case)] = figures
+    missing = [f"{corner} range {number}" for corner in corners for number in (0, 1)
+               if number not in found.get(corner, {})]
     if missing:
         raise DatasheetError(f"curves not run at {', '.join(missing)}")
     return found
 
 
-def curve_data(root, corner, name):
-    folder = Path(root) / CURVES_OUT / "spec" / "curves" / corner
-    return measure.read_wrdata(folder / name)
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+
+
+def spice_number(text):
+    """The number of a SPICE value such as 2.2p."""
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([fpnumk]?)", str(text).strip())
+    if not match:
+        raise DatasheetError(f"{text!r} is not a SPICE value")
+    return float(match.group(1)) * SPICE_SCALE[match.group(2)]
+
+
+def margin_runs(root, corners):
+    """[(range, load, CL in F, corner, figures)] of the margins sweep."""
+    found = []
+    for corner, case, figures, reason in runs.bench_runs(Path(root) / MARGINS_OUT, "margins",
+                                                         corners):
+        conditions = dict(part.split("=") for part in case.split())
+        if set(conditions) != {"cl", "iload", "range"}:
+            raise DatasheetError(f"margins run {corner} {case}: not a run of the sweep")
+        if not {"pm_deg", "gm_db", "held"} <= set(figures):
+            raise DatasheetError(f"margins run {corner} {case} has no margins: {reason}")
+        found.append((int(float(conditions["range"])), conditions["iload"],
+                      spice_number(conditions["cl"]), corner, figures))
+    return found
+
+
+def largest_held(found, output_range):
+    """Largest CL up to which every run of a range holds its margins, or None."""
+    capacitances = sorted({cl for number, _, cl, _, _ in found if number == output_range})
+    if not capacitances:
+        raise DatasheetError(f"the margins sweep has no run at range {output_range}")
+    held = None
+    for cl in capacitances:
+        if not all(figures["held"] == 1 for number, _, value, _, figures in found
+                   if number == output_range and value == cl):
+            break
+        held = cl
+    return held
+
+
+def curve_data(root, corner, name, output_range=0):
+    base = Path(root) / CURVES_OUT / "spec" / "curves"
+    for folder in sorted(base.glob(f"{corner}_range_*")):
+        _, case = runs.split_case(folder.name, [corner])
+        if output_range_of(case) == output_range:
+            return measure.read_wrdata(folder / name)
+    raise DatasheetError(f"{base}: no curves run at {corner}, range {output_range}")
 
 
 def pins(gds):
@@ -521,27 +596,30 @@ def _window(t, values, start, stop, step=None):
     return t, values
 
 
-def plot_psrr(root, folder, corners, stamps, draft):
-    figure, (axis,) = _figure(1, 3.4)
+def plot_psrr(root, folder, corners, stamps, draft, ranges=(0,)):
+    figure, axes = _figure(len(ranges), 3.2 * len(ranges))
     missing = []
-    for corner in corners:
-        freq, rejection = post.psrr_curve(run_folder(root, "psrr", corner, PSRR_RUN))
-        axis.semilogx(freq, rejection, color=COLOURS[corner], label=corner)
-        try:
-            model_freq, model = model_psrr(root, corner)
-        except DatasheetError:
-            if not draft:
-                raise
-            missing.append(corner)
-            continue
-        axis.semilogx(model_freq, model, color=COLOURS[corner], linestyle="--")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSRR (dB)")
-    title = "PSRR, 5 mA, 100 pF: transistors (solid), model (dashed)"
-    axis.set_title(title if not missing else "PSRR, 5 mA, 100 pF: transistors (model not built)",
-                   fontsize=9)
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=7, ncol=5)
+    for axis, output_range in zip(axes, ranges):
+        for corner in corners:
+            freq, rejection = post.psrr_curve(run_folder(root, "psrr", corner, PSRR_RUN,
+                                                         output_range))
+            axis.semilogx(freq, rejection, color=COLOURS[corner], label=corner)
+            try:
+                model_freq, model = model_psrr(root, corner, output_range)
+            except DatasheetError:
+                if not draft:
+                    raise
+                missing.append(f"{corner} range {'AB'[output_range]}")
+                continue
+            axis.semilogx(model_freq, model, color=COLOURS[corner], linestyle="--")
+        axis.set_xlabel("frequency (Hz)")
+        axis.set_ylabel("PSRR (dB)")
+        name = f"range {'AB'[output_range]}"
+        title = f"PSRR, {name}, 5 mA, 100 pF: transistors (solid), model (dashed)"
+        axis.set_title(title if not missing else
+                       f"PSRR, {name}, 5 mA, 100 pF: transistors (model not built)", fontsize=9)
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=7, ncol=5)
     return _save(figure, folder, "psrr.png", stamps["signoff"]), missing
 
 
@@ -621,15 +699,17 @@ def plot_dropout_noise(root, folder, corners, stamps):
         keep = columns["time"] >= measure.plateau_end(columns["time"], columns["v(vsrc)"])
         step = max(1, int(keep.sum() // 400))
         sweep_axis.plot(vin[keep][::step], vout[keep][::step], color=COLOURS[corner], label=corner)
-        columns = curve_data(root, corner, "curves_noise.dat")
-        noise_axis.loglog(columns["frequency"], columns["onoise_spectrum"] * 1e9,
-                          color=COLOURS[corner])
+        for output_range, style in ((0, "-"), (1, "--")):
+            columns = curve_data(root, corner, "curves_noise.dat", output_range)
+            noise_axis.loglog(columns["frequency"], columns["onoise_spectrum"] * 1e9,
+                              color=COLOURS[corner], linestyle=style)
     sweep_axis.set_title("VOUT against VIN at the pin, 5 mA, swept down at 60 V/s", fontsize=9)
     sweep_axis.set_xlabel("VIN (V)")
     sweep_axis.set_ylabel("VOUT (V)")
     sweep_axis.set_ylim(1.2, 1.35)
     sweep_axis.legend(fontsize=7, ncol=5)
-    noise_axis.set_title("Output noise density, 5 mA, 100 pF (.noise, sparse solver)", fontsize=9)
+    noise_axis.set_title("Output noise density, 5 mA, 100 pF, range A (solid) and B (dashed)",
+                         fontsize=9)
     noise_axis.set_xlabel("frequency (Hz)")
     noise_axis.set_ylabel("noise (nV/rtHz)")
     for axis in (sweep_axis, noise_axis):
@@ -637,23 +717,61 @@ def plot_dropout_noise(root, folder, corners, stamps):
     return _save(figure, folder, "dropout_noise.png", stamps["curves"])
 
 
-def plot_mismatch(row, entries, folder, stamps):
-    figure, (axis,) = _figure(1, 3.0)
+def plot_margins(found, folder, corners, stamp):
+    figure, axes = _figure(2, 5.2, columns=2)
+    for column, output_range in enumerate((0, 1)):
+        for corner in corners:
+            for load, style in (("50u", "-"), ("5m", ":")):
+                points = sorted((cl, figures) for number, current, cl, where, figures in found
+                                if number == output_range and current == load and where == corner)
+                if not points:
+                    continue
+                cls = [cl * 1e12 for cl, _ in points]
+                axes[column].semilogx(cls, [figures["pm_deg"] for _, figures in points],
+                                      color=COLOURS[corner], linestyle=style,
+                                      label=corner if style == "-" else None)
+                axes[2 + column].semilogx(cls, [figures["gm_db"] for _, figures in points],
+                                          color=COLOURS[corner], linestyle=style)
+        name = "A, 1.3 V" if output_range == 0 else "B, 1.4 V"
+        axes[column].set_title(f"Range {name}: phase margin, 50 uA (solid), 5 mA (dotted)",
+                               fontsize=8)
+        axes[2 + column].set_title(f"Range {name}: gain margin", fontsize=8)
+        axes[column].axhline(post.HELD_PM, color="#c0392b", linestyle="--")
+        axes[2 + column].axhline(post.HELD_GM, color="#c0392b", linestyle="--")
+    for index, axis in enumerate(axes):
+        axis.grid(True, which="both", alpha=0.3)
+        axis.set_ylabel("deg" if index < 2 else "dB")
+        if index >= 2:
+            axis.set_xlabel("load capacitance (pF)")
+    axes[0].legend(fontsize=7)
+    return _save(figure, folder, "margins.png", stamp)
+
+
+def mismatch_by_corner(entries):
+    """{corner: values} of a sampled row, in the order the run lists them."""
     by_corner = {}
     for where, value, _ in entries:
         by_corner.setdefault(where.split()[0], []).append(value)
-    values = [value for _, value, _ in entries]
-    bins = np.linspace(min(values), max(values), 13)
-    axis.hist(list(by_corner.values()), bins=bins, stacked=True, label=list(by_corner),
-              color=[COLOURS.get(corner, "#777777") for corner in by_corner])
-    for bound in (row.get("min"), row.get("max")):
-        if bound is not None:
-            axis.axvline(bound, color="#c0392b", linestyle="--")
-    axis.set_xlabel("VOUT (V)")
-    axis.set_ylabel("samples")
-    axis.set_title(f"VOUT in {len(values)} mismatch samples, 1.6 V, 5 mA "
-                   f"(limits dashed)", fontsize=9)
-    axis.legend(fontsize=7)
+    return by_corner
+
+
+def plot_mismatch(rows, values, folder, stamps):
+    """One histogram for each corner and range of the mismatch rows. The corners of a row
+    share their draws, so each panel holds the same samples at another corner."""
+    panels = [(row, corner, samples) for row in rows
+              for corner, samples in mismatch_by_corner(values[row["name"]]).items()]
+    figure, axes = _figure((len(panels) + 1) // 2, 2.4 * ((len(panels) + 1) // 2), columns=2)
+    for axis, (row, corner, samples) in zip(axes, panels):
+        axis.hist(samples, bins=12, color=COLOURS.get(corner, "#777777"))
+        for bound in (row.get("min"), row.get("max")):
+            if bound is not None:
+                axis.axvline(bound, color="#c0392b", linestyle="--")
+        axis.set_xlabel("VOUT (V)")
+        axis.set_ylabel("samples")
+        axis.set_title(f"{row['name']}, {corner}: {len(samples)} draws, 1.6 V, 5 mA",
+                       fontsize=8)
+    for axis in axes[len(panels):]:
+        axis.set_visible(False)
     return _save(figure, folder, "mismatch.png", stamps["signoff"])
 
 
@@ -677,28 +795,31 @@ def plot_layout(gds, folder, stamp):
     (x0, y0), (x1, y1) = top.bounding_box()
     pin_shapes, size = pins(gds)
 
+    # drawn from the lower-left corner of the outline, as the pin table gives positions
     figure, (axis,) = _figure(1, 6.4, width=6.0)
+    origin = np.array([x0, y0])
     for key, colour, name in LAYERS:
-        shapes = [polygon.points for polygon in flat.polygons
+        shapes = [polygon.points - origin for polygon in flat.polygons
                   if (polygon.layer, polygon.datatype) == key]
         if shapes:
             axis.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none",
                                                alpha=0.55, label=name))
 
     # pin names stand outside the cell, above or below it, spread apart
-    for side, edge in (("top", y1), ("bottom", y0)):
+    width_um, height_um = size
+    for side, edge in (("top", height_um), ("bottom", 0.0)):
         names = [name for name, shape in pin_shapes.items()
-                 if (shape[2] + y0 > (y0 + y1) / 2) == (side == "top")]
-        xs = spread_labels([pin_shapes[name][1] + x0 for name in names], LABEL_SPACE)
+                 if (shape[2] > height_um / 2) == (side == "top")]
+        xs = spread_labels([pin_shapes[name][1] for name in names], LABEL_SPACE)
         for name, x in zip(names, xs):
             metal, px, py, width, height = pin_shapes[name]
-            axis.add_patch(_rectangle(px + x0 - width / 2, py + y0 - height / 2, width, height))
+            axis.add_patch(_rectangle(px - width / 2, py - height / 2, width, height))
             offset = 10 if side == "top" else -10
-            axis.annotate(f"{name}\n{metal}", (px + x0, py + y0), (x, edge + offset),
+            axis.annotate(f"{name}\n{metal}", (px, py), (x, edge + offset),
                           ha="center", va="bottom" if side == "top" else "top", fontsize=8,
                           arrowprops={"arrowstyle": "-", "color": "#333333", "lw": 0.8})
-    axis.set_xlim(x0 - 20, x1 + 20)
-    axis.set_ylim(y0 - 40, y1 + 40)
+    axis.set_xlim(-20, width_um + 20)
+    axis.set_ylim(-40, height_um + 40)
     axis.set_aspect("equal")
     axis.set_xlabel("x (um)")
     axis.set_ylabel("y (um)")
@@ -750,10 +871,10 @@ def characteristics(root, rows, corners, crossing_corners, values, items):
     return table(header, lines), not_measured
 
 
-def curves_table(figures, corners):
+def curves_table(figures, corners, output_range):
     rows = []
     for name, unit, words in CURVE_FIGURES:
-        rows.append([words, unit] + [figure_text(figures[corner].get(name), unit)
+        rows.append([words, unit] + [figure_text(figures[corner][output_range].get(name), unit)
                                      for corner in corners])
     return table(["Figure", "Unit"] + corners, rows)
 
@@ -790,43 +911,78 @@ def write(root=ROOT, draft=False):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.png"):
         old.unlink()
-    psrr_png, model_missing = plot_psrr(root, folder, corners, stamps, draft)
+    psrr_png, model_missing = plot_psrr(root, folder, corners, stamps, draft, ranges=(0, 1))
     if model_missing:
         missing_parts.append("the model's PSRR, as the model bench has no run at "
                              + ", ".join(model_missing))
-    mismatch_row = next((row for row in rows if row["name"] == "vout_mismatch"), None)
-    if mismatch_row is None or "vout_mismatch" not in values:
-        raise DatasheetError("the sign-off run holds no vout_mismatch samples")
+    mismatch_rows = [row for row in rows if row["name"] in MISMATCH_ROWS]
+    if [row["name"] for row in mismatch_rows] != list(MISMATCH_ROWS) or \
+            not all(name in values for name in MISMATCH_ROWS):
+        raise DatasheetError(f"the sign-off run holds no samples of {', '.join(MISMATCH_ROWS)}")
+    margins = margin_runs(root, corners)
     pngs = [psrr_png, plot_loop(root, folder, corners, stamps),
             plot_transients(root, folder, corners, stamps),
             plot_startup(root, folder, corners, stamps),
             plot_dropout_noise(root, folder, corners, stamps),
-            plot_mismatch(mismatch_row, values["vout_mismatch"], folder, stamps),
+            plot_mismatch(mismatch_rows, values, folder, stamps),
+            plot_margins(margins, folder, corners, stamps["margins"]),
             plot_layout(root / GDS, folder, {"command": "make gds", **made})]
     if len(pngs) > MAX_FIGURES:
         raise DatasheetError(f"{len(pngs)} figures, more than {MAX_FIGURES}")
 
     electrical, not_measured = characteristics(root, rows, corners, crossing_corners, values, items)
+    held = {output_range: largest_held(margins, output_range) for output_range in (0, 1)}
     text = document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
-                    electrical, not_measured, verdict, values, budget, curves, corners)
+                    electrical, not_measured, verdict, values, budget, curves, corners,
+                    {"rows": rows, "crossings": crossing_corners, "held": held})
     (root / DOCUMENT).write_text(text)
     return missing_parts
 
 
 def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size, electrical,
-             not_measured, verdict, values, budget, curves, corners):
+             not_measured, verdict, values, budget, curves, corners, context):
     command = ("`python -m carlumo.datasheet write --draft`" if draft
                else "`make datasheet` (`python -m carlumo.datasheet write`)")
-    outputs = [value for name in ("vout", "vout_tt", "vout_mismatch")
-               for _, value, _ in values.get(name, [])]
+    rows = {row["name"]: row for row in context["rows"]}
+
+    def span(names):
+        found = [value for name in names for _, value, _ in values.get(name, [])]
+        if not found:
+            raise DatasheetError(f"the sign-off run holds no values of {', '.join(names)}")
+        return min(found), max(found)
+
+    def worst_of(name, extra=()):
+        """Worst of a row's run and of any other runs of the same figure, with where."""
+        row = rows[name]
+        found = [(value, where) for where, value, _ in values.get(name, [])]
+        crossing, _ = crossing_worst(root, row, context["crossings"])
+        if crossing:
+            found.append((crossing[0], f"crossing {crossing[1]}"))
+        found += list(extra)
+        if not found:
+            raise DatasheetError(f"the sign-off run holds no values of {name}")
+        value, index = worst(row, [value for value, _ in found])
+        return value, found[index][1]
+
+    low_a, high_a = span(("vout", "vout_tt", "vout_mismatch", "vout_pins_a"))
+    low_b, high_b = span(("vout_b", "vout_tt_b", "vout_mismatch_b", "vout_pins_b"))
     samples = [value for _, value, _ in values["vout_mismatch"]]
     mean, sigma = float(np.mean(samples)), float(np.std(samples, ddof=1))
-    iq = values.get("iq", [("", math.nan, "")])[0][1]
-    dropout = values.get("dropout", [("", math.nan, "")])[0][1]
-    psrr = min(value for _, value, _ in values.get("psrr_10k", [("", math.nan, "")]))
+    curve_dropouts = [(figures[0]["sweep_dropout_mv"], f"curves {corner}")
+                      for corner, figures in curves.items() if "sweep_dropout_mv" in figures[0]]
+    dropout, dropout_where = worst_of("dropout", curve_dropouts)
+    psrr, psrr_where = worst_of("psrr_10k")
+    crossing, _ = crossing_worst(root, rows["iq"], context["crossings"])
+    iq_tt = min(value for _, value, _ in values.get("iq", [("", math.nan, "")]))
+    _, off_high = span(("shutdown_iq",))
+    _, off_all = span(("shutdown_iq_all",))
+    held = context["held"]
+
+    def capacitance(value):
+        return "none of the sweep" if value is None else f"{value * 1e12:.0f} pF"
 
     out = [
-        "# Carlumo capacitor-less 1.3 V LDO regulator on SKY130",
+        "# Carlumo capacitor-less LDO regulator on SKY130, 1.3 V and 1.4 V",
         "",
         f"*Generated by {command} on {made['commit']}, {made['date']}, from the "
         f"runs listed in section 8. Do not edit by hand.*",
@@ -836,21 +992,33 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         lacks = " ".join(f"It lacks {part}." for part in missing_parts)
         out += [f"**Draft.** {lacks} `make datasheet` fails until every input is present.", ""]
     out += [
-        "Carlumo holds 1.3 V at 50 uA to 5 mA from a 1.6 to 1.98 V rail with only the load's "
-        "own 10 to 100 pF of on-chip decoupling. Nested Miller compensation with a feedforward "
-        "PMOS (NMCF) keeps the three-stage loop stable without an external capacitor, and a "
-        "self-biased beta multiplier with its own start-up sets every bias current. Every "
-        "figure below comes from the extracted layout unless it says otherwise.",
+        "Carlumo holds 1.3 V (range A, for clock and data recovery) or 1.4 V (range B, for the "
+        "transimpedance amplifier) at 50 uA to 5 mA from a 1.6 to 1.98 V rail with only the "
+        "load's own 10 to 100 pF of on-chip decoupling. Nested Miller compensation with a "
+        "feedforward PMOS (NMCF) keeps the three-stage loop stable without an external "
+        "capacitor, and a self-biased beta multiplier with its own start-up sets every bias "
+        "current. EN turns the regulator off, with its bias stopped and its output discharged. "
+        "Every figure below comes from the extracted layout unless it says otherwise.",
         "",
         "## 1. Features",
         "",
-        f"- 1.3 V output, {min(outputs):.4f} to {max(outputs):.4f} V over process, supply, "
-        f"temperature, load and mismatch (the specification allows 1.261 to 1.339 V)",
+        f"- Range A output {low_a:.4f} to {high_a:.4f} V and range B output {low_b:.4f} to "
+        f"{high_b:.4f} V, worst over the output rows of each range: every corner, 1.6 and "
+        f"1.98 V input, 50 uA and 5 mA, the pins at their weakest legal levels, and "
+        f"{len(samples)} mismatch samples at 1.6 V, 5 mA, ss_cold and ss_hot (the windows are "
+        f"1.261 to 1.339 V and 1.358 to 1.442 V)",
         "- 1.6 to 1.98 V input, -20 to 95 C",
-        "- 50 uA to 5 mA load into 10 to 100 pF, no external capacitor",
-        f"- Dropout {figure_text(dropout)} mV at 5 mA, ss, 95 C",
-        f"- PSRR at least {figure_text(psrr)} dB at 10 kHz, 5 mA, 100 pF",
-        f"- Quiescent current {figure_text(iq)} uA at 50 uA load, tt",
+        "- 50 uA to 5 mA load into 10 to 100 pF, no external capacitor; phase and gain margin "
+        f"held (45 degrees, 10 dB) at every corner up to {capacitance(held[0])} at range A and "
+        f"{capacitance(held[1])} at range B",
+        f"- Dropout at most {figure_text(dropout)} mV at 5 mA, range A ({dropout_where}), worst "
+        f"of the dropout row and the dropout curves of every corner",
+        f"- PSRR at least {figure_text(psrr)} dB at 10 kHz, 5 mA, 100 pF, range A "
+        f"({psrr_where}), worst over the corners and their crossings",
+        f"- Quiescent current {figure_text(iq_tt)} uA at 50 uA load, tt, range A"
+        + (f"; {figure_text(crossing[0])} uA at the crossing {crossing[1]}" if crossing else ""),
+        f"- Off current with EN low at most {figure_text(off_high)} uA at tt and ss_cold, and "
+        f"at most {figure_text(off_all)} uA at every corner",
         f"- {size[0]:.0f} x {size[1]:.0f} um on SKY130, drawn with the kit's own devices",
         "",
         "## 2. Block diagram",
@@ -860,6 +1028,16 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         "```",
         block_diagram(root).rstrip("\n"),
         "```",
+        "",
+        "The modes are set by EN and RANGE as listed in the following table.",
+        "",
+        table(["EN", "RANGE", "Mode", "VOUT"],
+              [["low", "any", "off: bias stopped, stages and sink off, VOUT discharged", "0 V"],
+               ["high", "low", "range A", "1.3 V"],
+               ["high", "high", "range B", "1.4 V"]]),
+        "",
+        "The reference must be valid before EN rises. RANGE may change while the regulator "
+        "runs. An undriven EN keeps the regulator off, and an undriven RANGE selects range A.",
         "",
         "## 3. Pins",
         "",
@@ -893,11 +1071,13 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
     out += [
         "## 5. Error budget and mismatch",
         "",
-        f"The output of the {len(samples)} mismatch samples of the row vout_mismatch (1.6 V, "
-        f"5 mA, ss_cold and ss_hot) has a mean of {mean:.4f} V and a sigma of "
-        f"{sigma * 1e3:.2f} mV, as the histogram below shows.",
+        f"The output of the {len(samples)} mismatch samples of the row vout_mismatch (range A, "
+        f"1.6 V, 5 mA, ss_cold and ss_hot) has a mean of {mean:.4f} V and a sigma of "
+        f"{sigma * 1e3:.2f} mV. The histograms below give each range at each slow corner. Both "
+        f"corners of a row take the same {len(samples)} draws, so their two panels show the same "
+        f"samples at another temperature, not {2 * len(samples)} samples.",
         "",
-        "![Mismatch histogram](datasheet/mismatch.png)",
+        "![Mismatch histograms](datasheet/mismatch.png)",
         "",
         f"The samples come from {credit(stamps['signoff'])}.",
         "",
@@ -955,11 +1135,26 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         "the regulator alone leaves it out. The figures of the curves bench at each corner are "
         f"listed in the following table, from {credit(stamps['curves'])}.",
         "",
-        curves_table(curves, corners),
+        curves_table(curves, corners, 0),
+        "",
+        "The same figures at range B are listed in the following table, from the same run.",
+        "",
+        curves_table(curves, corners, 1),
         "",
         "The line step dips most at the slow corners and the power-up without load peaks most "
         "at ff_hot. Their causes are recorded in the notes on the output dip on a falling input "
         "step and on the start-up overshoot with no external load.",
+        "",
+        "### 6.6 Margins against load capacitance",
+        "",
+        "![Margins](datasheet/margins.png)",
+        "",
+        f"Phase and gain margin at 50 uA and 5 mA from 1 pF to 1 nF at every corner, both "
+        f"ranges, from {credit(stamps['margins'])}. The margins come from the crossings of the "
+        f"loop gain alone. The load capacitance must stay at or below "
+        f"{capacitance(held[0])} at range A and {capacitance(held[1])} at range B, the largest "
+        f"values of the sweep up to which every corner and both loads keep 45 degrees and 10 dB. "
+        f"Beyond them the loop loses its margins.",
         "",
         "## 7. Layout",
         "",
@@ -978,8 +1173,8 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
               [[name, f"`{stamp['command']}`", stamp["commit"], stamp["date"]]
                for name, stamp in stamps.items()]),
         "",
-        f"The circuit and layout script of these runs (spice/*.spice and "
-        f"layout/carlumo_layout.py) have the sources digest (SHA-256): `{digest}`. A test fails "
+        f"The circuit, layout script, benches, model and measurement code of these runs "
+        f"({', '.join(SOURCES)}) have the sources digest (SHA-256): `{digest}`. A test fails "
         f"once they change.",
         "",
     ]

@@ -25,18 +25,30 @@ def test_datasheet_without_digest_fails():
         datasheet.recorded_digest("# Carlumo\n\nsources digest (SHA-256): `abc`\n")
 
 
-def test_digest_follows_every_source(tmp_path):
-    shutil.copytree(ROOT / "spice", tmp_path / "spice")
-    (tmp_path / "layout").mkdir()
-    shutil.copy(ROOT / "layout" / "carlumo_layout.py", tmp_path / "layout")
+def copy_sources(target):
+    for folder in ("spice", "layout", "benches", "model", "carlumo"):
+        shutil.copytree(ROOT / folder, target / folder,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+
+
+@pytest.mark.parametrize("source", ["layout/carlumo_layout.py", "benches/startup.sp",
+                                    "benches/ldo_pins.inc", "model/carlumo_ldo_model.va",
+                                    "carlumo/post.py", "carlumo/measure.py"])
+def test_digest_follows_every_source(tmp_path, source):
+    copy_sources(tmp_path)
     first = datasheet.sources_digest(tmp_path)
     assert first == datasheet.sources_digest(ROOT)
 
-    layout = tmp_path / "layout" / "carlumo_layout.py"
-    layout.write_text(layout.read_text() + "\n")
+    path = tmp_path / source
+    path.write_text(path.read_text() + "\n")
     assert datasheet.sources_digest(tmp_path) != first
-    shutil.copy(ROOT / "layout" / "carlumo_layout.py", layout)
+    shutil.copy(ROOT / source, path)
+    assert datasheet.sources_digest(tmp_path) == first
 
+
+def test_digest_follows_a_renamed_cell(tmp_path):
+    copy_sources(tmp_path)
+    first = datasheet.sources_digest(tmp_path)
     (tmp_path / "spice" / "carlumo_pass.spice").rename(tmp_path / "spice" / "carlumo_pas.spice")
     assert datasheet.sources_digest(tmp_path) != first
 
@@ -211,9 +223,7 @@ def test_run_records(tmp_path):
 
 
 def test_run_record_lifecycle(tmp_path):
-    shutil.copytree(ROOT / "spice", tmp_path / "spice")
-    (tmp_path / "layout").mkdir()
-    shutil.copy(ROOT / "layout" / "carlumo_layout.py", tmp_path / "layout")
+    copy_sources(tmp_path)
     git = ["git", "-c", "user.name=ci", "-c", "user.email=ci@localhost"]
     subprocess.run(["git", "init", "-q"], cwd=tmp_path, check=True)
     subprocess.run(["git", "add", "."], cwd=tmp_path, check=True)
@@ -230,12 +240,11 @@ def test_run_record_lifecycle(tmp_path):
     assert stamp["commit"] == head
     assert stamp["sources"] == datasheet.sources_digest(ROOT)
 
+    # a run on a tree with changes would name no commit, so it is refused
     (tmp_path / "layout" / "carlumo_layout.py").write_text("# changed\n")
-    datasheet.start_stamp(tmp_path, "curves", "signoff sim signoff/carlumo.toml curves")
-    datasheet.finish_stamp(tmp_path, "curves")
-    stamp = datasheet.read_stamp(tmp_path, "curves")
-    assert stamp["commit"] == head + "-dirty"
-    assert stamp["sources"] != datasheet.sources_digest(ROOT)
+    with pytest.raises(DatasheetError, match="uncommitted changes"):
+        datasheet.start_stamp(tmp_path, "curves", "signoff sim signoff/carlumo.toml curves")
+    assert datasheet.read_stamp(tmp_path, "curves")["commit"] == head
 
 
 # ---------------------------------------------------------------------------
@@ -246,7 +255,8 @@ def pin_cell(tmp_path, skip_shape=None):
     cell = gdstk.Cell("carlumo_ldo")
     cell.add(gdstk.rectangle((-10, -5), (90, 195), layer=235, datatype=4))
     for name, layer, centre in (("VIN", 72, (20, 180)), ("VOUT", 72, (5, 170)),
-                                ("VREF", 71, (40, -2)), ("VSS", 71, (60, -2))):
+                                ("VREF", 71, (40, -2)), ("VSS", 71, (60, -2)),
+                                ("EN", 71, (30, -2)), ("RANGE", 71, (20, -2))):
         if name != skip_shape:
             cell.add(gdstk.rectangle((centre[0] - 3, centre[1] - 3), (centre[0] + 3, centre[1] + 3),
                                      layer=layer, datatype=16))
@@ -316,7 +326,77 @@ def test_psrr_plot_without_model_fails(tmp_path):
     with pytest.raises(DatasheetError, match="no run of the model bench at tt"):
         datasheet.plot_psrr(root, tmp_path, ["tt"], {"signoff": STAMP}, draft=False)
     _, missing = datasheet.plot_psrr(root, tmp_path, ["tt"], {"signoff": STAMP}, draft=True)
-    assert missing == ["tt"]
+    assert missing == ["tt range A"]
+
+
+# ---------------------------------------------------------------------------
+# Margins against load capacitance
+# ---------------------------------------------------------------------------
+
+def margins_tree(tmp_path, cases):
+    for name, text in cases.items():
+        run = tmp_path / datasheet.MARGINS_OUT / "spec" / "margins" / name
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(text)
+    return tmp_path
+
+
+def margin_log(pm, gm, held):
+    return f"pm_deg = {pm}\ngm_db = {gm}\nugf_hz = 4e5\ncrossings = 1\nheld = {held}\n"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_held_capacitance_in_both_orders(tmp_path, order):
+    # held at 10p and 100p everywhere, lost at 220p on one corner, held again at 470p
+    # on both: the limit is 100p, whatever order the runs come in
+    cases = {}
+    for corner, held in (("tt", (1, 1, 1, 1)), ("ff_hot", (1, 1, 0, 1))):
+        for cl, flag in zip(("10p", "100p", "220p", "470p")[::order], held[::order]):
+            cases[f"{corner}_cl_{cl}_iload_50u_range_0.0"] = margin_log(60, 20, flag)
+    found = datasheet.margin_runs(margins_tree(tmp_path, cases), ["tt", "ff_hot"])
+    assert datasheet.largest_held(found, 0) == pytest.approx(100e-12)
+    with pytest.raises(DatasheetError, match="no run at range 1"):
+        datasheet.largest_held(found, 1)
+
+
+def test_largest_held_none_when_the_smallest_fails(tmp_path):
+    cases = {"tt_cl_1p_iload_5m_range_1.0": margin_log(30, 20, 0),
+             "tt_cl_10p_iload_5m_range_1.0": margin_log(60, 20, 1)}
+    found = datasheet.margin_runs(margins_tree(tmp_path, cases), ["tt"])
+    assert datasheet.largest_held(found, 1) is None
+
+
+def test_margin_run_without_margins_fails(tmp_path):
+    cases = {"tt_cl_1p_iload_5m_range_0.0": "post margins: not regulating\n"}
+    with pytest.raises(DatasheetError, match="has no margins"):
+        datasheet.margin_runs(margins_tree(tmp_path, cases), ["tt"])
+
+
+@pytest.mark.parametrize("text, value", [("2.2p", 2.2e-12), ("1n", 1e-9), ("50u", 50e-6),
+                                         ("0", 0.0), ("1.5", 1.5)])
+def test_spice_numbers(text, value):
+    assert datasheet.spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_spice_number_fails():
+    with pytest.raises(DatasheetError, match="not a SPICE value"):
+        datasheet.spice_number("2.2 pF")
+
+
+@pytest.mark.parametrize("case, number", [("cl=10p range=1.0", 1), ("range=0", 0), ("cl=10p", 0)])
+def test_range_of_run_conditions(case, number):
+    assert datasheet.output_range_of(case) == number
+
+
+def test_mismatch_samples_by_corner():
+    entries = [("ss_cold sample 1", 1.30, "V"), ("ss_hot sample 1", 1.31, "V"),
+               ("ss_cold sample 2", 1.29, "V")]
+    assert datasheet.mismatch_by_corner(entries) == {"ss_cold": [1.30, 1.29], "ss_hot": [1.31]}
+
+
+def test_missing_curves_run_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no curves run at tt, range 1"):
+        datasheet.curve_data(tmp_path, "tt", "curves_noise.dat", 1)
 
 
 # ---------------------------------------------------------------------------
