@@ -102,6 +102,8 @@ PARAMETERS = {
     "model_psrr_agree": "Model PSRR error at 100 kHz",
     "model_psrr_range": "Model PSRR at 10 kHz over load",
 }
+PIN_DEFAULTS = {"range": "0", "en_pin": "1", "range_pin": "-1"}   # as benches/ldo_pins.inc
+PIN_LEVELS = {"en_pin": "EN", "range_pin": "RANGE"}
 CONDITION_NAMES = {"iload": ("IL", "A"), "cl": ("CL", "F"), "vdd": ("VIN", "V"),
                    "tramp": ("ramp", "s")}
 
@@ -309,6 +311,12 @@ def conditions(row):
     parts = []
     for key, values in row.get("at", {}).items():
         values = values if isinstance(values, list) else [values]
+        if key == "range":
+            parts.append(", ".join(f"range {'AB'[int(float(value))]}" for value in values))
+            continue
+        if key in PIN_LEVELS:
+            parts.append(", ".join(f"{PIN_LEVELS[key]} at {float(value):g} VIN" for value in values))
+            continue
         label, unit = CONDITION_NAMES.get(key, (key, ""))
         parts.append(f"{label} " + ", ".join(spice_value(value, unit) for value in values))
     if "samples" in row:
@@ -338,14 +346,29 @@ def limit_text(row):
     return text + (" (stretch)" if row.get("stretch") else "")
 
 
+def _same_value(first, second):
+    try:
+        return float(first) == float(second)
+    except ValueError:
+        return str(first) == str(second)
+
+
 def case_matches(row, case):
-    """Whether a run's conditions (such as "cl=100p iload=5m") lie among the row's."""
+    """Whether a run's conditions (such as "cl=100p iload=5m") lie among the row's.
+
+    The range and the pin levels must agree even where one side leaves them at the
+    benches' defaults, so that a run at range A never stands for a row of range B."""
     at = row.get("at", {})
-    for part in case.split():
-        key, _, value = part.partition("=")
-        if key in at:
+    given = dict(part.partition("=")[::2] for part in case.split())
+    for key, default in PIN_DEFAULTS.items():
+        wanted = at.get(key, default)
+        wanted = wanted if isinstance(wanted, list) else [wanted]
+        if not any(_same_value(given.get(key, default), item) for item in wanted):
+            return False
+    for key, value in given.items():
+        if key in at and key not in PIN_DEFAULTS:
             allowed = at[key] if isinstance(at[key], list) else [at[key]]
-            if value not in [str(item) for item in allowed]:
+            if not any(_same_value(value, item) for item in allowed):
                 return False
     return True
 

@@ -105,6 +105,8 @@ def test_conditions_and_limits_in_words():
     assert datasheet.conditions(row) == "VIN 1.6 V, 1.98 V; 30 mismatch samples; ss_cold only"
     assert datasheet.limit_text(row) == "1.261 to 1.339"
     assert datasheet.conditions({"name": "x", "max": 1}) == "every corner"
+    row = {"name": "pm_pins_a", "min": 45, "at": {"range": "0", "range_pin": 0.3, "en_pin": 0.7}}
+    assert datasheet.conditions(row) == "range A; RANGE at 0.3 VIN; EN at 0.7 VIN"
 
 
 def test_case_matches_row_conditions():
@@ -112,6 +114,17 @@ def test_case_matches_row_conditions():
     assert datasheet.case_matches(row, "cl=100p iload=5m")
     assert not datasheet.case_matches(row, "cl=10p iload=5m")
     assert datasheet.case_matches(row, "tramp=10u")
+    assert datasheet.case_matches(row, "cl=100p iload=5m range=0.0")
+
+
+def test_case_matches_only_its_range():
+    row_b = {"at": {"iload": "5m", "range": "1"}}
+    row_a = {"at": {"iload": "5m"}}
+    assert datasheet.case_matches(row_b, "iload=5m range=1.0")
+    assert not datasheet.case_matches(row_b, "iload=5m")
+    assert not datasheet.case_matches(row_b, "iload=5m range=0.0")
+    assert datasheet.case_matches(row_a, "iload=5m")
+    assert not datasheet.case_matches(row_a, "iload=5m range=1.0")
 
 
 VALUES = "row,where,value,unit,netlist\npm,tt cl=10p,66.1,deg,configured\n"
