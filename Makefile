@@ -131,21 +131,21 @@ crossings: venv gds
 	mkdir -p $(CROSSINGS_OUT)
 	$(SIGNOFF) sim $(CROSSINGS) biasstart -j $(SIM_JOBS) --at tramp=10u,1m \
 	    --out $(CROSSINGS_OUT)/biasstart > $(CROSSINGS_OUT)/biasstart.log
-	$(SIGNOFF) sim $(CROSSINGS) reg -j $(SIM_JOBS) --at iload=50u,5m \
+	$(SIGNOFF) sim $(CROSSINGS) reg -j $(SIM_JOBS) --at range=0,1 --at iload=50u,5m \
 	    --out $(CROSSINGS_OUT)/reg > $(CROSSINGS_OUT)/reg.log
 	$(SIGNOFF) sim $(CROSSINGS) oppoint -j $(SIM_JOBS) --schematic \
 	    --out $(CROSSINGS_OUT)/oppoint > $(CROSSINGS_OUT)/oppoint.log
-	$(SIGNOFF) sim $(CROSSINGS) loop -j $(SIM_JOBS) --at iload=50u,5m --at cl=10p,100p \
+	$(SIGNOFF) sim $(CROSSINGS) loop -j $(SIM_JOBS) --at range=0,1 --at iload=50u,5m --at cl=10p,100p \
 	    --out $(CROSSINGS_OUT)/loop > $(CROSSINGS_OUT)/loop.log
-	$(SIGNOFF) sim $(CROSSINGS) psrr -j $(SIM_JOBS) --at iload=5m --at cl=100p \
+	$(SIGNOFF) sim $(CROSSINGS) psrr -j $(SIM_JOBS) --at range=0,1 --at iload=5m --at cl=100p \
 	    --out $(CROSSINGS_OUT)/psrr > $(CROSSINGS_OUT)/psrr.log
-	$(SIGNOFF) sim $(CROSSINGS) dropout -j $(SIM_JOBS) --at iload=5m \
+	$(SIGNOFF) sim $(CROSSINGS) dropout -j $(SIM_JOBS) --at range=0,1 --at iload=5m \
 	    --out $(CROSSINGS_OUT)/dropout > $(CROSSINGS_OUT)/dropout.log
-	$(SIGNOFF) sim $(CROSSINGS) loadstep -j $(SIM_JOBS) --at cl=10p \
+	$(SIGNOFF) sim $(CROSSINGS) loadstep -j $(SIM_JOBS) --at range=0,1 --at cl=10p \
 	    --out $(CROSSINGS_OUT)/loadstep > $(CROSSINGS_OUT)/loadstep.log
-	$(SIGNOFF) sim $(CROSSINGS) startup -j $(SIM_JOBS) --at iload=50u,5m --at cl=10p,100p \
+	$(SIGNOFF) sim $(CROSSINGS) startup -j $(SIM_JOBS) --at range=0,1 --at iload=50u,5m --at cl=10p,100p \
 	    --out $(CROSSINGS_OUT)/startup > $(CROSSINGS_OUT)/startup.log
-	$(SIGNOFF) sim $(CROSSINGS) iq -j $(SIM_JOBS) --at iload=50u \
+	$(SIGNOFF) sim $(CROSSINGS) iq -j $(SIM_JOBS) --at range=0,1 --at iload=50u \
 	    --out $(CROSSINGS_OUT)/iq > $(CROSSINGS_OUT)/iq.log
 	$(PYTHON) -m carlumo.runs --corners $(CROSSINGS_CORNERS) table \
 	    $(CROSSINGS_OUT)/biasstart:biasstart:settle_us,i_on_ua,i_final_ua \
