@@ -216,6 +216,27 @@ def settling_time(t, y, target, band, start):
     return max(0.0, float(exit_time - start))
 
 
+def time_above(t, y, level, start):
+    """Time from start to the last instant at which y lies above level.
+
+    Zero when y stays at or below the level from start on. Fails when y ends above it.
+    """
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if start < t[0] or start > t[-1]:
+        raise MeasureError(f"start {start:.4g} s lies outside the run")
+
+    above = np.flatnonzero((y > level) & (t >= start))
+    if above.size == 0:
+        return 0.0
+    last = above[-1]
+    if last == len(t) - 1:
+        raise MeasureError(f"the run ends at {y[-1]:.4g}, above {level:.4g}")
+
+    exit_time = t[last] + (level - y[last]) * (t[last + 1] - t[last]) / (y[last + 1] - y[last])
+    return max(0.0, float(exit_time - start))
+
+
 def check_quiet(t, y, span, limit):
     """Fail when y still moves by more than limit over the last span of the run."""
     low, high = window_extremes(t, y, t[-1] - span, t[-1])

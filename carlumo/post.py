@@ -31,6 +31,11 @@ BIAS_WINDOW    = 60e-6      # s, least run after the ramp: a dead core's lower b
 BIAS_LEAST     = 1e-6       # A, least current of a unit copy of a running core
 STARTUP_WINDOW = 60e-6      # s, least run after the ramp starts: a dead output's lower
                             # bound must exceed the 50 us of the start-up row
+OFF_LEVEL      = 0.1        # V, highest output of a regulator that is off
+SHUTDOWN_HOLD  = 100e-6     # s, least hold after the ramp before the off current is read
+SHUTDOWN_QUIET = 1e-9       # A, least drift allowed to the off current over the quiet span
+ENABLE_WINDOW  = 60e-6      # s, least run after EN rises: beyond the 50 us of the enable row
+DISABLE_WINDOW = 30e-6      # s, least run after EN falls: beyond the 20 us of the discharge row
 LINE_TOP       = 1.98       # V, levels of the line step and the dropout curve
 LINE_LOW       = 1.6        # V
 DROPOUT_FROM   = 1.8        # V, source level of the nominal output
@@ -92,6 +97,42 @@ def _means(columns, names, start, stop):
 def _until(t, values, stop):
     keep = t <= stop
     return t[keep], values[keep]
+
+
+def _watched(t, start, least, what):
+    """The run's length from start, which must be at least least."""
+    window = t[-1] - start
+    if window < least:
+        raise MeasureError(f"the run watches {window * 1e6:.3g} us from {what}, "
+                           f"less than {least * 1e6:.3g} us")
+    return window
+
+
+def _never_starts(bench, t, vout, window, what):
+    """True, with a note, when VOUT ends below every regulated value less the band.
+
+    Such an output has not settled within the run, so its settling time is at least the
+    whole window, which the bench prints as a lower bound.
+    """
+    end = measure.window_mean(t, vout, t[-1] - FINAL_SPAN, t[-1])
+    low, _ = vout_window()
+    if end >= low * (1 - SETTLE_SHARE):
+        return False
+    print(f"post {bench}: VOUT ends at {end:.4f} V, below {low} V less {SETTLE_SHARE:.0%}: "
+          f"the regulator never starts, and settle_us is the whole run from {what}, "
+          f"{window * 1e6:.3g} us, a lower bound", file=sys.stderr)
+    return True
+
+
+def _output_run(folder, name):
+    """A transient run's columns, its time and VOUT."""
+    columns = _load(folder, name)
+    return columns, measure.vector(columns, "time"), measure.vector(columns, "v(vout)")
+
+
+def _enable_edge(columns, direction):
+    return measure.edge_span(measure.vector(columns, "time"),
+                             measure.vector(columns, "v(enlevel)"), direction)[0]
 
 
 def _regulated_until(t, vout, stop):
@@ -279,18 +320,8 @@ def startup(folder):
     ramp_start, ramp_end = measure.edge_span(t, measure.vector(columns, "v(vsrc)"), "rise")
     lowest, highest = measure.window_extremes(t, vout, t[0], t[-1])
 
-    window = t[-1] - ramp_start
-    if window < STARTUP_WINDOW:
-        raise MeasureError(f"the run watches {window * 1e6:.3g} us from the start of the ramp, "
-                           f"less than {STARTUP_WINDOW * 1e6:.3g} us")
-    end = measure.window_mean(t, vout, t[-1] - FINAL_SPAN, t[-1])
-    low, _ = vout_window()
-    if end < low * (1 - SETTLE_SHARE):
-        # An output that ends below every regulated value less the band has not settled
-        # within the run: its settling time is at least the whole run, which is printed.
-        print(f"post startup: VOUT ends at {end:.4f} V, below {low} V less "
-              f"{SETTLE_SHARE:.0%}: the regulator never starts, and settle_us is the whole run "
-              f"from the start of the ramp, a lower bound", file=sys.stderr)
+    window = _watched(t, ramp_start, STARTUP_WINDOW, "the start of the ramp")
+    if _never_starts("startup", t, vout, window, "the start of the ramp"):
         return {"settle_us": window * 1e6, "vout_min": lowest, "vout_peak": highest}
 
     final = measure.settled_final(t, vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE,
@@ -323,6 +354,67 @@ def iq(folder):
     measure.settled_final(t, vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE, *vout_window())
     current = measure.settled_final(t, idle, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE)
     return {"iq_ua": current * 1e6}
+
+
+def shutdown(folder):
+    columns, t, vout = _output_run(folder, "shutdown.dat")
+    current = measure.vector(columns, "iin")
+
+    _, ramp_end = measure.edge_span(t, measure.vector(columns, "v(vsrc)"), "rise")
+    _watched(t, ramp_end, SHUTDOWN_HOLD, "the end of the ramp")
+
+    final = measure.window_mean(t, current, t[-1] - FINAL_SPAN, t[-1])
+    measure.check_quiet(t, current, QUIET_SPAN,
+                        max(0.1 * SETTLE_SHARE * abs(final), SHUTDOWN_QUIET))
+    _, highest = measure.window_extremes(t, vout, t[0], t[-1])
+    end = measure.window_mean(t, vout, t[-1] - FINAL_SPAN, t[-1])
+    return {"iq_ua": final * 1e6, "vout_peak": highest, "vout_end": end}
+
+
+def enable(folder):
+    columns, t, vout = _output_run(folder, "enable.dat")
+
+    edge = _enable_edge(columns, "rise")
+    _, before = measure.window_extremes(t, vout, t[0], edge)
+    if before >= OFF_LEVEL:
+        raise MeasureError(f"VOUT reaches {before:.4f} V before EN rises, so the run does not "
+                           f"start from the off state")
+
+    window = _watched(t, edge, ENABLE_WINDOW, "the EN edge")
+    _, highest = measure.window_extremes(t, vout, edge, t[-1])
+    if _never_starts("enable", t, vout, window, "the EN edge"):
+        return {"settle_us": window * 1e6, "vout_peak": highest}
+
+    # both figures are taken against the range's target, not the final value
+    target, _ = output_range()
+    final = measure.settled_final(t, vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE,
+                                  *vout_window())
+    settle = measure.settling_time(t, vout, target, SETTLE_SHARE * target, edge)
+    return {
+        "settle_us": settle * 1e6,
+        "overshoot_pct": (highest - target) / target * 100,
+        "vout_peak": highest,
+        "vout_final": final,
+    }
+
+
+def disable(folder):
+    columns, t, vout = _output_run(folder, "disable.dat")
+
+    edge = _enable_edge(columns, "fall")
+    regulated = _regulated_until(t, vout, edge)
+    window = _watched(t, edge, DISABLE_WINDOW, "the EN edge")
+    _, highest = measure.window_extremes(t, vout, edge, t[-1])
+
+    end = measure.window_mean(t, vout, t[-1] - FINAL_SPAN, t[-1])
+    if end >= OFF_LEVEL:
+        print(f"post disable: VOUT ends at {end:.4f} V, not below {OFF_LEVEL} V: the output "
+              f"is never discharged, and discharge_us is the whole run from the EN edge, "
+              f"{window * 1e6:.3g} us, a lower bound", file=sys.stderr)
+        return {"discharge_us": window * 1e6, "vout_on": regulated, "vout_peak": highest}
+
+    discharge = measure.time_above(t, vout, OFF_LEVEL, edge)
+    return {"discharge_us": discharge * 1e6, "vout_on": regulated, "vout_peak": highest}
 
 
 def biasstart(folder):
@@ -545,6 +637,9 @@ BENCHES = {
     "loadstep": loadstep,
     "startup": startup,
     "iq": iq,
+    "shutdown": shutdown,
+    "enable": enable,
+    "disable": disable,
     "biasstart": biasstart,
     "budget": budget,
     "budget_ea": budget_ea,

@@ -180,6 +180,37 @@ def test_settling_fails_when_run_ends_outside():
         measure.settling_time(t, [0.0, 0.5, 0.9], 1.0, 0.01, 0.0)
 
 
+def test_time_above_of_exponential_discharge():
+    # 1.3 V falling with tau 2 us from 10 us passes 0.1 V at 10 us + tau ln 13
+    t = np.linspace(0, 50 * US, 50001)
+    y = np.where(t < 10 * US, 1.3, 1.3 * np.exp(-(t - 10 * US) / (2 * US)))
+    assert measure.time_above(t, y, 0.1, 10 * US) == pytest.approx(2 * US * math.log(13),
+                                                                   rel=1e-4)
+
+
+@pytest.mark.parametrize("bumps", [(0.5, 0.2), (0.2, 0.5)])
+def test_time_above_takes_last_excursion_in_both_orders(bumps):
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0])
+    y = np.array([0.0, bumps[0], 0.0, 0.0, bumps[1], 0.0, 0.0])
+    # the last bump passes 0.1 on its way down between t = 4 and 5
+    leave = 4.0 + (bumps[1] - 0.1) / bumps[1]
+    assert measure.time_above(t, y, 0.1, 0.5) == pytest.approx(leave - 0.5)
+
+
+def test_time_above_ignores_what_lies_before_start():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.time_above(t, [1.0, 1.0, 0.0, 0.0], 0.1, 2.0) == 0.0
+    assert measure.time_above(t, [1.0, 1.0, 0.0, 0.0], 0.1, 0.0) == pytest.approx(1.9)
+
+
+def test_time_above_fails_when_run_ends_above():
+    t = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(MeasureError, match="ends at 0.5"):
+        measure.time_above(t, [1.0, 0.5, 0.5], 0.1, 0.0)
+    with pytest.raises(MeasureError, match="outside the run"):
+        measure.time_above(t, [1.0, 0.0, 0.0], 0.1, 3.0)
+
+
 def test_settled_final_of_settled_trace():
     t, y = first_order_step(0.0, 5 * US, 100 * US)
     final = measure.settled_final(t, y, 5 * US, 20 * US, 0.01, 1.261, 1.339)

@@ -106,6 +106,172 @@ def test_startup_creeping_fails(monkeypatch, capsys):
     fails(monkeypatch, capsys, "startup", "startup_creep", "not settled at the end")
 
 
+def copy_case(tmp_path, case, name, change):
+    """A copy of one case folder with one of its files changed."""
+    folder = tmp_path / case
+    shutil.copytree(CASES / case, folder)
+    (folder / name).write_text(change((folder / name).read_text()))
+    return folder
+
+
+def replace_row(time, row):
+    """A change that puts a whole row in place of the one at a time, or adds it in order."""
+    def change(text):
+        lines = text.splitlines()
+        rows = {float(line.split()[0]): line for line in lines[1:]}
+        rows[time] = "  " + "  ".join(f"{value: .8e}" for value in (time, *row)) + " "
+        return "\n".join([lines[0]] + [rows[key] for key in sorted(rows)]) + "\n"
+    return change
+
+
+def test_shutdown(monkeypatch, capsys):
+    # the ramp ends at 10 us, VOUT peaks at 60 mV on it, and the input settles at 50 nA
+    figures = passes(monkeypatch, capsys, "shutdown", "shutdown_ok")
+    assert figures == pytest.approx({"iq_ua": 0.05, "vout_peak": 0.06, "vout_end": 0.001})
+
+
+def test_shutdown_takes_peak_after_the_ramp(monkeypatch, capsys):
+    # the same run with a larger bump at 100 us than on the ramp
+    figures = passes(monkeypatch, capsys, "shutdown", "shutdown_late")
+    assert figures["vout_peak"] == pytest.approx(0.08)
+
+
+def test_shutdown_drift_below_a_nanoampere_is_quiet(monkeypatch, capsys, tmp_path):
+    # 0.1 nA rising to 0.6 nA at 200 us moves 0.2 nA over the last 20 us, far more than
+    # 0.1% of itself but less than 1 nA; the mean of the last 5 us is 0.575 nA
+    def drift(text):
+        return replace_row(200e-6, (0.001, 1.8, 6e-10))(text.replace("5.00000000e-08",
+                                                                     "1.00000000e-10"))
+    folder = copy_case(tmp_path, "shutdown_ok", "shutdown.dat", drift)
+    figures = passes(monkeypatch, capsys, "shutdown", folder)
+    assert figures["iq_ua"] == pytest.approx(5.75e-4)
+
+
+def test_shutdown_creeping_current_fails(monkeypatch, capsys):
+    # the input current still climbs 12 nA over the last 20 us
+    fails(monkeypatch, capsys, "shutdown", "shutdown_creep", "not settled at the end")
+
+
+def test_shutdown_short_hold_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "shutdown", "shutdown_short", "watches 50 us")
+
+
+def test_enable(monkeypatch, capsys):
+    # EN rises at 20 us, VOUT peaks at 1.34 V and leaves 1.3 V +- 13 mV last at 29.5 us
+    figures = passes(monkeypatch, capsys, "enable", "enable_ok")
+    assert figures["settle_us"] == pytest.approx(9.5, abs=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(0.04 / 1.3 * 100)
+    assert figures["vout_peak"] == pytest.approx(1.34)
+    assert figures["vout_final"] == pytest.approx(1.301)
+
+
+def test_enable_at_range_b(monkeypatch, capsys, tmp_path):
+    # the same waveform scaled by 14/13 is read against 1.4 V +- 14 mV
+    def scale(text):
+        lines = text.splitlines()
+        rows = [line.split() for line in lines[1:]]
+        scaled = [f"  {float(t): .8e}  {float(v) * 14 / 13: .8e}  {float(e): .8e} "
+                  for t, v, e in rows]
+        return "\n".join([lines[0]] + scaled) + "\n"
+    folder = copy_case(tmp_path, "enable_ok", "enable.dat", scale)
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    figures = passes(monkeypatch, capsys, "enable", folder)
+    assert figures["settle_us"] == pytest.approx(9.5, abs=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(0.04 / 1.3 * 100)
+    assert figures["vout_final"] == pytest.approx(1.301 * 14 / 13, rel=1e-5)
+
+
+def test_enable_of_range_a_output_at_range_b_never_starts(monkeypatch, capsys):
+    # 1.301 V lies below 1.358 V less 1%, so at range B the output has not come up
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    code, figures, error = run(monkeypatch, capsys, "enable", CASES / "enable_ok")
+    assert code == 0, error
+    assert "never starts" in error
+    assert figures == pytest.approx({"settle_us": 80.0, "vout_peak": 1.34})
+
+
+def test_enable_high_end_fails(monkeypatch, capsys, tmp_path):
+    # VOUT ends flat at 1.40 V at range A, above the window: a fault, not a late start
+    folder = copy_case(tmp_path, "enable_ok", "enable.dat",
+                       lambda text: text.replace("1.30100000e+00", "1.40000000e+00"))
+    fails(monkeypatch, capsys, "enable", folder, "outside 1.261 to 1.339")
+
+
+def test_enable_takes_the_later_larger_peak(monkeypatch, capsys, tmp_path):
+    # a second excursion to 1.36 V at 40 us, back at 1.301 V by 45 us: it leaves the band
+    # last at 43.983 us
+    change = replace_row(40e-6, (1.36, 1.0))
+    folder = copy_case(tmp_path, "enable_ok", "enable.dat",
+                       lambda text: replace_row(45e-6, (1.301, 1.0))(change(text)))
+    figures = passes(monkeypatch, capsys, "enable", folder)
+    assert figures["overshoot_pct"] == pytest.approx(0.06 / 1.3 * 100)
+    assert figures["settle_us"] == pytest.approx(40 + 5 * 0.047 / 0.059 - 20, abs=1e-3)
+
+
+def test_enable_from_a_live_output_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "enable", "enable_early", "before EN rises")
+
+
+def test_enable_dead_prints_run(monkeypatch, capsys):
+    code, figures, error = run(monkeypatch, capsys, "enable", CASES / "enable_dead")
+    assert code == 0, error
+    assert "never starts" in error
+    assert figures == pytest.approx({"settle_us": 80.0, "vout_peak": 0.001})
+
+
+def test_enable_on_a_falling_edge_fails(monkeypatch, capsys, tmp_path):
+    folder = tmp_path / "falling"
+    folder.mkdir()
+    shutil.copy(CASES / "disable_ok" / "disable.dat", folder / "enable.dat")
+    fails(monkeypatch, capsys, "enable", folder, "no rise")
+
+
+def test_disable(monkeypatch, capsys):
+    # EN falls at 60 us, VOUT jumps to 1.75 V and passes 0.1 V for good at 62.667 us
+    figures = passes(monkeypatch, capsys, "disable", "disable_ok")
+    assert figures["discharge_us"] == pytest.approx(2 + 0.1 / 0.15, abs=1e-3)
+    assert figures["vout_on"] == pytest.approx(1.3)
+    assert figures["vout_peak"] == pytest.approx(1.75)
+
+
+def test_disable_takes_the_last_excursion(monkeypatch, capsys, tmp_path):
+    # a later, smaller bump to 0.15 V at 70 us passes 0.1 V last at 70.667 us
+    change = replace_row(70e-6, (0.15, 0.0))
+    folder = copy_case(tmp_path, "disable_ok", "disable.dat",
+                       lambda text: replace_row(72e-6, (0.0, 0.0))(change(text)))
+    figures = passes(monkeypatch, capsys, "disable", folder)
+    assert figures["discharge_us"] == pytest.approx(10 + 2 / 3, abs=1e-3)
+    assert figures["vout_peak"] == pytest.approx(1.75)
+
+
+def test_disable_stuck_output_prints_run(monkeypatch, capsys):
+    code, figures, error = run(monkeypatch, capsys, "disable", CASES / "disable_stuck")
+    assert code == 0, error
+    assert "never discharged" in error
+    assert figures == pytest.approx({"discharge_us": 40.0, "vout_on": 1.3, "vout_peak": 1.75})
+
+
+def test_disable_from_an_unregulated_output_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "disable", "disable_unregulated", "outside 1.261 to 1.339")
+
+
+def test_disable_on_a_rising_edge_fails(monkeypatch, capsys, tmp_path):
+    folder = tmp_path / "rising"
+    folder.mkdir()
+    shutil.copy(CASES / "enable_ok" / "enable.dat", folder / "disable.dat")
+    fails(monkeypatch, capsys, "disable", folder, "no fall")
+
+
+@pytest.mark.parametrize("bench", ["shutdown", "enable", "disable"])
+def test_power_down_garbled_row_fails(monkeypatch, capsys, tmp_path, bench):
+    def cut(text):
+        lines = text.splitlines(True)
+        lines[3] = " ".join(lines[3].split()[:-1]) + "\n"
+        return "".join(lines)
+    folder = copy_case(tmp_path, f"{bench}_ok", f"{bench}.dat", cut)
+    fails(monkeypatch, capsys, bench, folder, "line 4 has")
+
+
 def test_loadstep(monkeypatch, capsys):
     # the step starts at 70 us, and VOUT leaves 1.295 V +- 12.95 mV last at 74.547 us; the
     # release starts at 130 us, and VOUT leaves 1.300 V +- 13 mV last at 132.74 us
@@ -212,7 +378,7 @@ def test_loop_bench_on_known_loop(monkeypatch, capsys, tmp_path):
     from scipy.optimize import brentq
     (tmp_path / "benches").mkdir()
     (tmp_path / "spice").mkdir()
-    for name in ("loop.sp", "ldo_env.inc"):
+    for name in ("loop.sp", "ldo_env.inc", "ldo_pins.inc"):
         shutil.copy(ROOT / "benches" / name, tmp_path / "benches")
     shutil.copy(CASES / "known_loop" / "carlumo_core.spice", tmp_path / "spice")
     result = subprocess.run(["ngspice", "-b", "benches/loop.sp"], cwd=tmp_path,

@@ -6,7 +6,7 @@
 * their combination can be checked against a loop gain known in closed form:
 * T = 1000 / ((1 + s/p1)(1 + s/p2)) * RIN / (RIN + RO + s RIN RO CIN),
 * with p1 at 1 kHz and p2 at 2 MHz, and VG = 0.8 VIN with the loop open.
-.subckt carlumo_core VIN VOUT VREF VSS VFBO VFBI
+.subckt carlumo_core VIN VOUT VREF VSS VFBO VFBI EN RANGE
 
 * output held in the regulation window
 VHOLD VOUT VSS  1.3
