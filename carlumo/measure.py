@@ -245,6 +245,21 @@ def check_quiet(t, y, span, limit):
                            f"{span:.3g} s, more than {limit:.3g}")
 
 
+def check_drift(t, y, span, window, limit):
+    """Fail when the mean of y over the last window moved by more than limit from its mean
+    over the window that ends span earlier. Means, not extremes, so that the solver's own
+    noise on a small current does not read as drift."""
+    end = t[-1]
+    if end - span - window < t[0]:
+        raise MeasureError(f"the run is shorter than {span + window:.3g} s, so its drift "
+                           f"can't be judged")
+    last = window_mean(t, y, end - window, end)
+    before = window_mean(t, y, end - span - window, end - span)
+    if abs(last - before) > limit:
+        raise MeasureError(f"not settled at the end: its mean moves {last - before:.4g} over "
+                           f"the last {span:.3g} s, more than {limit:.3g}")
+
+
 def settled_final(t, y, span, quiet_span, band_share, low=None, high=None):
     """Final value of a trace that must be at rest, optionally inside [low, high].
 

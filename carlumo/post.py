@@ -33,7 +33,7 @@ STARTUP_WINDOW = 60e-6      # s, least run after the ramp starts: a dead output'
                             # bound must exceed the 50 us of the start-up row
 OFF_LEVEL      = 0.1        # V, highest output of a regulator that is off
 SHUTDOWN_HOLD  = 100e-6     # s, least hold after the ramp before the off current is read
-SHUTDOWN_QUIET = 1e-9       # A, least drift allowed to the off current over the quiet span
+SHUTDOWN_QUIET = 1e-9       # A, least drift allowed to the mean off current over the quiet span
 ENABLE_WINDOW  = 60e-6      # s, least run after EN rises: beyond the 50 us of the enable row
 DISABLE_WINDOW = 30e-6      # s, least run after EN falls: beyond the 20 us of the discharge row
 LINE_TOP       = 1.98       # V, levels of the line step and the dropout curve
@@ -378,7 +378,7 @@ def shutdown(folder):
     _watched(t, ramp_end, SHUTDOWN_HOLD, "the end of the ramp")
 
     final = measure.window_mean(t, current, t[-1] - FINAL_SPAN, t[-1])
-    measure.check_quiet(t, current, QUIET_SPAN,
+    measure.check_drift(t, current, QUIET_SPAN, FINAL_SPAN,
                         max(0.1 * SETTLE_SHARE * abs(final), SHUTDOWN_QUIET))
     _, highest = measure.window_extremes(t, vout, t[0], t[-1])
     end = measure.window_mean(t, vout, t[-1] - FINAL_SPAN, t[-1])

@@ -51,6 +51,6 @@ XCF   VFB  VOUT sky130_fd_pr__cap_mim_m3_1 w=15 l=15  $ 0.45 pF, bottom plate on
 XMK   VOUT VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64  $ gm/ID 10, L 2: eight units, 44 uA, raises gmp at light load
 
 * discharge, on with the regulator off
-XMDS  VOUT ENB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 100 pF below 0.1 V within 5 us at ss_cold
+XMDS  VOUT ENB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ low threshold, W 4: holds VOUT near VSS against the pass device's leakage and during a supply ramp
 
 .ends carlumo_div

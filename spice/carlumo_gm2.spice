@@ -17,13 +17,13 @@ XMS   VG   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 p
 * ---------------------------------------------------------------------------
 * V1 clamp
 * ---------------------------------------------------------------------------
-* Holds V1 about 50 mV below its operating point while the first stage is driven to its
-* low rail, as on start-up, so that V1 need not climb back 0.4 V before the pass device
-* turns off. XMCS has the W/L of the first-stage mirror device and outweighs XMCB four to one at
-* the operating point, so CLAMP sits at VSS and XMCL is off in regulation.
+* Holds V1 a little below its operating point while the first stage is driven to its
+* low rail, as on start-up and enable, so that V1 need not climb back 0.4 V before the pass
+* device turns off. XMCS has the W/L of the first-stage mirror device and outweighs XMCB two to
+* one at the operating point, so CLAMP sits at VSS and XMCL is off in regulation.
 
 XMCS  CLAMP V1    VSS  VSS  sky130_fd_pr__nfet_01v8 w=6 l=2   nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ the W/L of the first-stage mirror device
-XMCB  CLAMP VBP   VIN  VIN  sky130_fd_pr__pfet_01v8 w=2 l=2   nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ a quarter of a bias unit
+XMCB  CLAMP VBP   VIN  VIN  sky130_fd_pr__pfet_01v8 w=4 l=2   nf=1 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ half a bias unit: the clamp closer to the operating point holds the enable peak
 XMCL  VIN   CLAMP V1   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ follower, sources up to the whole tail current
 
 * ---------------------------------------------------------------------------
@@ -34,6 +34,6 @@ XMCL  VIN   CLAMP V1   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.
 
 XMEV  V1    ENB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds V1 at VSS
 XMEC  CLAMP ENB   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds CLAMP at VSS
-XMEG  VG    ENI   VIN  VIN  sky130_fd_pr__pfet_01v8 w=1    l=0.5  nf=1 ad=0.29  as=0.29  pd=2.58 ps=2.58  $ turns the pass device off within 0.5 us through Cm2
+XMEG  VG    ENI   VIN  VIN  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  nf=1 ad=1.16  as=1.16  pd=8.58 ps=8.58  $ low threshold: holds the pass device off from early in a supply ramp
 
 .ends carlumo_gm2

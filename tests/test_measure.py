@@ -574,3 +574,29 @@ def test_density_at_interpolates_in_log_log():
         1e-6 / 10 ** 0.25, rel=1e-9)
     with pytest.raises(MeasureError, match="outside"):
         measure.density_at(freq, density, 1e4)
+
+
+# ---- Drift of a mean ----
+
+def test_drift_ignores_noise_about_a_steady_mean():
+    # +-0.6 of alternating noise on 74: the extremes move 1.2, the means not at all
+    t = np.linspace(0, 300e-6, 3001)
+    y = 74.0 + 0.6 * np.where(np.arange(t.size) % 2, 1.0, -1.0)
+    measure.check_drift(t, y, 20e-6, 5e-6, 0.1)
+    with pytest.raises(MeasureError, match="moves"):
+        measure.check_quiet(t, y, 20e-6, 0.1)
+
+
+@pytest.mark.parametrize("slope", [1e4, -1e4])
+def test_drift_of_a_ramp_fails_either_way(slope):
+    # 1e4 per second moves the mean by 0.2 over 20 us
+    t = np.linspace(0, 300e-6, 3001)
+    with pytest.raises(MeasureError, match="its mean moves"):
+        measure.check_drift(t, 74.0 + slope * t, 20e-6, 5e-6, 0.1)
+    measure.check_drift(t, 74.0 + slope * t, 20e-6, 5e-6, 0.3)
+
+
+def test_drift_of_a_short_run_fails():
+    t = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError, match="shorter than"):
+        measure.check_drift(t, np.ones_like(t), 20e-6, 5e-6, 0.1)
