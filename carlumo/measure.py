@@ -237,6 +237,21 @@ def settled_final(t, y, span, quiet_span, band_share, low=None, high=None):
     return final
 
 
+def excursion_past(t, y, level, direction, after):
+    """Largest travel of y beyond a level, in the direction in which y first crosses it
+    ("rise" or "fall") at or after t = after. Zero when y never crosses it."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    try:
+        reach = first_crossing(t, y, level, direction, after)
+    except MeasureError:
+        return 0.0
+    if reach >= t[-1]:
+        return 0.0
+    lowest, highest = window_extremes(t, y, reach, t[-1])
+    return max(0.0, highest - level if direction == "rise" else level - lowest)
+
+
 # ---------------------------------------------------------------------------
 # Loop gain
 # ---------------------------------------------------------------------------

@@ -31,6 +31,8 @@ BIAS_WINDOW    = 60e-6      # s, least run after the ramp: a dead core's lower b
 BIAS_LEAST     = 1e-6       # A, least current of a unit copy of a running core
 STARTUP_WINDOW = 60e-6      # s, least run after the ramp starts: a dead output's lower
                             # bound must exceed the 50 us of the start-up row
+RANGE_WINDOW   = 40e-6      # s, least run after a range edge: an unsettled output's lower
+                            # bound must exceed the 20 us of the range change rows
 LINE_TOP       = 1.98       # V, levels of the line step and the dropout curve
 LINE_LOW       = 1.6        # V
 DROPOUT_FROM   = 1.8        # V, source level of the nominal output
@@ -48,8 +50,8 @@ SERVO_ERROR    = 1e-3       # V, largest VG error left by the offset servo
 SERVO_QUIET    = 10e-6      # V, largest drift of the servoed input over the quiet span
 
 
-def output_range(environ=None):
-    """Target and divider ratio of the range that the row sets; range A where it sets none."""
+def range_level(environ=None):
+    """Level of RANGE that the row sets (0 for range A, 1 for range B); 0 where it sets none."""
     environ = os.environ if environ is None else environ
     text = environ.get("SIGNOFF_RANGE", "0").strip()
     try:
@@ -58,13 +60,23 @@ def output_range(environ=None):
         raise MeasureError(f"range {text!r} is not a number") from None
     if value not in RANGES:
         raise MeasureError(f"range {text!r} is neither 0 (range A) nor 1 (range B)")
-    return RANGES[int(value)]
+    return int(value)
+
+
+def output_range(environ=None):
+    """Target and divider ratio of the range that the row sets; range A where it sets none."""
+    return RANGES[range_level(environ)]
+
+
+def target_window(target):
+    """Lowest and highest regulated output about a target."""
+    return round(target * (1 - WINDOW_SHARE), 6), round(target * (1 + WINDOW_SHARE), 6)
 
 
 def vout_window(environ=None):
     """Lowest and highest regulated output of the row's range."""
     target, _ = output_range(environ)
-    return round(target * (1 - WINDOW_SHARE), 6), round(target * (1 + WINDOW_SHARE), 6)
+    return target_window(target)
 
 
 def _load(folder, name):
@@ -249,6 +261,7 @@ def loadstep(folder):
 
     before = _regulated_until(t, vout, rise)
     final = _regulated_until(t, vout, fall)
+    light = _regulated_until(t, vout, t[-1])
     heavy_t, heavy_vout = _until(t, vout, fall)
 
     lowest, rise_highest = measure.window_extremes(t, vout, rise, fall)
@@ -264,9 +277,10 @@ def loadstep(folder):
         "undershoot_mv": (before - lowest) * 1e3,
         "settle_us": settle * 1e6,
         "rise_peak_mv": (rise_highest - final) * 1e3,
-        "overshoot_mv": (fall_highest - final) * 1e3,
+        "overshoot_mv": (fall_highest - light) * 1e3,
         "fall_settle_us": fall_settle * 1e6,
         "vout_final": final,
+        "vout_released": light,
     }
 
 
@@ -311,6 +325,50 @@ def startup(folder):
         "overshoot_pct": (highest - final) / final * 100,
         "bias_settle_us": bias_settle * 1e6,
         "bias_ua": bias * 1e6,
+    }
+
+
+def rangestep(folder):
+    columns = _load(folder, "rangestep.dat")
+    t = measure.vector(columns, "time")
+    vout = measure.vector(columns, "v(vout)")
+    select = measure.vector(columns, "v(sel)")
+
+    # the row's range is the one after the edge
+    level = range_level()
+    target, _ = RANGES[level]
+    direction = "rise" if level else "fall"
+    edge, _ = measure.edge_span(t, select, direction)
+
+    before_t, before_vout = _until(t, vout, edge)
+    measure.settled_final(before_t, before_vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE,
+                          *target_window(RANGES[1 - level][0]))
+
+    window = t[-1] - edge
+    if window < RANGE_WINDOW:
+        raise MeasureError(f"the run watches {window * 1e6:.3g} us after the range edge, "
+                           f"less than {RANGE_WINDOW * 1e6:.3g} us")
+    band = SETTLE_SHARE * target
+    lowest, highest = measure.window_extremes(t, vout, t[-1] - QUIET_SPAN, t[-1])
+    if lowest < target - band or highest > target + band:
+        # An output still outside the band at the end of the run has not settled: its
+        # settling time is at least the whole window after the edge, which is printed.
+        end = measure.window_mean(t, vout, t[-1] - FINAL_SPAN, t[-1])
+        print(f"post rangestep: VOUT spans {lowest:.4f} to {highest:.4f} V over the last "
+              f"{QUIET_SPAN * 1e6:.3g} us, outside {target} V +- {SETTLE_SHARE:.0%}: "
+              f"settle_us is the whole window after the edge, a lower bound", file=sys.stderr)
+        return {"settle_us": window * 1e6, "vout_end": end}
+
+    final = measure.settled_final(t, vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE,
+                                  *vout_window())
+    after = t >= edge
+    settle = measure.settling_time(t[after], vout[after], target, band, edge)
+    excursion = measure.excursion_past(t, vout, target, direction, edge)
+
+    return {
+        "settle_us": settle * 1e6,
+        "excursion_pct": excursion / target * 100,
+        "vout_final": final,
     }
 
 
@@ -544,6 +602,7 @@ BENCHES = {
     "dropout": dropout,
     "loadstep": loadstep,
     "startup": startup,
+    "rangestep": rangestep,
     "iq": iq,
     "biasstart": biasstart,
     "budget": budget,

@@ -180,6 +180,37 @@ def test_settling_fails_when_run_ends_outside():
         measure.settling_time(t, [0.0, 0.5, 0.9], 1.0, 0.01, 0.0)
 
 
+@pytest.mark.parametrize("peaks, excursion", [((1.41, 1.37), 0.01), ((1.37, 1.41), 0.01),
+                                               ((1.42, 1.405), 0.02), ((1.405, 1.42), 0.02)])
+def test_excursion_past_rising_level(peaks, excursion):
+    # only travel above 1.4 V counts, wherever the largest peak falls
+    t = np.arange(6.0)
+    y = np.array([1.3, 1.3, peaks[0], 1.39, peaks[1], 1.4])
+    assert measure.excursion_past(t, y, 1.4, "rise", 0.5) == pytest.approx(excursion)
+
+
+@pytest.mark.parametrize("dips", [(1.29, 1.26), (1.26, 1.29)])
+def test_excursion_past_falling_level(dips):
+    t = np.arange(7.0)
+    y = np.array([1.4, 1.4, dips[0], 1.32, dips[1], 1.30, 1.30])
+    assert measure.excursion_past(t, y, 1.3, "fall", 0.5) == pytest.approx(0.04)
+
+
+def test_excursion_counts_from_first_crossing_after_start():
+    # the peak at t = 1 comes before the start, the level is reached at t = 3.5
+    t = np.arange(6.0)
+    y = np.array([1.3, 1.5, 1.3, 1.3, 1.5, 1.45])
+    assert measure.excursion_past(t, y, 1.4, "rise", 2.0) == pytest.approx(0.1)
+    assert measure.excursion_past(t, [1.3, 1.3, 1.3, 1.3, 1.45, 1.42], 1.4, "rise",
+                                  2.0) == pytest.approx(0.05)
+
+
+def test_excursion_without_crossing_is_zero():
+    t = np.arange(4.0)
+    assert measure.excursion_past(t, [1.3, 1.35, 1.39, 1.395], 1.4, "rise", 0.0) == 0.0
+    assert measure.excursion_past(t, [1.3, 1.35, 1.39, 1.395], 1.3, "fall", 0.0) == 0.0
+
+
 def test_settled_final_of_settled_trace():
     t, y = first_order_step(0.0, 5 * US, 100 * US)
     final = measure.settled_final(t, y, 5 * US, 20 * US, 0.01, 1.261, 1.339)

@@ -108,14 +108,25 @@ def test_startup_creeping_fails(monkeypatch, capsys):
 
 def test_loadstep(monkeypatch, capsys):
     # the step starts at 70 us, and VOUT leaves 1.295 V +- 12.95 mV last at 74.547 us; the
-    # release starts at 130 us, and VOUT leaves 1.300 V +- 13 mV last at 132.74 us
+    # release starts at 130 us, peaks at 1.40 V over the 1.300 V it settles to, and VOUT
+    # leaves 1.300 V +- 13 mV last at 132.74 us
     figures = passes(monkeypatch, capsys, "loadstep", "loadstep_ok")
     assert figures["undershoot_mv"] == pytest.approx(100.0)
     assert figures["settle_us"] == pytest.approx(4.5467, abs=1e-3)
     assert figures["rise_peak_mv"] == pytest.approx(15.0)
-    assert figures["overshoot_mv"] == pytest.approx(105.0)
+    assert figures["overshoot_mv"] == pytest.approx(100.0)
     assert figures["fall_settle_us"] == pytest.approx(2.74, abs=1e-3)
     assert figures["vout_final"] == pytest.approx(1.295)
+    assert figures["vout_released"] == pytest.approx(1.300)
+
+
+def test_loadstep_release_against_released_output(monkeypatch, capsys):
+    # 1.302 V before the step, 1.290 V under 5 mA, a peak of 1.45 V on the release and
+    # 1.300 V after it: the overshoot is 150 mV, not 148 (before the step) or 160 (under load)
+    figures = passes(monkeypatch, capsys, "loadstep", "loadstep_release")
+    assert figures["overshoot_mv"] == pytest.approx(150.0)
+    assert figures["undershoot_mv"] == pytest.approx(82.0)
+    assert figures["vout_released"] == pytest.approx(1.300)
 
 
 def test_loadstep_final_out_of_window_fails(monkeypatch, capsys):
@@ -125,6 +136,69 @@ def test_loadstep_final_out_of_window_fails(monkeypatch, capsys):
 def test_loadstep_unsettled_release_fails(monkeypatch, capsys):
     # after the release VOUT ends at 1.33 V, 30 mV above the light-load output
     fails(monkeypatch, capsys, "loadstep", "loadstep_unsettled", "not settled")
+
+
+@pytest.mark.parametrize("level, case, settle, excursion, final", [
+    # range A to B at 60 us: VOUT reaches 1.4 V, peaks at 1.41 V, dips to 1.37 V and
+    # leaves 1.4 V +- 14 mV last at 63.0667 us
+    ("1", "rangestep_rise", 3.0667, 0.01 / 1.4 * 100, 1.40),
+    # range B to A at 60 us: VOUT passes 1.3 V, dips to 1.29 V and later 1.26 V, rings to
+    # 1.32 V and leaves 1.3 V +- 13 mV last at 66.7 us
+    ("0", "rangestep_fall", 6.7, 0.04 / 1.3 * 100, 1.30),
+])
+def test_rangestep(monkeypatch, capsys, level, case, settle, excursion, final):
+    monkeypatch.setenv("SIGNOFF_RANGE", level)
+    figures = passes(monkeypatch, capsys, "rangestep", case)
+    assert figures["settle_us"] == pytest.approx(settle, abs=1e-3)
+    assert figures["excursion_pct"] == pytest.approx(excursion)
+    assert figures["vout_final"] == pytest.approx(final)
+
+
+@pytest.mark.parametrize("level, case, message", [
+    ("0", "rangestep_rise", "no fall"),
+    ("1", "rangestep_fall", "no rise"),
+])
+def test_rangestep_edge_against_row_range_fails(monkeypatch, capsys, level, case, message):
+    monkeypatch.setenv("SIGNOFF_RANGE", level)
+    fails(monkeypatch, capsys, "rangestep", case, message)
+
+
+def test_rangestep_stuck_prints_window(monkeypatch, capsys):
+    # VOUT stops at 1.33 V after the edge at 60 us, and the run ends at 120 us
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    code, figures, error = run(monkeypatch, capsys, "rangestep", CASES / "rangestep_stuck")
+    assert code == 0, error
+    assert "lower bound" in error
+    assert figures == pytest.approx({"settle_us": 60.0, "vout_end": 1.33})
+
+
+def test_rangestep_short_run_fails(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    fails(monkeypatch, capsys, "rangestep", "rangestep_short", "watches 30 us")
+
+
+def test_rangestep_dead_before_edge_fails(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    fails(monkeypatch, capsys, "rangestep", "rangestep_dead", "outside 1.261 to 1.339")
+
+
+@pytest.mark.parametrize("change, message", [
+    (None, "rangestep.dat: cannot be read"),
+    (lambda text: text.replace("1.41000000e+00", "1.41.0000e+00"), "line 6 is not numeric"),
+    (lambda text: text.replace("v(sel)", "v(rng)"), "vector v(sel) missing"),
+    (lambda text: "".join(text.splitlines(True)[:1]), "header but no data"),
+])
+def test_rangestep_damaged_run_fails(monkeypatch, capsys, tmp_path, change, message):
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    if change:
+        text = (CASES / "rangestep_rise" / "rangestep.dat").read_text()
+        (tmp_path / "rangestep.dat").write_text(change(text))
+    fails(monkeypatch, capsys, "rangestep", tmp_path, message)
+
+
+def test_rangestep_unknown_range_fails(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_RANGE", "2")
+    fails(monkeypatch, capsys, "rangestep", "rangestep_rise", "neither 0")
 
 
 def test_dropout(monkeypatch, capsys):
@@ -316,6 +390,19 @@ def test_budget_div(monkeypatch, capsys):
 
 def test_budget_div_off_output_fails(monkeypatch, capsys):
     fails(monkeypatch, capsys, "budget_div", "budget_div_low", "outside 1.261 to 1.339")
+
+
+def test_budget_div_range_b(monkeypatch, capsys):
+    # the range B tap at 1.4 V, 0.4 mV above its 5/14 share of VOUT
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    figures = passes(monkeypatch, capsys, "budget_div", "budget_div_b")
+    assert figures["ratio_mv"] == pytest.approx(0.5 * (1.4 / 0.5004 - 14 / 5) * 1e3, rel=1e-5)
+    assert figures["ratio_mv"] == pytest.approx(-1.1191, abs=1e-4)
+
+
+def test_budget_div_range_a_output_at_range_b_fails(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    fails(monkeypatch, capsys, "budget_div", "budget_div_ok", "outside 1.358 to 1.442")
 
 def test_curves(monkeypatch, capsys):
     # Line step: VOUT 1.300 V before the fall at 60 us, down to 1.150 V, over to 1.320 V and
