@@ -3,9 +3,11 @@ Carlumo model: each block alone at the regulator's operating point
 * model_blocks.sp -- block fixtures for the model card
 * ---------------------------------------------------------------------------
 * Run by carlumo.model in the run folder. oppoint.inc holds the node voltages
-* of the extracted regulator at the reference load. Every fixture forces the
-* block's ports at those voltages, and one port of each copy carries the AC
-* drive. VBP rides on VIN, as its diode in the bias core holds it.
+* of the extracted regulator at the reference load and range A. Every fixture
+* forces the block's ports at those voltages, and one port of each copy carries
+* the AC drive. VBP rides on VIN, as its diode in the bias core holds it. The
+* power-down inputs sit at their running levels (ENB at VSS, ENI at VIN) except
+* in the fixtures of the power-down devices.
 
 .include header.spice
 .include cells.spice
@@ -104,50 +106,23 @@ Vc4_out   c4_vout  0        {vout_op}
 xc4       c4_vin   0  c4_v1  c4_vg  c4_vout  c4_vbn  c4_vin  carlumo_comp
 
 * ---------------------------------------------------------------------------
-* Divider and sink: drive on VOUT
+* Divider and sink: drive on VOUT, tap A and tap B
 * ---------------------------------------------------------------------------
 Vd1_out   d1_vout  0        {vout_op} ac 1
 Vd1_bn    d1_vbn   0        {vbn_op}
 Vd1_sw    d1_sw    0        {vin_op}
 xd1       d1_vout  d1_vfb  0  d1_vbn  0  d1_sw  0  carlumo_div
 
+Vd2_out   d2_vout  0        {vout_op} ac 1
+Vd2_bn    d2_vbn   0        {vbn_op}
+Vd2_sw    d2_sw    0        {vin_op}
+xd2       d2_vout  d2_vfb  0  d2_vbn  0  0  d2_sw  carlumo_div
+
 * ---------------------------------------------------------------------------
-* Large-signal sweeps
+* Bias core
 * ---------------------------------------------------------------------------
-* pass device over VSG and VSD
-Vps_in    ps_vin   0        {vin_op}
-Vps_sg    ps_vin   ps_vg    {vin_op - vg_op}
-Vps_sd    ps_vin   ps_vout  {vin_op - vout_op}
-xps       ps_vin   ps_vg  ps_vout  carlumo_pass
-
-* second stage over VG, with V1 off (sink alone) and at its operating point
-Vgs_in    gs_vin   0        {vin_op}
-Vgs_bp    gs_vin   gs_vbp   {vin_op - vbp_op}
-Vgs_bn    gs_vbn   0        {vbn_op}
-Vgs_vg    gs_vg    0        {vg_op}
-Vgs_v1a   gsa_v1   0        0
-Vgs_v1b   gsb_v1   0        {v1_op}
-Vgs_ma    gs_vg    gsa_vg   0
-Vgs_mb    gs_vg    gsb_vg   0
-xgsa      gs_vin   0  gsa_v1  gsa_vg  gs_vbn  gs_vbp  0  gs_vin  carlumo_gm2
-xgsb      gs_vin   0  gsb_v1  gsb_vg  gs_vbn  gs_vbp  0  gs_vin  carlumo_gm2
-
-* Mf over its diode's current (VBN) and VSD, with V1 low so that the bleeder is off; V1 reaches
-* the gate of Mf only through Cc, so it moves no DC current of Mf
-Vcf_in    cf_vin   0        {vin_op}
-Vcf_bn    cf_vbn   0        {vbn_op}
-Vcf_v1    cf_v1    0        0
-Vcf_vg    cf_vg    0        {vg_op}
-Vcf_sd    cf_vin   cf_vout  {vin_op - vout_op}
-xcf       cf_vin   0  cf_v1  cf_vg  cf_vout  cf_vbn  cf_vin  carlumo_comp
-
-* bleeder over V1 and VOUT, with VIN on VOUT so that Mf carries nothing
-Vbl_v1    bl_v1    0        {v1_op}
-Vbl_out   bl_vout  0        {vout_op}
-Ebl_in    bl_vin   0        bl_vout  0  1
-Vbl_bn    bl_vbn   0        {vbn_op}
-Vbl_vg    bl_vg    0        {vg_op}
-xbl       bl_vin   0  bl_v1  bl_vg  bl_vout  bl_vbn  bl_vin  carlumo_comp
+Vbs_in    bs_vin   0        {vin_op}
+xbs       bs_vin   0  bs_vbp  bs_vbn  0  bs_vin  carlumo_bias
 
 .control
 set wr_singlescale
@@ -155,7 +130,7 @@ set wr_vecnames
 
 * ---- Operating points ----
 op
-wrdata blocks_op.dat i(vd1_out) i(vgs_mb) i(vcf_sd) v(xcf.vd)
+wrdata blocks_op.dat i(vd1_out) i(vea1_in) i(vg1_in) i(vbs_in) v(bs_vbn)
 
 * ---- Small signal ----
 ac dec 10 100 10meg
@@ -163,29 +138,7 @@ wrdata blocks_ea.dat i(vea1_v1) i(vea2_v1) i(vea3_v1)
 wrdata blocks_gm2.dat i(vg1_vg) i(vg1_v1) i(vg2_vg) i(vg3_vg)
 wrdata blocks_pass.dat i(vp1_vg) i(vp1_out) i(vp2_vg) i(vp2_out)
 wrdata blocks_comp.dat i(vc1_v1) i(vc1_out) v(xc1.vf) v(xc2.vf) v(xc3.vf) i(vc4_vg)
-wrdata blocks_div.dat i(vd1_out) v(d1_vfb)
-
-* ---- Pass device law ----
-dc vps_sg 0.2 $&vin_op 0.02 vps_sd 0.02 0.9 0.02
-wrdata blocks_pass_law.dat v(ps_vin,ps_vg) v(ps_vin,ps_vout) i(vps_sd)
-
-* ---- Second-stage laws ----
-dc vgs_vg 0 $&vin_op 0.01
-wrdata blocks_gm2_law.dat i(vgs_ma) i(vgs_mb)
-
-* ---- Mf law ----
-let bn_low = vbn_op - 0.1
-let bn_high = vbn_op + 0.1
-let sd_low = vin_op - vout_op - 0.15
-let sd_high = vin_op - vout_op + 0.15
-dc vcf_bn $&bn_low $&bn_high 0.005 vcf_sd $&sd_low $&sd_high 0.01
-wrdata blocks_mf_law.dat v(cf_vin,xcf.vd) v(cf_vin,cf_vout) i(vcf_sd)
-
-* ---- Bleeder law ----
-let bl_low = vout_op - 0.15
-let bl_high = vout_op + 0.15
-dc vbl_v1 0 $&vin_op 0.01 vbl_out $&bl_low $&bl_high 0.05
-wrdata blocks_bleeder_law.dat v(bl_v1) v(bl_vout) i(vbl_out)
+wrdata blocks_div.dat i(vd1_out) v(d1_vfb) v(d2_vfb)
 .endc
 
 .end

@@ -3,15 +3,16 @@ Carlumo model: supply rejection of the Verilog-A model over the load range
 * model_card.sp -- the model with its card, in the regulator's testbench
 * ---------------------------------------------------------------------------
 * Run by carlumo.model in the run folder, after card.inc and corner.inc are
-* written there.
+* written there. corner.inc comes after the pins, so that the row's range stands.
 
 .include ldo_env.inc
+.include ldo_pins.inc
 .include corner.inc
 .include card.inc
 
 Vsup   vsrc   0      dc {vdd} ac 1
 Viset  iset   0      500u
-N1     vin    vout   vref   0      carlumo_ldo_model_card
+N1     vin    vout   vref   0      en     rng    carlumo_ldo_model_card
 
 .control
 pre_osdi carlumo_ldo_model.osdi

@@ -1,10 +1,10 @@
-Carlumo model: transistor side, operating point and supply sweeps
+Carlumo model: transistor side, supply sweeps
 * ---------------------------------------------------------------------------
 * model_regulator.sp -- extracted regulator for the model bench
 * ---------------------------------------------------------------------------
 * Run by carlumo.model in the run folder, beside the header and cell netlist
 * that signoff writes there. The header follows the testbench's defaults, so
-* that the corner's supply and the row's CL stand.
+* that the corner's supply, the row's CL and the row's range stand.
 
 .include ldo_env.inc
 .include ldo_pins.inc
@@ -19,11 +19,6 @@ xdut   vin    vout   vref   0      en     rng    carlumo_ldo
 .control
 set wr_singlescale
 set wr_vecnames
-
-* ---- Operating point at the reference load, 500 uA ----
-save v(vin) v(vout) v(vref) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.xcore.vg) v(xdut.xcore.vbp) v(xdut.xcore.vbn)
-op
-wrdata regulator_op.dat v(vin) v(vout) v(vref) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.xcore.vg) v(xdut.xcore.vbp) v(xdut.xcore.vbn)
 
 * ---- Supply sweeps at each compared load ----
 save v(vin) v(vout)

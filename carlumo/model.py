@@ -14,13 +14,15 @@ from scipy.optimize import least_squares
 
 from carlumo import measure
 from carlumo.measure import MeasureError
-from carlumo.post import vout_window
+from carlumo import post
+from carlumo.post import output_range, vout_window
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "carlumo_ldo_model.osdi"
 
 # ---- Loads and frequencies ----
 REFERENCE_LOAD = "500u"
+REFERENCE_RANGE = {"SIGNOFF_RANGE": "0"}   # the card is fitted at range A only
 COMPARED_LOADS = ("50u", "500u", "5m")
 MODEL_LOADS    = ("50u", "150u", "500u", "1.5m", "5m")
 ROW_FREQUENCY  = {"10k": 1e4, "100k": 1e5}
@@ -29,6 +31,13 @@ PASS_TOP       = 20e-3      # A, largest pass current fitted, four times the loa
 BLEEDER_SPAN   = (-0.3, 0.35)  # V about V1's operating point, the bleeder's fitted range
 LAW_FLOOR      = 1e-6       # A, floor of the relative error of a law fit
 MODULATION_KNEE = 0.01     # V, rounds |VDS| in the length modulation of the laws
+DRIVE_SPAN     = (-0.25, 0.35)  # V about V1's operating point, the input device's fitted range
+LIMIT_SPAN     = 0.3        # V either side of VFB's operating point, the first-stage sweep
+BIAS_AGREEMENT = 0.01       # V, VBN of the bias core alone against the regulator's
+CLAMP_SPAN     = 0.1        # V below V1's operating point, the clamp's fitted range
+
+STEP_SIDES     = ("step_card", "step_regulator")
+FAILURE_WORDS  = ("error", "aborted", "timestep too small")
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -80,6 +89,8 @@ def fit_mos(vgs, vds, current, ut):
     vgs, vds, current = (np.asarray(a, dtype=float) for a in (vgs, vds, current))
     if len(current) < 12:
         raise MeasureError(f"a law needs at least 12 points, got {len(current)}")
+    if not np.abs(current).max() > 0:
+        raise MeasureError("the swept device carries no current")
     weight = 1.0 / (np.abs(current) + LAW_FLOOR)
 
     def residual(x):
@@ -116,6 +127,59 @@ def fit_tanh(v, current):
 
     result = least_squares(residual, [scale, np.log(0.1), 0.1], x_scale="jac", max_nfev=4000)
     params = (float(result.x[0]), float(np.exp(result.x[1])), float(result.x[2]))
+    return params, float(np.max(np.abs(residual(result.x))))
+
+
+def switch_law(params, v):
+    """Share of the rail at an inverter chain's output, from its input level."""
+    level, width = params
+    return 0.5 * (1 + np.tanh((np.asarray(v, dtype=float) - level) / width))
+
+
+def fit_switch(v, share):
+    """(level, width) of switch_law from a rising input sweep and the output's share of VIN."""
+    v, share = np.asarray(v, dtype=float), np.asarray(share, dtype=float)
+    if len(share) < 12:
+        raise MeasureError(f"a switch needs at least 12 points, got {len(share)}")
+    if share[0] > 0.1 or share[-1] < 0.9:
+        raise MeasureError(f"the output runs from {share[0]:.2f} to {share[-1]:.2f} of the "
+                           f"rail, so it never switches")
+    level = measure.first_crossing(v, share, 0.5, "rise")
+    step = float(np.min(np.diff(v)))
+
+    def residual(x):
+        return switch_law((x[0], np.exp(x[1])), v) - share
+
+    result = least_squares(residual, [level, np.log(5 * step)], x_scale="jac", max_nfev=4000)
+    return ((float(result.x[0]), float(np.exp(result.x[1]))),
+            float(np.max(np.abs(residual(result.x)))))
+
+
+def source_law(params, v):
+    """Current that a clamp sources into a node below its knee."""
+    slope, knee, width = params
+    return slope * width * _soft((knee - np.asarray(v, dtype=float)) / width)
+
+
+def fit_source(v, current):
+    """(slope, knee, width) of source_law from a sweep of the clamped node."""
+    v, current = np.asarray(v, dtype=float), np.asarray(current, dtype=float)
+    if len(current) < 12:
+        raise MeasureError(f"a clamp needs at least 12 points, got {len(current)}")
+    scale = current.max()
+    if scale <= 0:
+        raise MeasureError("the clamp sources no current")
+    order = np.argsort(v)
+    v, current = v[order], current[order]
+    knee = float(v[np.flatnonzero(current > 0.05 * scale)[-1]])
+    slope = scale / max(knee - v[0], 1e-3)
+
+    def residual(x):
+        return (source_law((np.exp(x[0]), x[1], np.exp(x[2])), v) - current) / scale
+
+    start = [np.log(slope), knee, np.log(0.01)]
+    result = least_squares(residual, start, x_scale="jac", max_nfev=4000)
+    params = (float(np.exp(result.x[0])), float(result.x[1]), float(np.exp(result.x[2])))
     return params, float(np.max(np.abs(residual(result.x))))
 
 
@@ -184,9 +248,19 @@ def card_parameters(folder, op, ut):
     omega_cap = 2 * np.pi * CAP_FREQUENCY
 
     # ---- operating point ----
-    card.update(vin0=op["vin"], vref0=op["vref"], vfb0=op["vfb"], v10=op["v1"])
-    blocks_op = load("blocks_op.dat")
-    card["vdiode"] = op["vin"] - float(measure.vector(blocks_op, "v(xcf.vd)")[0])
+    card.update(vin0=op["vin"], vref0=op["vref"], vfb0=op["vfb"], v10=op["v1"], vg0=op["vg"])
+    blocks_op, laws_op = load("blocks_op.dat"), load("laws_op.dat")
+    at_op = lambda name: float(measure.vector(blocks_op, name)[0])
+    card["vdiode"] = op["vin"] - float(measure.vector(laws_op, "v(xcf.vd)")[0])
+
+    # ---- supply branches ----
+    # The bias core alone must settle where it runs in the regulator, not in its zero state.
+    if abs(at_op("v(bs_vbn)") - op["vbn"]) > BIAS_AGREEMENT:
+        raise MeasureError(f"bias core alone: VBN {at_op('v(bs_vbn)'):.4f} V against "
+                           f"{op['vbn']:.4f} V in the regulator")
+    card["ibias"] = -at_op("i(vbs_in)")
+    card["itail"] = -at_op("i(vea1_in)")
+    card["idiode"] = -float(measure.vector(laws_op, "i(vcf_in)")[0])
 
     # ---- first stage, loaded by the second stage's input ----
     ea = load("blocks_ea.dat")
@@ -200,6 +274,11 @@ def card_parameters(folder, op, ut):
     card["go1"] = float(-out_v1[0].real)
     card["c1"] = float(-_at(freq, out_v1, CAP_FREQUENCY).imag / omega_cap)
 
+    law = load("blocks_ea_law.dat")
+    (limit, _, _), fits["first_stage"] = fit_tanh(measure.vector(law, "v-sweep") - op["vfb"],
+                                                  measure.vector(law, "i(ves_v1)"))
+    card["ilim1"] = abs(limit)
+
     # ---- second stage ----
     from_v1 = measure.vector(gm2_ac, "i(vg1_vg)", True)
     from_vin = measure.vector(gm2_ac, "i(vg2_vg)", True)
@@ -212,11 +291,39 @@ def card_parameters(folder, op, ut):
     sink = measure.vector(laws, "i(vgs_ma)")
     mirror = sink - measure.vector(laws, "i(vgs_mb)")
     (card["is2"], card["vs2"], card["ls2"]), fits["sink"] = fit_tanh(vg, sink)
-    (mirror_current, card["vm2"], card["lm2"]), fits["mirror"] = fit_tanh(op["vin"] - vg, mirror)
-    vsd = op["vin"] - op["vg"]
-    shape = np.tanh(vsd / card["vm2"]) * (1 + card["lm2"] * vsd)
-    card["im2"] = mirror_current
-    card["gm2"] = float(from_v1[0].real) / shape
+    (_, card["vm2"], card["lm2"]), fits["mirror"] = fit_tanh(op["vin"] - vg, mirror)
+
+    # The input device's law is read through the mirror at VG's operating point, with V1 at
+    # VSS as the zero, so the mirror current follows it down to nothing and never below.
+    law = load("blocks_drive_law.dat")
+    v1 = measure.vector(law, "v-sweep")
+    if abs(v1[0]) > 1e-9:
+        raise MeasureError(f"the second stage's V1 sweep starts at {v1[0]:.3g} V, not at VSS")
+    output = measure.vector(law, "i(vgd_vg)")
+    drive = output - output[0]
+    card["vdx"] = float(np.interp(op["v1"], v1, measure.vector(law, "v(xgd.nd)")))
+    keep = (v1 > op["v1"] + DRIVE_SPAN[0]) & (v1 < op["v1"] + DRIVE_SPAN[1])
+    params, fits["drive"] = fit_mos(v1[keep], np.full(keep.sum(), card["vdx"]), drive[keep], ut)
+    card.update(zip(("isx", "vtx", "nx", "sigx", "thx", "lamx"), params))
+    step = 1e-3
+    slope = (mos_law(params, op["v1"] + step, card["vdx"], ut)
+             - mos_law(params, op["v1"] - step, card["vdx"], ut)) / (2 * step)
+    fits["drive_gm"] = abs(slope / from_v1[0].real - 1)
+
+    # The clamp's follower sources into V1 below a knee a little under V1's operating point.
+    source = measure.vector(law, "i(vgd_v1)")
+    keep = (v1 > op["v1"] - CLAMP_SPAN) & (v1 < op["v1"])
+    (card["gk"], card["vk"], card["wk"]), fits["clamp"] = fit_source(v1[keep], source[keep])
+
+    # XMD carries the input device's current, and the rest from VIN is the clamp's bias.
+    at_rest = float(mos_law(params, op["v1"], card["vdx"], ut))
+    card["iclamp"] = -at_op("i(vg1_in)") - 2 * at_rest
+
+    law = load("blocks_pullup_law.dat", nested=True)
+    params, fits["pullup"] = fit_mos(measure.vector(law, "v(go_vin,go_eni)"),
+                                     measure.vector(law, "v(go_vin,go_vg)"),
+                                     measure.vector(law, "i(vgo_vg)"), ut)
+    card.update(zip(("isu", "vtu", "nu", "sigu", "thu", "lamu"), params))
 
     # ---- pass device ----
     law = load("blocks_pass_law.dat", nested=True)
@@ -249,7 +356,6 @@ def card_parameters(folder, op, ut):
     params, fits["bleeder"] = fit_mos(v1[keep], measure.vector(law, "v(bl_vout)")[keep],
                                       -measure.vector(law, "i(vbl_out)")[keep], ut)
     card.update(zip(("isb", "vtb", "nb", "sigb", "thb", "lamb"), params))
-    step = 1e-3
     gmb = float((mos_law(params, op["v1"] + step, op["vout"], ut)
                  - mos_law(params, op["v1"] - step, op["vout"], ut)) / (2 * step))
 
@@ -267,12 +373,27 @@ def card_parameters(folder, op, ut):
     card["cm2"] = float(-_at(freq, measure.vector(comp, "i(vc4_vg)", True),
                              CAP_FREQUENCY).imag / omega_cap)
 
-    # ---- divider and sink ----
+    # ---- divider, sink and discharge ----
     div = load("blocks_div.dat")
-    card["beta"] = float(measure.vector(div, "v(d1_vfb)", True)[0].real)
+    card["betaa"] = float(measure.vector(div, "v(d1_vfb)", True)[0].real)
+    card["betab"] = float(measure.vector(div, "v(d2_vfb)", True)[0].real)
     card["gdiv"] = float(-measure.vector(div, "i(vd1_out)", True)[0].real)
-    drawn = -float(measure.vector(blocks_op, "i(vd1_out)")[0])
-    card["isink"] = drawn - card["gdiv"] * op["vout"]
+    card["isink"] = -at_op("i(vd1_out)") - card["gdiv"] * op["vout"]
+
+    # Vdx_out feeds both copies and Vdy_out the one with its discharge off.
+    law = load("blocks_discharge_law.dat", nested=True)
+    string = measure.vector(law, "i(vdy_out)")
+    params, fits["discharge"] = fit_mos(measure.vector(law, "v(dx_enb)"),
+                                        measure.vector(law, "v(dx_vout)"),
+                                        -measure.vector(law, "i(vdx_out)") - 2 * string, ut)
+    card.update(zip(("isd", "vtd", "nd", "sigd", "thd", "lamd"), params))
+
+    # ---- pin inverters, levels as shares of VIN ----
+    pins = load("blocks_ctl.dat")
+    share = measure.vector(pins, "v-sweep") / op["vin"]
+    for pin, node in (("en", "v(ct_eni)"), ("rng", "v(ct_rngi)")):
+        (card[f"v{pin}"], card[f"w{pin}"]), fits[pin] = fit_switch(
+            share, measure.vector(pins, node) / op["vin"])
 
     for name, value in card.items():
         if not np.isfinite(value):
@@ -335,6 +456,40 @@ def figures(model, transistors, row_load):
     return result
 
 
+# ---------------------------------------------------------------------------
+# Load step
+# ---------------------------------------------------------------------------
+
+def idle_current(folder):
+    """Input current less the load's, at rest on the light load before the step."""
+    columns = measure.read_wrdata(Path(folder) / "loadstep.dat")
+    t = measure.vector(columns, "time")
+    rise, _ = measure.edge_span(t, measure.vector(columns, "v(iset)"), "rise")
+    idle = measure.vector(columns, "iin") - measure.vector(columns, "iload")
+    keep = t <= rise
+    return measure.settled_final(t[keep], idle[keep], post.FINAL_SPAN, post.QUIET_SPAN,
+                                 post.SETTLE_SHARE)
+
+
+def relative_error_pct(model, transistors):
+    if transistors == 0:
+        raise MeasureError("the transistors' figure is zero, so no relative error exists")
+    return abs(model - transistors) / abs(transistors) * 100
+
+
+def step_figures(model_folder, transistor_folder):
+    """Undershoot and quiescent current of the model against the transistors."""
+    result = {}
+    for side, folder in (("model", model_folder), ("transistor", transistor_folder)):
+        result[f"undershoot_{side}_mv"] = post.loadstep(folder)["undershoot_mv"]
+        result[f"iq_{side}_ua"] = idle_current(folder) * 1e6
+    for name in ("undershoot", "iq"):
+        unit = "mv" if name == "undershoot" else "ua"
+        result[f"{name}_err_pct"] = relative_error_pct(result[f"{name}_model_{unit}"],
+                                                       result[f"{name}_transistor_{unit}"])
+    return result
+
+
 def extracted_caps(netlist):
     """Capacitors inside the extracted carlumo_core of a netlist."""
     count, inside = 0, False
@@ -360,8 +515,8 @@ def _ngspice(folder, deck, outputs):
     with open(log, "w") as stream:
         status = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder,
                                 stdout=stream, stderr=subprocess.STDOUT).returncode
-    text = log.read_text()
-    if status != 0 or "error" in text.lower().replace("reltol", ""):
+    text = log.read_text().lower().replace("reltol", "")
+    if status != 0 or any(word in text for word in FAILURE_WORDS):
         raise MeasureError(f"{deck}: ngspice failed (exit {status}), see {log}")
     for name in outputs:
         if not (folder / name).is_file():
@@ -374,14 +529,15 @@ def _oppoint(folder):
              "v1": "v(xdut.xcore.v1)", "vg": "v(xdut.xcore.vg)", "vbp": "v(xdut.xcore.vbp)",
              "vbn": "v(xdut.xcore.vbn)"}
     values = {key: float(measure.vector(op, name)[0]) for key, name in names.items()}
-    low, high = vout_window()
+    low, high = vout_window(REFERENCE_RANGE)
     if not low <= values["vout"] <= high:
         raise MeasureError(f"regulator at {REFERENCE_LOAD}: VOUT {values['vout']:.4f} V "
                            f"is not regulating")
     return values
 
 
-def run(folder, netlist, header, vdd, temp, cl, row_load):
+def fit_card(folder, netlist, header, temp):
+    """Card of the corner from the reference point of the regulator and its blocks alone."""
     folder = Path(folder)
     if not OSDI.is_file():
         raise MeasureError(f"{OSDI} is missing: run make model")
@@ -390,35 +546,49 @@ def run(folder, netlist, header, vdd, temp, cl, row_load):
         shutil.copy(header, folder / "header.spice")
     if Path(netlist).resolve() != (folder / "cells.spice").resolve():
         shutil.copy(netlist, folder / "cells.spice")
-    for source in ("spice/carlumo_ldo.spice", "benches/ldo_env.inc", "benches/ldo_pins.inc",
-                   "benches/model_regulator.sp", "benches/model_blocks.sp",
-                   "benches/model_card.sp"):
+    for source in ["spice/carlumo_ldo.spice", "benches/ldo_env.inc", "benches/ldo_pins.inc"]:
         shutil.copy(ROOT / source, folder)
+    for deck in (ROOT / "benches").glob("model_*.sp"):
+        shutil.copy(deck, folder)
     shutil.copy(OSDI, folder)
 
-    # ---- transistors: operating point and supply sweeps ----
-    _ngspice(folder, "model_regulator.sp",
-             ["regulator_op.dat"] + [f"regulator_ac_{load}.dat" for load in COMPARED_LOADS])
+    _ngspice(folder, "model_reference.sp", ["regulator_op.dat"])
     op = _oppoint(folder)
-
-    # ---- blocks at that operating point ----
     (folder / "oppoint.inc").write_text(
         ".param " + " ".join(f"{key}_op={value:.10g}" for key, value in op.items()) + "\n"
-        ".csparam vin_op={vin_op} vbn_op={vbn_op} vout_op={vout_op}\n")
-    _ngspice(folder, "model_blocks.sp", ["blocks_op.dat", "blocks_mf_law.dat"])
+        ".csparam vin_op={vin_op} vbn_op={vbn_op} vout_op={vout_op} vfb_op={vfb_op}\n")
+    _ngspice(folder, "model_blocks.sp", ["blocks_op.dat", "blocks_div.dat"])
+    _ngspice(folder, "model_laws.sp", ["laws_op.dat", "blocks_bleeder_law.dat"])
+    _ngspice(folder, "model_pins.sp", ["blocks_ctl.dat"])
     ut = 8.617333262e-5 * (temp + 273.15)
     card, fits = card_parameters(folder, op, ut)
     text = card_text(card)
     (folder / "card.inc").write_text(text)
-    (folder / "corner.inc").write_text(f".param vdd={vdd:.6g} cl={cl:.6g}\n.temp {temp:.6g}\n")
+    return text, fits
 
-    # ---- model over the load range ----
-    _ngspice(folder, "model_card.sp", [f"model_ac_{load}.dat" for load in MODEL_LOADS])
-    model = {load: read_psrr(folder, "model", load) for load in MODEL_LOADS}
-    transistors = {load: read_psrr(folder, "regulator", load) for load in COMPARED_LOADS}
-    _write_curves(folder / "model_psrr.dat", model, transistors)
 
-    result = figures(model, transistors, row_load)
+def run(folder, netlist, header, vdd, temp, cl, row_load, range_level=0, mode="psrr"):
+    folder = Path(folder)
+    text, fits = fit_card(folder, netlist, header, temp)
+    (folder / "corner.inc").write_text(f".param vdd={vdd:.6g} cl={cl:.6g} range={range_level:g}\n"
+                                       f".temp {temp:.6g}\n")
+
+    if mode == "psrr":
+        _ngspice(folder, "model_regulator.sp",
+                 [f"regulator_ac_{load}.dat" for load in COMPARED_LOADS])
+        _ngspice(folder, "model_card.sp", [f"model_ac_{load}.dat" for load in MODEL_LOADS])
+        model = {load: read_psrr(folder, "model", load) for load in MODEL_LOADS}
+        transistors = {load: read_psrr(folder, "regulator", load) for load in COMPARED_LOADS}
+        _write_curves(folder / "model_psrr.dat", model, transistors)
+        result = figures(model, transistors, row_load)
+    elif mode == "step":
+        for side in STEP_SIDES:
+            (folder / side).mkdir(exist_ok=True)
+            _ngspice(folder, f"model_{side}.sp", [f"{side}/loadstep.dat"])
+        result = step_figures(folder / "step_card", folder / "step_regulator")
+    else:
+        raise MeasureError(f"unknown mode {mode!r}")
+
     result["extracted_caps"] = extracted_caps(folder / "cells.spice")
     result["card_digest"] = card_digest(text)
     for name, error in fits.items():
@@ -441,7 +611,9 @@ def _write_curves(path, model, transistors):
     path.write_text("\n".join(lines) + "\n")
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    mode = argv[0] if argv else "psrr"
     try:
         environment = {name: os.environ[f"SIGNOFF_{name}"]
                        for name in ("DIR", "NETLIST", "HEADER", "VDD", "TEMP", "CL")}
@@ -450,9 +622,11 @@ def main():
         return 2
     row_load = os.environ.get("SIGNOFF_ILOAD") or None
     try:
+        output_range()
+        range_level = int(float(os.environ.get("SIGNOFF_RANGE", "0")))
         result = run(environment["DIR"], environment["NETLIST"], environment["HEADER"],
                      float(environment["VDD"]), float(environment["TEMP"]),
-                     spice_number(environment["CL"]), row_load)
+                     spice_number(environment["CL"]), row_load, range_level, mode)
     except MeasureError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

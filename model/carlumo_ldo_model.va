@@ -5,9 +5,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module carlumo_ldo_model(VIN, VOUT, VREF, VSS);
-    inout VIN, VOUT, VREF, VSS;
-    electrical VIN, VOUT, VREF, VSS;
+module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
+    inout VIN, VOUT, VREF, VSS, EN, RANGE;
+    electrical VIN, VOUT, VREF, VSS, EN, RANGE;
     electrical V1, VG, VF;
 
     // ---- Operating point of the card ----
@@ -15,17 +15,41 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS);
     parameter real vref0  = 0.5;
     parameter real vfb0   = 0.5;
     parameter real v10    = 0.6;
+    parameter real vg0    = 1.0;
     parameter real vdiode = 0.6;          // VIN less the diode of Mf
 
-    // ---- First stage ----
-    parameter real gm1 = 20e-6;
-    parameter real gcm = 0.0;
-    parameter real go1 = 10e-9;
-    parameter real c1  = 50e-15;
+    // ---- Pin inverters, levels as shares of VIN ----
+    parameter real ven  = 0.5;
+    parameter real wen  = 0.01;
+    parameter real vrng = 0.5;
+    parameter real wrng = 0.01;
 
-    // ---- Second stage: mirror from VIN, sink to VSS ----
-    parameter real im2  = 2e-6;           // mirror current at v10
-    parameter real gm2  = 40e-6;
+    // ---- Branches from VIN besides the signal path ----
+    parameter real ibias  = 10e-6;        // bias core
+    parameter real itail  = 10e-6;        // first-stage tail
+    parameter real iclamp = 1e-6;         // bias of the V1 clamp
+    parameter real idiode = 5e-6;         // diode of Mf
+
+    // ---- First stage ----
+    parameter real gm1   = 20e-6;
+    parameter real gcm   = 0.0;
+    parameter real go1   = 10e-9;
+    parameter real c1    = 50e-15;
+    parameter real ilim1 = 10e-6;         // largest output current
+
+    // ---- V1 clamp: follower from VIN below a knee ----
+    parameter real gk = 1e-3;
+    parameter real vk = 0.5;
+    parameter real wk = 0.01;
+
+    // ---- Second stage: input device, mirror from VIN, sink to VSS ----
+    parameter real isx  = 1e-5;
+    parameter real vtx  = 0.5;
+    parameter real nx   = 1.3;
+    parameter real sigx = 0.0;
+    parameter real thx  = 0.0;
+    parameter real lamx = 0.0;
+    parameter real vdx  = 1.0;            // VDS of the input device at v10
     parameter real vm2  = 0.1;
     parameter real lm2  = 0.1;
     parameter real is2  = 2e-6;
@@ -33,6 +57,14 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS);
     parameter real ls2  = 0.05;
     parameter real cgin = 10e-15;         // VG to VIN, besides the pass device
     parameter real cgss = 10e-15;         // VG to VSS
+
+    // ---- Pass-gate pull-up, on with EN low ----
+    parameter real isu  = 1e-4;
+    parameter real vtu  = 0.5;
+    parameter real nu   = 1.3;
+    parameter real sigu = 0.0;
+    parameter real thu  = 0.0;
+    parameter real lamu = 0.0;
 
     // ---- Pass device ----
     parameter real isp  = 1e-3;
@@ -69,16 +101,24 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS);
     parameter real thb  = 0.0;
     parameter real lamb = 0.0;
 
-    // ---- Divider and minimum-load sink ----
-    parameter real beta  = 5.0 / 13.0;
+    // ---- Divider, minimum-load sink and discharge ----
+    parameter real betaa = 5.0 / 13.0;
+    parameter real betab = 5.0 / 14.0;
     parameter real gdiv  = 4e-6;
     parameter real isink = 44e-6;
+    parameter real isd   = 1e-4;
+    parameter real vtd   = 0.5;
+    parameter real nd    = 1.3;
+    parameter real sigd  = 0.0;
+    parameter real thd   = 0.0;
+    parameter real lamd  = 0.0;
 
     // ---- Rail clamps of V1 and VG ----
     parameter real gclamp = 1e-3;
     parameter real vclamp = 0.02;
 
     real ut, vin, vout, vfb, vsg, vsd, vsgf, ip, ifw, imir, isnk, ibl;
+    real on, upper, beta, drive, shape0, error1;
 
     analog function real soft;
         input x;
@@ -120,29 +160,44 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS);
         ut   = $vt;
         vin  = V(VIN, VSS);
         vout = V(VOUT, VSS);
-        vfb  = beta * vout;
+
+        // ---- Pins ----
+        // Each inverter chain switches at a share of VIN, over a width fitted at vin0.
+        on    = 0.5 * (1 + tanh((V(EN, VSS) - ven * vin) / (wen * vin0)));
+        upper = 0.5 * (1 + tanh((V(RANGE, VSS) - vrng * vin) / (wrng * vin0)));
+        beta  = betaa + upper * (betab - betaa);
+        vfb   = beta * vout;
 
         // ---- First stage at V1 ----
-        I(V1, VSS) <+ -gm1 * ((vfb - vfb0) - (V(VREF, VSS) - vref0)) - gcm * (vin - vin0)
-                      + go1 * (V(V1, VSS) - v10) + c1 * ddt(V(V1, VSS));
+        // With EN low the stage carries nothing and its output conductance takes V1 to VSS.
+        error1 = (vfb - vfb0) - (V(VREF, VSS) - vref0);
+        I(V1, VSS) <+ on * (-ilim1 * tanh(gm1 * error1 / ilim1) - gcm * (vin - vin0))
+                      + go1 * (V(V1, VSS) - on * v10) + c1 * ddt(V(V1, VSS));
         I(V1, VOUT) <+ cm1 * ddt(V(V1, VOUT));
         I(V1, VF)   <+ cc * ddt(V(V1, VF));
         I(V1, VSS)  <+ clamp(V(V1, VSS), 0, vin, gclamp, vclamp);
+        I(V1, VSS)  <+ -on * gk * wk * soft((vk - V(V1, VSS)) / wk);
 
         // ---- Gate network of Mf ----
-        I(VF, VSS)  <+ (V(VF, VSS) - (vin - vdiode)) / rb;
+        I(VF, VSS)  <+ (V(VF, VSS) - (vin - on * vdiode)) / rb;
         I(VF, VIN)  <+ cgsf * ddt(V(VF, VIN));
         I(VF, VOUT) <+ cgdf * ddt(V(VF, VOUT));
 
         // ---- Second stage at VG ----
-        imir = (im2 + gm2 * (V(V1, VSS) - v10)) * tanh(V(VIN, VG) / vm2) * (1 + lm2 * V(VIN, VG));
-        isnk = is2 * tanh(V(VG, VSS) / vs2) * (1 + ls2 * V(VG, VSS));
-        I(VIN, VG)  <+ imir;
+        // The mirror copies the input device's current, which falls to nothing and never below.
+        drive  = mos(V(V1, VSS), vdx, isx, vtx, nx, sigx, thx, lamx, ut);
+        shape0 = tanh((vin0 - vg0) / vm2) * (1 + lm2 * (vin0 - vg0));
+        imir = drive * tanh(V(VIN, VG) / vm2) * (1 + lm2 * V(VIN, VG)) / shape0;
+        isnk = on * is2 * tanh(V(VG, VSS) / vs2) * (1 + ls2 * V(VG, VSS));
+        I(VIN, VG)  <+ imir + mos((1 - on) * vin, V(VIN, VG), isu, vtu, nu, sigu, thu, lamu, ut);
         I(VG, VSS)  <+ isnk;
         I(VG, VIN)  <+ (cgs + cgin) * ddt(V(VG, VIN));
         I(VG, VOUT) <+ (cm2 + cgd) * ddt(V(VG, VOUT));
         I(VG, VSS)  <+ cgss * ddt(V(VG, VSS));
         I(VG, VSS)  <+ clamp(V(VG, VSS), 0, vin, gclamp, vclamp);
+
+        // ---- Branches from VIN ----
+        I(VIN, VSS) <+ on * (ibias + itail + iclamp + idiode) + drive;
 
         // ---- Pass device and Mf into VOUT ----
         vsg  = V(VIN, VG);
@@ -152,8 +207,9 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS);
         ifw  = mos(vsgf, vsd, isf, vtf, nf, sigf, thf, lamf, ut);
         I(VIN, VOUT) <+ ip + ifw + cdb * ddt(V(VIN, VOUT));
 
-        // ---- Bleeder, divider and minimum-load sink ----
+        // ---- Bleeder, divider, minimum-load sink and discharge ----
         ibl = mos(V(V1, VSS), vout, isb, vtb, nb, sigb, thb, lamb, ut);
-        I(VOUT, VSS) <+ ibl + gdiv * vout + isink;
+        I(VOUT, VSS) <+ ibl + gdiv * vout + on * isink
+                        + mos((1 - on) * vin, vout, isd, vtd, nd, sigd, thd, lamd, ut);
     end
 endmodule

@@ -170,3 +170,95 @@ def test_card_digest_follows_the_card():
     text = model.card_text(card)
     assert model.card_digest(text) == model.card_digest(model.card_text(dict(card)))
     assert model.card_digest(text) != model.card_digest(model.card_text({**card, "gm1": 5.1e-5}))
+
+
+# ---------------------------------------------------------------------------
+# Pins, clamp and the power-down laws
+# ---------------------------------------------------------------------------
+
+def test_switch_fit():
+    share = np.linspace(0, 1, 501)
+    output = model.switch_law((0.4, 0.004), share)
+    (level, width), error = model.fit_switch(share, output)
+    assert level == pytest.approx(0.4, abs=1e-4)
+    assert width == pytest.approx(0.004, rel=0.02)
+    assert error < 1e-3
+
+
+def test_switch_fit_refuses_a_stuck_output():
+    share = np.linspace(0, 1, 101)
+    with pytest.raises(MeasureError, match="never switches"):
+        model.fit_switch(share, np.full_like(share, 0.5))
+    with pytest.raises(MeasureError, match="never switches"):
+        model.fit_switch(share, 1 - model.switch_law((0.4, 0.01), share))
+    with pytest.raises(MeasureError):
+        model.fit_switch(share[:5], share[:5])
+
+
+def test_source_fit():
+    truth = (3e-3, 0.6, 0.004)
+    v = np.linspace(0.45, 0.68, 47)
+    params, error = model.fit_source(v, model.source_law(truth, v))
+    assert params == pytest.approx(truth, rel=0.01)
+    assert error < 1e-4
+    # the law sources below the knee and nothing above it
+    assert model.source_law(truth, 0.55) == pytest.approx(3e-3 * 0.05, rel=0.01)
+    assert model.source_law(truth, 0.65) < 1e-8
+
+
+def test_source_fit_refuses_a_dead_clamp():
+    v = np.linspace(0.45, 0.68, 47)
+    with pytest.raises(MeasureError, match="no current"):
+        model.fit_source(v, np.zeros_like(v))
+
+
+def test_mos_fit_refuses_a_dead_device():
+    vgs, vds = np.meshgrid(np.linspace(0, 1.8, 10), np.linspace(0, 1.8, 10))
+    with pytest.raises(MeasureError, match="no current"):
+        model.fit_mos(vgs.ravel(), vds.ravel(), np.zeros(100), UT)
+
+
+# ---------------------------------------------------------------------------
+# Load step
+# ---------------------------------------------------------------------------
+
+def test_idle_current_before_the_step():
+    assert model.idle_current(CASES / "model_step_low") == pytest.approx(90e-6, rel=1e-6)
+    assert model.idle_current(CASES / "model_step_high") == pytest.approx(99e-6, rel=1e-6)
+
+
+def test_idle_current_refuses_a_drift():
+    with pytest.raises(MeasureError, match="not settled"):
+        model.idle_current(CASES / "model_step_creep")
+
+
+def test_idle_current_refuses_a_missing_run(tmp_path):
+    with pytest.raises(MeasureError):
+        model.idle_current(tmp_path)
+
+
+def test_relative_error_is_taken_against_the_transistors():
+    assert model.relative_error_pct(110, 100) == pytest.approx(10)
+    assert model.relative_error_pct(100, 110) == pytest.approx(100 / 11)
+    assert model.relative_error_pct(80, 100) == pytest.approx(20)
+    with pytest.raises(MeasureError):
+        model.relative_error_pct(1, 0)
+
+
+def test_step_figures_in_both_orders():
+    low, high = CASES / "model_step_low", CASES / "model_step_high"
+    result = model.step_figures(high, low)
+    assert result["undershoot_model_mv"] == pytest.approx(120, abs=0.01)
+    assert result["undershoot_transistor_mv"] == pytest.approx(100, abs=0.01)
+    assert result["undershoot_err_pct"] == pytest.approx(20, abs=0.01)
+    assert result["iq_err_pct"] == pytest.approx(10, abs=1e-3)
+
+    result = model.step_figures(low, high)
+    assert result["undershoot_err_pct"] == pytest.approx(100 * 20 / 120, abs=0.01)
+    assert result["iq_err_pct"] == pytest.approx(100 * 9 / 99, abs=1e-3)
+
+
+def test_step_figures_refuse_a_garbled_run(tmp_path):
+    (tmp_path / "loadstep.dat").write_text("time v(vout) v(iset)\n0 1.3\n")
+    with pytest.raises(MeasureError):
+        model.step_figures(tmp_path, CASES / "model_step_low")

@@ -1,0 +1,30 @@
+Carlumo model: transistor side, load step after power-up
+* ---------------------------------------------------------------------------
+* model_step_regulator.sp -- regulator on the load step of the model rows
+* ---------------------------------------------------------------------------
+* Run by carlumo.model in the run folder. The stimulus is that of the loadstep
+* bench, and the input current is kept for the quiescent current before the step.
+
+.include ldo_env.inc
+.include ldo_pins.inc
+.include header.spice
+.include cells.spice
+.include carlumo_ldo.spice
+
+.param ilight=50u iheavy=5m
+
+Vsup   vsrc   0      pwl(0 0 10u {vdd})
+Viset  iset   0      pwl(0 {ilight} 60u {ilight} 61u {iheavy} 100u {iheavy} 101u {ilight})
+xdut   vin    vout   vref   0      en     rng    carlumo_ldo
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(iset) i(vsup) i(vload)
+tran 10n 140u 0 10n
+let iin = -i(vsup)
+let iload = i(vload)
+wrdata step_regulator/loadstep.dat v(vout) v(iset) iin iload
+.endc
+
+.end
