@@ -1,18 +1,21 @@
 # Carlumo
 
 Carlumo is a capacitor-less low-dropout regulator on SKY130. It takes the 1.8 V rail (1.6 to 1.98 V)
-and holds 1.3 V at 50 uA to 5 mA for the clock-and-data-recovery slice of an optical receiver, whose
-own 10 to 100 pF of on-chip decoupling is the only output capacitance. Stability without an
-external capacitor comes from nested Miller compensation with a feedforward PMOS (NMCF): the outer
-Miller capacitor runs from VOUT to the first-stage output V1, the inner one from VOUT to the pass
-gate VG, and the feedforward device Mf drives VOUT from V1. Every bias current comes from one
-self-biased beta multiplier with its own start-up.
+and holds 1.3 V (range A, for the clock-and-data-recovery slice) or 1.4 V (range B, for the
+transimpedance amplifier) at 50 uA to 5 mA, with the load's own 10 to 100 pF of on-chip decoupling
+as the only output capacitance. Stability without an external capacitor comes from nested Miller
+compensation with a feedforward PMOS (NMCF): the outer Miller capacitor runs from VOUT to the
+first-stage output V1, the inner one from VOUT to the pass gate VG, and the feedforward device Mf
+drives VOUT from V1. Every bias current comes from one self-biased beta multiplier with its own
+start-up. EN turns the regulator off, with the bias stopped and VOUT discharged, and RANGE selects
+the tap of the feedback divider.
 
 This release is drawn and extracted, with a Verilog-A model and a datasheet. Every block is a
 hand-written SPICE subcircuit on the kit under `$PDK_ROOT`, and one gdstk script draws the whole
-regulator from the kit's own device generators. Every row of the specification is judged on the
-extracted layout. The datasheet is [`doc/datasheet.md`](doc/datasheet.md). The regulator has no
-logic, so there is no OpenROAD flow.
+regulator from the kit's own device generators. Every row of both ranges and of the enable is
+judged on the extracted layout. The datasheet is [`doc/datasheet.md`](doc/datasheet.md). The
+regulator has no clocked logic, only the static inverters of its two control pins, so there is no
+OpenROAD flow.
 
 ## 1. Block diagram
 
@@ -30,32 +33,47 @@ The signal path is shown below. VREF enters through 10 kOhm from the system.
           │        VREF │  VFB │     └────── Cm1 ───────┼──────────┤          (CL, load)
           │             │      │                        └── Cm2 ───┤
           │             │      │    ┌──────────────────────┐       │
-          │             │      └────┤ div: 8 over 5 units, ├───────┘
-          │             │           │ minimum-load sink    │
+          │             │      └────┤ div: taps 5/13 and   ├───────┘
+          │             │     switch│ 5/14, minimum-load   │
+          │             │           │ sink, discharge      │
  VSS ─────┴─────────────┴───────────┴──────────────────────┘
+
+ EN ────► ctl: pull-down, two inverters ──► ENB, ENI: bias stop, V1 and CLAMP hold,
+                                             VG and VD pull-ups, discharge
+ RANGE ─► ctl: pull-down, two inverters ──► RNGB, RNGI: tap switches
 ```
 
 The pins are listed in the following table.
 
-| Pin  | Kind   | Range         | Function                                   |
-|------|--------|---------------|--------------------------------------------|
-| VIN  | supply | 1.6 to 1.98 V | input rail, source and bulk of the PMOS    |
-| VOUT | output | 1.3 V         | 50 uA to 5 mA into 10 to 100 pF            |
-| VREF | input  | 0.5 V         | reference, driven through 10 kOhm          |
-| VSS  | ground | 0 V           | ground and substrate                       |
+| Pin   | Kind   | Range          | Function                                                        |
+|-------|--------|----------------|-----------------------------------------------------------------|
+| VIN   | supply | 1.6 to 1.98 V  | input rail, source and bulk of the PMOS                         |
+| VOUT  | output | 1.3 or 1.4 V   | 50 uA to 5 mA into 10 to 100 pF                                 |
+| VREF  | input  | 0.5 V          | reference, driven through 10 kOhm, valid before EN rises        |
+| VSS   | ground | 0 V            | ground and substrate                                            |
+| EN    | input  | 0 V or VIN     | high regulates, low turns the regulator off; weak pull-down     |
+| RANGE | input  | 0 V or VIN     | low selects range A (1.3 V), high range B (1.4 V); weak pull-down |
+
+EN and RANGE are static CMOS inputs from the 1.8 V domain, low at most 0.3 VIN and high at least
+0.7 VIN. RANGE may change while the regulator runs.
 
 The blocks are listed in the following table, one file each under `spice/`.
 
 | Cell          | Ports                       | Contents                                                        |
 |---------------|-----------------------------|-----------------------------------------------------------------|
-| carlumo_ldo   | VIN VOUT VREF VSS           | top level, carlumo_core with the feedback node closed           |
-| carlumo_core  | VIN VOUT VREF VSS VFBO VFBI | every block, feedback node split for the loop bench             |
-| carlumo_bias  | VIN VSS VBP VBN             | beta multiplier with a res_high_po resistor, start-up inverter  |
+| carlumo_ldo   | VIN VOUT VREF VSS EN RANGE  | top level, carlumo_core with the feedback node closed           |
+| carlumo_core  | VIN VOUT VREF VSS VFBO VFBI EN RANGE | every block, feedback node split for the loop bench    |
+| carlumo_ctl   | VIN VSS EN RANGE ENB ENI RNGB RNGI | weak pull-downs and two low-threshold inverters for each pin |
+| carlumo_bias  | VIN VSS VBP VBN ENB ENI     | beta multiplier with a res_high_po resistor, start-up inverter, the devices that stop both |
 | carlumo_ea    | VIN VSS VREF VFB V1 VBP     | lvt PMOS pair (48 um a side), NMOS mirror load (12 by 4 um), PMOS tail |
-| carlumo_gm2   | VIN VSS V1 VG VBN VBP       | NMOS common source at half a bias unit, PMOS mirror, NMOS sink, V1 clamp |
+| carlumo_gm2   | VIN VSS V1 VG VBN VBP ENB ENI | NMOS common source at half a bias unit, PMOS mirror, NMOS sink, V1 clamp, V1 and CLAMP holds, VG pull-up |
 | carlumo_pass  | VIN VG VOUT                 | pfet_01v8 pass device, W 400 um, L 0.15 um                      |
-| carlumo_comp  | VIN VSS V1 VG VOUT VBN      | Cm1 6.7 pF, Cm2 5 pF (cap_mim_m3_1), Mf with its gate coupled to V1 through 1.8 pF and biased from its own diode through 1.2 MOhm, bleeder XMB from VOUT with its gate on V1 |
-| carlumo_div   | VOUT VFB VSS VBN            | 13 res_high_po units 1.41 um wide (8 above VFB, 5 below), 0.45 pF from VFB to VOUT, minimum-load sink of eight bias units |
+| carlumo_comp  | VIN VSS V1 VG VOUT VBN ENI  | Cm1 6.7 pF, Cm2 5 pF (cap_mim_m3_1), Mf with its gate coupled to V1 through 1.8 pF, to VIN through 0.8 pF and biased from its own diode through 1.2 MOhm, bleeder XMB from VOUT with its gate on V1, VD pull-up |
+| carlumo_div   | VOUT VFB VSS VBN ENB RNGB RNGI | 12 res_high_po units 1.41 um wide and one split at the range B tap, two NMOS tap switches, 0.45 pF from VFB to VOUT, minimum-load sink of eight bias units, discharge device |
+
+The loop's blocks keep their ports in their first places. The enable reaches nodes inside them
+(KICK in the bias, CLAMP in the second stage, VD in the feedforward and the taps of the divider),
+so the control signals are added after them.
 
 ## 2. Results
 
