@@ -56,6 +56,11 @@ PSRR_RUN         = "cl_100p_iload_5m"
 LOOP_RUNS        = ("cl_100p_iload_50u", "cl_10p_iload_5m")
 LOADSTEP_RUN     = "cl_10p"
 STARTUP_RUN      = "cl_10p_iload_50u"
+ENABLE_RUN       = "cl_100p_iload_50u"
+DISABLE_RUN      = "cl_100p_iload_0"
+RANGESTEP_RUN    = "cl_100p_iload_0"
+MODEL_STEP_RUN   = "cl_10p"
+MODEL_CORNERS    = ("tt", "ss_hot")
 EDGE_WINDOWS     = ((59e-6, 66e-6), (99e-6, 106e-6))   # s, around the edges of both steps
 COLOURS          = {"tt": "#222222", "ss_cold": "#1f5fbf", "ss_hot": "#17a2b8",
                     "ff_cold": "#d9822b", "ff_hot": "#c0392b"}
@@ -770,6 +775,50 @@ def plot_margins(found, folder, corners, stamp):
     return _save(figure, folder, "margins.png", stamp)
 
 
+def _edge_plot(axis, root, bench, corner, case, name, edge_column, output_range, style):
+    """VOUT of one sign-off run against time from the edge of its control, in us."""
+    columns = measure.read_wrdata(run_folder(root, bench, corner, case, output_range) / name)
+    direction = "rise" if columns[edge_column][-1] > columns[edge_column][0] else "fall"
+    edge, _ = measure.edge_span(columns["time"], columns[edge_column], direction)
+    t, vout = _window(columns["time"], columns["v(vout)"], edge - 5e-6, edge + 40e-6, 20e-9)
+    axis.plot((t - edge) * 1e6, vout, color=COLOURS[corner], linestyle=style,
+              label=corner if style == "-" else None)
+
+
+def plot_modes(root, folder, corners, stamps):
+    """Enable, disable and range change from the sign-off runs, and the model's power-up."""
+    figure, axes = _figure(2, 5.6, columns=2)
+    for corner in corners:
+        for output_range, style in ((0, "-"), (1, "--")):
+            _edge_plot(axes[0], root, "enable", corner, ENABLE_RUN, "enable.dat", "v(enlevel)",
+                       output_range, style)
+            _edge_plot(axes[1], root, "disable", corner, DISABLE_RUN, "disable.dat",
+                       "v(enlevel)", output_range, style)
+            _edge_plot(axes[2], root, "rangestep", corner, RANGESTEP_RUN, "rangestep.dat",
+                       "v(sel)", output_range, style)
+    for corner in MODEL_CORNERS:
+        base = run_folder(root, "model_step", corner, MODEL_STEP_RUN)
+        for side, style in (("step_regulator", "-"), ("step_card", "--")):
+            columns = measure.read_wrdata(base / side / "loadstep.dat")
+            t, vout = _window(columns["time"], columns["v(vout)"], 0, 40e-6, 50e-9)
+            axes[3].plot(t * 1e6, vout, color=COLOURS[corner], linestyle=style,
+                         label=f"{corner}, {'model' if side == 'step_card' else 'transistors'}")
+    axes[0].set_title("EN rises, 50 uA, 100 pF: range A (solid), B (dashed)", fontsize=8)
+    axes[1].set_title("EN falls, no external load, 100 pF: range A (solid), B (dashed)",
+                      fontsize=8)
+    axes[2].set_title("RANGE falls (solid) and rises (dashed), no external load, 100 pF",
+                      fontsize=8)
+    axes[3].set_title("Power-up in 10 us, 50 uA, 10 pF: transistors and model, range A",
+                      fontsize=8)
+    for index, axis in enumerate(axes):
+        axis.grid(True, alpha=0.3)
+        axis.set_ylabel("VOUT (V)")
+        axis.set_xlabel("time from the edge (us)" if index < 3 else "time (us)")
+    axes[0].legend(fontsize=6, ncol=2)
+    axes[3].legend(fontsize=6)
+    return _save(figure, folder, "modes.png", stamps["signoff"])
+
+
 def mismatch_by_corner(entries):
     """{corner: values} of a sampled row, in the order the run lists them."""
     by_corner = {}
@@ -949,6 +998,7 @@ def write(root=ROOT, draft=False):
             plot_dropout_noise(root, folder, corners, stamps),
             plot_mismatch(mismatch_rows, values, folder, stamps),
             plot_margins(margins, folder, corners, stamps["margins"]),
+            plot_modes(root, folder, corners, stamps),
             plot_layout(root / GDS, folder, {"command": "make gds", **made})]
     if len(pngs) > MAX_FIGURES:
         raise DatasheetError(f"{len(pngs)} figures, more than {MAX_FIGURES}")
@@ -1168,7 +1218,18 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         "at ff_hot. Their causes are recorded in the notes on the output dip on a falling input "
         "step and on the start-up overshoot with no external load.",
         "",
-        "### 6.6 Margins against load capacitance",
+        "### 6.6 Enable, disable, range change and the model's power-up",
+        "",
+        "![Modes](datasheet/modes.png)",
+        "",
+        f"The enable, disable and range-change runs are those of the rows enable_settle, "
+        f"disable_discharge and range_settle in {signoff}, drawn from the edge of EN or RANGE. "
+        f"The reference is present before EN rises. The last panel sets the model's power-up "
+        f"beside the transistors' from the model_step bench of the same run. The model holds "
+        f"no start-up of the bias core: its stages follow EN and VIN at once, so its power-up "
+        f"shows the loop alone and must not be used to study sequencing or start-up time.",
+        "",
+        "### 6.7 Margins against load capacitance",
         "",
         "![Margins](datasheet/margins.png)",
         "",
