@@ -427,16 +427,12 @@ def run_folder(root, bench, corner, case="", output_range=0):
     """A sign-off run of a bench, at range A or at a range B row's conditions."""
     name = f"{corner}_{case}" if case else corner
     base = Path(root) / SIGNOFF_OUT / "spec" / bench
-    if output_range:
-        found = [folder for folder in sorted(base.glob(f"{name}_range_*"))
-                 if output_range_of(runs.split_case(folder.name, [corner])[1]) == output_range]
-        if not found:
-            raise DatasheetError(f"{base}: no run {name} at range {output_range} in the sign-off")
-        return found[0]
-    folder = base / name
-    if not folder.is_dir():
-        raise DatasheetError(f"{folder}: no such run of the sign-off")
-    return folder
+    candidates = [base / name] + sorted(base.glob(f"{name}_range_*"))
+    found = [folder for folder in candidates if folder.is_dir()
+             and output_range_of(runs.split_case(folder.name, [corner])[1]) == output_range]
+    if not found:
+        raise DatasheetError(f"{base}: no run {name} at range {output_range} in the sign-off")
+    return found[0]
 
 
 def model_psrr(root, corner, output_range=0):
@@ -1041,6 +1037,8 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
     low_b, high_b = span(("vout_b", "vout_tt_b", "vout_mismatch_b", "vout_pins_b"))
     samples = [value for _, value, _ in values["vout_mismatch"]]
     mean, sigma = float(np.mean(samples)), float(np.std(samples, ddof=1))
+    by_corner = mismatch_by_corner(values["vout_mismatch"])
+    draws = len(next(iter(by_corner.values())))
     curve_dropouts = [(figures[0]["sweep_dropout_mv"], f"curves {corner}")
                       for corner, figures in curves.items() if "sweep_dropout_mv" in figures[0]]
     dropout, dropout_where = worst_of("dropout", curve_dropouts)
@@ -1078,7 +1076,7 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         f"- Range A output {low_a:.4f} to {high_a:.4f} V and range B output {low_b:.4f} to "
         f"{high_b:.4f} V, worst over the output rows of each range: every corner, 1.6 and "
         f"1.98 V input, 50 uA and 5 mA, the pins at their weakest legal levels, and "
-        f"{len(samples)} mismatch samples at 1.6 V, 5 mA, ss_cold and ss_hot (the windows are "
+        f"{draws} mismatch samples at 1.6 V, 5 mA, ss_cold and ss_hot (the windows are "
         f"1.261 to 1.339 V and 1.358 to 1.442 V)",
         "- 1.6 to 1.98 V input, -20 to 95 C",
         "- 50 uA to 5 mA load into 10 to 100 pF, no external capacitor; phase and gain margin "
@@ -1144,11 +1142,11 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
     out += [
         "## 5. Error budget and mismatch",
         "",
-        f"The output of the {len(samples)} mismatch samples of the row vout_mismatch (range A, "
-        f"1.6 V, 5 mA, ss_cold and ss_hot) has a mean of {mean:.4f} V and a sigma of "
-        f"{sigma * 1e3:.2f} mV. The histograms below give each range at each slow corner. Both "
-        f"corners of a row take the same {len(samples)} draws, so their two panels show the same "
-        f"samples at another temperature, not {2 * len(samples)} samples.",
+        f"The output of the row vout_mismatch ({draws} mismatch samples at each of "
+        f"{', '.join(by_corner)}, range A, 1.6 V, 5 mA) has a mean of {mean:.4f} V and a sigma "
+        f"of {sigma * 1e3:.2f} mV over its {len(samples)} values. The histograms below give each "
+        f"range at each slow corner. Both corners of a row take the same {draws} draws, so their "
+        f"two panels show the same samples at another temperature, not {2 * draws} samples.",
         "",
         "![Mismatch histograms](datasheet/mismatch.png)",
         "",

@@ -407,6 +407,18 @@ def test_mismatch_samples_by_corner():
     assert datasheet.mismatch_by_corner(entries) == {"ss_cold": [1.30, 1.29], "ss_hot": [1.31]}
 
 
+@pytest.mark.parametrize("names", [["tt_cl_10p", "tt_cl_10p_range_1"],
+                                   ["tt_cl_10p_range_0", "tt_cl_10p_range_1"]])
+def test_run_folder_at_each_range(tmp_path, names):
+    # a range A run may name its range or leave it at the default
+    for name in names:
+        (tmp_path / datasheet.SIGNOFF_OUT / "spec" / "enable" / name).mkdir(parents=True)
+    assert datasheet.run_folder(tmp_path, "enable", "tt", "cl_10p").name == names[0]
+    assert datasheet.run_folder(tmp_path, "enable", "tt", "cl_10p", 1).name == names[1]
+    with pytest.raises(DatasheetError, match="no run tt_cl_100p at range 0"):
+        datasheet.run_folder(tmp_path, "enable", "tt", "cl_100p")
+
+
 def test_missing_curves_run_fails(tmp_path):
     with pytest.raises(DatasheetError, match="no curves run at tt, range 1"):
         datasheet.curve_data(tmp_path, "tt", "curves_noise.dat", 1)
