@@ -11,6 +11,7 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -601,7 +602,9 @@ def _figure(rows, height, columns=1, width=WIDTH):
 def _save(figure, folder, name, *stamps):
     import matplotlib.pyplot as plt
 
-    made = [f"{stamp['command']} on {stamp['commit']}, {stamp['date']}" for stamp in stamps]
+    made = [line for stamp in stamps
+            for line in textwrap.wrap(f"{stamp['command']} on {stamp['commit']}, {stamp['date']}",
+                                      int(figure.get_figwidth() * 18))]
     figure.text(0.01, 0.005, "\n".join(made), fontsize=6, color="#555555", va="bottom")
     height = figure.get_figheight()
     figure.tight_layout(rect=(0, 0.12 * len(made) / height, 1, 1))
@@ -757,8 +760,7 @@ def plot_margins(found, folder, corners, stamp):
                 axes[2 + column].semilogx(cls, [figures["gm_db"] for _, figures in points],
                                           color=COLOURS[corner], linestyle=style)
         name = "A, 1.3 V" if output_range == 0 else "B, 1.4 V"
-        axes[column].set_title(f"Range {name}: phase margin, 50 uA (solid), 5 mA (dotted)",
-                               fontsize=8)
+        axes[column].set_title(f"Range {name}: phase margin", fontsize=8)
         axes[2 + column].set_title(f"Range {name}: gain margin", fontsize=8)
         axes[column].axhline(post.HELD_PM, color="#c0392b", linestyle="--")
         axes[2 + column].axhline(post.HELD_GM, color="#c0392b", linestyle="--")
@@ -799,13 +801,10 @@ def plot_modes(root, folder, corners, stamps):
             t, vout = _window(columns["time"], columns["v(vout)"], 0, 40e-6, 50e-9)
             axes[3].plot(t * 1e6, vout, color=COLOURS[corner], linestyle=style,
                          label=f"{corner}, {'model' if side == 'step_card' else 'transistors'}")
-    axes[0].set_title("EN rises, 50 uA, 100 pF: range A (solid), B (dashed)", fontsize=8)
-    axes[1].set_title("EN falls, no external load, 100 pF: range A (solid), B (dashed)",
-                      fontsize=8)
-    axes[2].set_title("RANGE falls (solid) and rises (dashed), no external load, 100 pF",
-                      fontsize=8)
-    axes[3].set_title("Power-up in 10 us, 50 uA, 10 pF: transistors and model, range A",
-                      fontsize=8)
+    axes[0].set_title("EN rises, 50 uA, 100 pF", fontsize=8)
+    axes[1].set_title("EN falls, no external load, 100 pF", fontsize=8)
+    axes[2].set_title("RANGE falls and rises, no external load, 100 pF", fontsize=8)
+    axes[3].set_title("Power-up in 10 us, 50 uA, 10 pF, range A", fontsize=8)
     for index, axis in enumerate(axes):
         axis.grid(True, alpha=0.3)
         axis.set_ylabel("VOUT (V)")
@@ -1220,7 +1219,9 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         "",
         "![Modes](datasheet/modes.png)",
         "",
-        f"The enable, disable and range-change runs are those of the rows enable_settle, "
+        f"In the first two panels range A is drawn solid and range B dashed, and in the third "
+        f"the fall to range A solid and the rise to range B dashed. The model is dashed in the "
+        f"last. The enable, disable and range-change runs are those of the rows enable_settle, "
         f"disable_discharge and range_settle in {signoff}, drawn from the edge of EN or RANGE. "
         f"The reference is present before EN rises. The last panel sets the model's power-up "
         f"beside the transistors' from the model_step bench of the same run. The model holds "
@@ -1231,8 +1232,9 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         "",
         "![Margins](datasheet/margins.png)",
         "",
-        f"Phase and gain margin at 50 uA and 5 mA from 1 pF to 1 nF at every corner, both "
-        f"ranges, from {credit(stamps['margins'])}. The margins come from the crossings of the "
+        f"Phase and gain margin at 50 uA (solid) and 5 mA (dotted) from 1 pF to 1 nF at every "
+        f"corner, both ranges, from {credit(stamps['margins'])}, with the limits of use dashed. "
+        f"The margins come from the crossings of the "
         f"loop gain alone. The load capacitance must stay at or below "
         f"{capacitance(held[0])} at range A and {capacitance(held[1])} at range B, the largest "
         f"values of the sweep up to which every corner and both loads keep 45 degrees and 10 dB. "
