@@ -9,6 +9,7 @@ SIGNOFF     ?= signoff
 CONFIGS     := $(wildcard signoff/*.toml)
 RUN_CONFIGS := $(filter-out %.limits.toml %.blocks.toml,$(CONFIGS))
 SIM_JOBS    ?= 3
+SIGNOFF_JOBS ?= $(shell nproc)
 CORNERS     := tt,ss_cold,ss_hot,ff_cold,ff_hot
 
 # a table script that fails must fail the recipe, though tee follows it
@@ -96,7 +97,7 @@ pytest: gmid gds model
 signoff: gmid gds model
 	@set -e; for config in $(RUN_CONFIGS); do \
 	    echo "==== signoff run $$config"; \
-	    $(SIGNOFF) run $$config; \
+	    $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS); \
 	done
 	$(PYTHON) -m carlumo.runs --corners $(CORNERS) digests build/signoff/carlumo
 

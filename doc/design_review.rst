@@ -653,3 +653,177 @@ ff_cold  5m     0.50        40.03       30.45        9.58
 ff_hot   50u    0.94        32.37       29.01        3.36
 ff_hot   5m     0.85        35.35       30.47        4.88
 =======  =====  ==========  ==========  ===========  ===========
+
+6. Findings of the fourth round
+===============================
+
+The fourth review read the released regulator as an integrator and a model user would, and then
+the plan of the second output range and the enable (R32 to R44). Its findings are listed in the
+following table. Unless a row names another run, the figures come from ``make datasheet`` on
+commit a7562b8 (2026-12-25), whose ``signoff run signoff/carlumo.toml -j 6`` judged 56 rows and 6
+planted faults on the extracted cells and gave SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 26 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R32
+     - high
+     - The model's undershoot on the 50 uA to 5 mA step was 34% low at ss_hot, because its
+       second-stage mirror current went below zero.
+     - The mirror copies the law of its input device, fitted to a sweep of the second stage,
+       which falls to nothing and never below.
+     - model_undershoot: 10.6% at tt and 0.2% at ss_hot (limit 20%), from the model_step bench.
+   * - R33
+     - medium
+     - The model drew no bias, tail, second-stage or diode current from VIN, so its quiescent
+       current read 62 against 89 uA at tt.
+     - Each branch's current from VIN comes from the block simulations and is scaled by EN.
+     - model_iq: 0.14% at tt and 0.59% at ss_hot (limit 10%).
+   * - R34
+     - medium
+     - The model's power-up peaked at 1.49 to 1.55 V where the transistors peaked at 1.32 to
+       1.36 V.
+     - The datasheet draws the model's power-up beside the transistors' and states that the
+       model holds no start-up of the bias core.
+     - The datasheet, section 6.6, from the model_step runs at tt and ss_hot.
+   * - R35
+     - high
+     - 1 nF at 50 uA oscillates, and the datasheet gave no largest load capacitance.
+     - The margins bench takes phase and gain margin from the crossings of the loop gain alone,
+       also for a loop that fails them, and ``make datasheet`` sweeps 1 pF to 1 nF at 50 uA and
+       5 mA, both ranges, every corner. The datasheet states the largest capacitance held as a
+       limit of use.
+     - The margins run of the datasheet, section 6.7: MARGINS_HELD.
+   * - R36
+     - medium
+     - The load release and the power-up peak were held by no row, and power-up peaked 4.7% at
+       ff_hot, 50 uA, and 7.3% without load.
+     - Rows load_release, load_release_b and startup_peak. The peak came from the gate of Mf
+       lagging its diode through RB during the ramp; Cx (0.8 pF from VF to VIN) removed it
+       (note on the power-up peak from the lag of Mf's gate).
+     - load_release 85.4 mV and load_release_b 83.4 mV at ss_hot (limit 250 mV); startup_peak
+       1.87% at ff_hot, 100 pF, no external load (limit 3%).
+   * - R37
+     - medium
+     - Headline figures of the datasheet named too few conditions and too few runs.
+     - Each feature states its conditions and is the worst of every run that measured it: the
+       output over every output row of its range, dropout over the row and the dropout curves,
+       PSRR over the corners and their crossings, and quiescent current at tt beside its worst
+       crossing.
+     - The datasheet, section 1.
+   * - R38
+     - low
+     - The sources digest covered spice/ and the layout script only, and runs could name a
+       commit with changes.
+     - The digest covers spice/, layout/, benches/, model/ and the measurement code, and a run
+       of ``make datasheet`` is refused on a tree with changes.
+     - pytest: the digest follows six named sources and a renamed cell, and a stamp on a
+       changed tree fails.
+   * - R39
+     - low
+     - The mismatch histogram stacked the same draws twice, and the layout view was not in the
+       pin table's coordinates.
+     - One histogram for each slow corner and range, labelled as the same draws; the view is
+       drawn from the lower-left corner of the outline.
+     - The datasheet, sections 5 and 7.
+   * - R40
+     - high
+     - Range B at 1.5 V leaves the pass device in triode at 1.6 V.
+     - Range B is 1.4 V, from a tap at 5/14 of VOUT.
+     - The range B rows at every corner: pm_b 56.8 degrees and psrr_100k_b 21.9 dB at ss_hot,
+       5 mA, dropout_b 69.2 mV, vout_b 1.4011 to 1.4043 V, vout_mismatch_b 1.3896 to 1.4111 V.
+   * - R41
+     - high
+     - A tap switch driven by the pin at 0.7 VIN, PMOS pull-ups half on, an undriven RANGE, and
+       leakage into VF.
+     - Two inverters for each pin, low-threshold, so every gate swings rail to rail; a weak
+       pull-down on EN and on RANGE; Mf is turned off at VD.
+     - vout_pins_a 1.3008 to 1.3040 V and vout_pins_b 1.4011 to 1.4042 V; pm_pins_a 61.2 and
+       pm_pins_b 56.8 degrees, at every corner.
+   * - R42
+     - high
+     - A longer string raises the resistance at the tap and costs phase margin.
+     - The string keeps the 13 units of one range (61 kOhm at the range A tap, 59 kOhm at the
+       range B tap), with one unit split 5 to 9 at the range B tap.
+     - pm 61.2 degrees (ff_cold) and pm_b 56.8 degrees (ss_hot); gain_margin 23.9 and
+       gain_margin_b 24.9 dB. The stretch goal of 60 degrees is missed at range B, at ss_hot,
+       5 mA, 100 pF.
+   * - R43
+     - medium
+     - Removing the bleeder because the enable's peak holds.
+     - The bleeder stays. Without it, on the schematic of commit a17b8b6 at tt, ss_hot and
+       ff_hot, the pass device carried 0.33 to 0.40 of the current with no external load (at
+       least half is needed) and power-up peaked 26.4% at ff_hot without load. The falling
+       range change held without it (1.37 us, 1.7% past the target).
+     - ``signoff sim signoff/carlumo.toml oppoint --schematic --at iload=0 --at range=0,1`` at
+       every corner on commit a7562b8: the pass share is at least 0.522 (ff_hot, range A); the
+       range change rows; startup_peak.
+   * - R44
+     - low
+     - A stage left on with EN low hides under the pass device's leakage at ff_hot.
+     - The off current is held at 1 uA at tt and ss_cold, and at 50 uA at every corner.
+     - shutdown_iq 0.044 uA at tt; shutdown_iq_all 24.8 uA at ff_hot; the fault
+       bias_enable_swap (section 6.2).
+
+6.1 Findings of the fourth round's work
+---------------------------------------
+
+The failures met while the modes were built are listed in the following table, each with its
+note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Fix
+     - Note
+   * - Operating point lost at ss_hot with the pin pull-downs at L 20 um.
+     - Pull-downs at L 15 um.
+     - Operating point lost with the pin pull-downs at L 20.
+   * - Metal-1 and metal-2 spacing at the short switches.
+     - The tap switches and the pass-gate pull-up at L 0.5 um.
+     - Terminal stubs of the short switches too close.
+   * - Power-up peak of 6.6% at ff_hot without load.
+     - Cx from VF to VIN.
+     - Power-up peak from the lag of Mf's gate.
+   * - VOUT at 0.25 V through a supply ramp with EN low, and a spike when EN fell.
+     - Low-threshold inverters, pull-up and discharge, the last two 4 um wide.
+     - Output rising through a supply ramp with EN low.
+   * - Enable peak of 3.24% at ff_hot.
+     - The V1 clamp at half a bias unit.
+     - Output peak after EN rises.
+   * - Off current judged unsettled by the solver's noise.
+     - Judged by the drift of its mean.
+     - Off current judged unsettled by solver noise.
+   * - One mismatch sample still starting at the end of the reg run.
+     - None kept; it settles since Cx and the clamp change, cause not traced.
+     - One mismatch sample still starting at the end of the run.
+
+The undershoot of the load step rose from 168.7 mV (commit 628c765) to 200.8 mV at ss_hot, 10 pF,
+because the clamp now holds V1 closer to its operating point. The limit is 250 mV.
+
+6.2 Faults of the modes
+-----------------------
+
+The two faults of the modes patch spice/ and the layout script, and ``make gds`` remakes the
+extracted cells. Their figures come from the fault checks of the same run, as listed in the
+following table.
+
+==================  ===============  ==========================  =================================
+Fault               Row              Clean                       Faulted
+==================  ===============  ==========================  =================================
+tap_switch_swap     vout_tt_b        1.4012 to 1.4013 V          1.3011 to 1.3012 V
+bias_enable_swap    shutdown_iq      0.044 uA at most            19.7 to 28.0 uA
+==================  ===============  ==========================  =================================
+
+The four faults of the earlier rounds are caught in the same run: the dead start-up fails
+bias_start (70 us) and startup (100 us), the long tail fails model_psrr_range (28.68 dB at
+ss_cold), and the diode of Mf held still in the model fails model_psrr_agree (10.04 dB at
+ff_cold).
