@@ -699,7 +699,9 @@ planted faults on the extracted cells and gave SIGNOFF PASS.
        also for a loop that fails them, and ``make datasheet`` sweeps 1 pF to 1 nF at 50 uA and
        5 mA, both ranges, every corner. The datasheet states the largest capacitance held as a
        limit of use.
-     - The margins run of the datasheet, section 6.7: MARGINS_HELD.
+     - The margins run of the datasheet, section 6.7: 220 pF at both ranges is the largest
+       capacitance of the sweep held at every corner and both loads; at 330 pF and beyond a
+       corner loses its margins.
    * - R36
      - medium
      - The load release and the power-up peak were held by no row, and power-up peaked 4.7% at

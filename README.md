@@ -183,7 +183,10 @@ sections 5.2 and 6.2, and the error budget in `doc/error_budget.rst`.
 The stretch goal of 60 degrees of phase margin is missed at range B, where the pass device has
 less headroom (56.8 degrees at ss_hot, 5 mA, 100 pF). A stretch row gates nothing, and the miss is
 listed in `signoff/pending` under a key of the project's own. The largest load capacitance at
-which every corner keeps 45 degrees and 10 dB is MARGINS_HELD_TEXT.
+which every corner keeps 45 degrees and 10 dB is 220 pF at both ranges, from the margins run of
+`make datasheet` on the same commit (datasheet, section 6.7). At 330 pF and 50 uA the phase margin
+falls to 35.5 degrees at ff_hot, and at 1 nF and 50 uA the gain margin is negative at every corner
+but ss_cold at range B (-3.9 to +0.1 dB).
 
 `signoff/pending`, which CI prints, lists every row still open and every part of the
 specification not built yet, with its reason. The review findings and the test or run that covers
