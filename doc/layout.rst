@@ -100,14 +100,14 @@ VSS is the only net that taps the substrate.
 The script computes the resistance of three paths from its own geometry and the sheet and via
 resistances in the extraction section of the kit's Magic technology file. Each must keep the
 drop at 5 mA within 2 mV (``tests/test_layout.py``). The values below are from ``make gds`` on
-commit d99bb95.
+commit 02798a2.
 
 ======================================  =========  ==============
 Path                                    Ohm        Drop at 5 mA
 ======================================  =========  ==============
 VIN pin to the pass sources             0.0436     0.22 mV
 pass drains to the VOUT pin             0.0924     0.46 mV
-VOUT pin to the top of the divider      0.1624     0.81 mV
+VOUT pin to the top of the divider      0.1774     0.89 mV
 ======================================  =========  ==============
 
 The first and second paths end at the metal-1 fingers of the pass device. The third ends at the
@@ -116,8 +116,11 @@ contact of the top divider unit.
 5. View
 -------
 
-``doc/carlumo_ldo.png`` is made by ``make png`` from the layout of commit 628c765. The cell is
-170 um by 314 um (53304 um2 in ``signoff run signoff/carlumo_ldo.toml`` on the sources of that
-commit). On commit d99bb95 it was 149 um by 222 um (33080 um2), before the input pair and the
-first-stage mirror grew for the offset budget and the bleeder and Cf were added, and 233 um by
-336 um (78500 um2) before the floorplan was compacted.
+``doc/carlumo_ldo.png`` is made by ``make png`` from the layout of commit 02798a2. The cell is
+220 um by 360 um (79285 um2 in ``signoff run signoff/carlumo_ldo.toml`` on that commit). The
+control row, Cx, the split unit, the tap switches, the discharge device and six more spines
+widened and raised it from 170 um by 314 um (53304 um2, commit 628c765), before the modes. The
+pass device still stands above the divider, so the outline holds empty corners left of the
+amplifier column and above the passive column; no compaction was tried. On commit d99bb95 it was
+149 um by 222 um (33080 um2), before the input pair and the first-stage mirror grew for the
+offset budget and the bleeder and Cf were added.

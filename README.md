@@ -199,13 +199,17 @@ each are in `doc/design_review.rst`, and the older runs at the crossings of the 
 `make gds` writes them under `build/gds`. Each drawn cell has a sign-off configuration of its own,
 which runs DRC in KLayout and Magic's full rules, LVS in netgen and extraction, as listed in the
 following table. The carlumo_ldo and carlumo_bias figures come from `signoff run` of each
-configuration on the sources of commit 628c765, and the carlumo_core row from the run of section 2.
+configuration on commit 4f043a9 with the range B row of carlumo_ldo added (2026-12-25), whose
+sources are those of a7562b8, and the carlumo_core row from the run of section 2.
 
 | Cell         | Size             | Configuration               | Row                              | Verdict       |
 |--------------|------------------|-----------------------------|----------------------------------|---------------|
-| carlumo_ldo  | 170 x 314 um (53304 um2) | `signoff/carlumo_ldo.toml`  | vout at every corner, 1.3011 to 1.3041 V | SIGNOFF PASS |
-| carlumo_bias | 3413 um2         | `signoff/carlumo_bias.toml` | bias start-up, met               | SIGNOFF PASS  |
-| carlumo_core | inside carlumo_ldo | `signoff/carlumo.toml` (extraction) | every row of the specification | SIGNOFF PASS |
+| carlumo_ldo  | 220 x 360 um (79285 um2) | `signoff/carlumo_ldo.toml`  | vout 1.3008 to 1.3040 V and vout_b 1.4011 to 1.4042 V at every corner | SIGNOFF PASS |
+| carlumo_bias | 5078 um2         | `signoff/carlumo_bias.toml` | bias start-up, met               | SIGNOFF PASS  |
+| carlumo_core | inside carlumo_ldo | `signoff/carlumo.toml` (extraction) | every row of both ranges and the enable | SIGNOFF PASS |
+
+EN and RANGE are pins on metal 4 on the bottom edge, beside VREF and VSS; VIN and VOUT are on
+metal 5 over the pass device.
 
 The floorplan, guard rings and the resistance of the load-current paths are described in
 `doc/layout.rst`. The view below is `doc/carlumo_ldo.png`, made by `make png`.
