@@ -66,8 +66,8 @@ be read.
 2. Results
 ==========
 
-The figures below come from the ``signoff run signoff/carlumo.toml -j 3`` of ``make datasheet``
-on commit 628c765 (2026-12-25), with the regulator's core extracted and carlumo_ea, carlumo_gm2
+The figures below come from the ``signoff run signoff/carlumo.toml -j 6`` of ``make datasheet``
+on commit a7562b8 (2026-12-25), with the regulator's core extracted and carlumo_ea, carlumo_gm2
 and carlumo_div as schematics, 30 samples at each corner, as ``python -m carlumo.budget`` printed
 them. They are listed in the following table, in mV at VOUT unless a row says otherwise.
 
@@ -81,52 +81,59 @@ them. They are listed in the following table, in mV at VOUT unless a row says ot
      - ss_hot
    * - Offset term, mean and sigma
      -
-     - +0.44, 4.90
-     - +0.54, 4.78
+     - +2.01, 3.83
+     - +2.09, 3.77
    * - Offset term, 3 sigma about the mean
      - 18
-     - -14.27 to +15.14
-     - -13.79 to +14.86
+     - -9.49 to +13.52
+     - -9.22 to +13.41
    * - Ratio term, mean and sigma
      -
-     - -0.09, 0.80
-     - -0.10, 0.80
+     - -0.02, 0.92
+     - +0.29, 0.92
    * - Ratio term, 3 sigma about the mean
      - 5
-     - -2.50 to +2.31
-     - -2.49 to +2.30
+     - -2.80 to +2.75
+     - -2.46 to +3.04
    * - Load term, worst sample
      - 8
      - +0.09
-     - +0.18
+     - +0.19
    * - Root sum of the random terms plus systematic
      - 26.7
-     - 15.15
-     - 14.78
+     - 13.73
+     - 13.84
    * - Predicted VOUT at 5 mA
      - 1.261 to 1.339 V
-     - 1.2853 to 1.3152 V
-     - 1.2857 to 1.3148 V
+     - 1.2901 to 1.3137 V
+     - 1.2906 to 1.3138 V
    * - Amplifier alone, offset term, mean and sigma
      -
-     - +0.56, 4.18
-     - +0.48, 4.07
+     - +1.29, 4.54
+     - +1.21, 4.45
    * - Divider alone, ratio term, mean and sigma
      -
-     - +0.05, 0.94
-     - +0.05, 0.93
+     - +0.01, 0.85
+     - +0.33, 0.84
    * - vout_mismatch, 3 sigma about the mean
      - 1.261 to 1.339 V
-     - 1.2853 to 1.3152 V
-     - 1.2857 to 1.3148 V
+     - 1.2901 to 1.3137 V
+     - 1.2906 to 1.3138 V
 
 Every term lies within its allowance at both corners, and the prediction matches the 30 samples
-of vout_mismatch, whose worst sample is 1.3110 V. The offset term met its allowance only after
-the first stage was changed: on commit f6c98c1 it reached 23.5 mV at ss_cold and 23.3 mV at
+of vout_mismatch, whose worst sample is 1.3104 V. The draws of this run differ from those of
+commit 628c765 (offset term 0.44 mV in mean and 4.90 mV in sigma at ss_cold), because the devices
+of the enable and the range now stand before the amplifier in the netlist, so ngspice meets the
+regulator's devices in another order under the same seeds. The offset term met its allowance only
+after the first stage was changed: on commit f6c98c1 it reached 23.5 mV at ss_cold and 23.3 mV at
 ss_hot at 3 sigma, with the pair's threshold mismatch thought to be its main share. The note on
 the first-stage offset gives the three attempts, of which the larger NMOS mirror brought it
 inside. From 30 samples the true sigma lies within 0.80 to 1.34 times the measured one at 95%
 confidence, so the blocks' sigmas agree with the regulator's.
+
+The ratio term is held at range B as well, by the rows budget_ratio_b (-2.85 to +3.10 mV at 3
+sigma, worst at ss_hot) and budget_div_ratio_b (-2.73 to +3.11 mV), in the same run. The budget
+script reads the rows of range A only.
 
 3. Draws of the blocks
 ======================

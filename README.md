@@ -199,8 +199,8 @@ each are in `doc/design_review.rst`, and the older runs at the crossings of the 
 `make gds` writes them under `build/gds`. Each drawn cell has a sign-off configuration of its own,
 which runs DRC in KLayout and Magic's full rules, LVS in netgen and extraction, as listed in the
 following table. The carlumo_ldo and carlumo_bias figures come from `signoff run` of each
-configuration on commit 4f043a9 with the range B row of carlumo_ldo added (2026-12-25), whose
-sources are those of a7562b8, and the carlumo_core row from the run of section 2.
+configuration on the files of commit 6b8ac98 (2026-12-25), whose circuit and layout are those of
+a7562b8, and the carlumo_core row from the run of section 2.
 
 | Cell         | Size             | Configuration               | Row                              | Verdict       |
 |--------------|------------------|-----------------------------|----------------------------------|---------------|
