@@ -11,10 +11,11 @@ Carlumo design review
 
 The plan was reviewed by hand calculation before the first cut was sized (R1 to R8), the first
 cut and the layout plan were reviewed again before the layout was drawn (R9 to R21), and the plan
-for the model, the error budget and the datasheet was reviewed a third time (R22 to R31). This
-document keeps each finding with its fix and the test or run that now covers it, and adds the
-findings made in simulation, layout and extraction (F1 to F13) and in the third round's work
-(F14 to F19).
+for the model, the error budget and the datasheet was reviewed a third time (R22 to R31). The
+released regulator and the plan of the second output range and the enable were reviewed a fourth
+time (R32 to R44). This document keeps each finding with its fix and the test or run that now
+covers it, and adds the findings made in simulation, layout and extraction (F1 to F13), in the
+third round's work (F14 to F19) and in the fourth round's work (section 6.1).
 
 Unless a row names another run, the figures of sections 2 to 4 come from the ``.ci/run`` of commit
 2b9ca9f (2026-12-24), whose ``signoff run signoff/carlumo.toml`` judged every row on the extracted

@@ -122,9 +122,10 @@ them. They are listed in the following table, in mV at VOUT unless a row says ot
 
 Every term lies within its allowance at both corners, and the prediction matches the 30 samples
 of vout_mismatch, whose worst sample is 1.3104 V. The draws of this run differ from those of
-commit 628c765 (offset term 0.44 mV in mean and 4.90 mV in sigma at ss_cold), because the devices
-of the enable and the range now stand before the amplifier in the netlist, so ngspice meets the
-regulator's devices in another order under the same seeds. The offset term met its allowance only
+commit 628c765 (offset term 0.44 mV in mean and 4.90 mV in sigma at ss_cold). The devices of the
+enable and the range now stand before the amplifier in the netlist, and ngspice hands out each
+sample's draws in the order that it meets the devices, which most likely accounts for it; this was
+not checked device by device. The offset term met its allowance only
 after the first stage was changed: on commit f6c98c1 it reached 23.5 mV at ss_cold and 23.3 mV at
 ss_hot at 3 sigma, with the pair's threshold mismatch thought to be its main share. The note on
 the first-stage offset gives the three attempts, of which the larger NMOS mirror brought it
