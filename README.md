@@ -227,15 +227,18 @@ make test    # pytest, then signoff run on every configuration in signoff/
 
 Both build the Python venv in `build/venv` from `requirements.txt`. `make test` also builds the
 gm/ID tables in `build/gmid` (also `make gmid`) and the layout in `build/gds` (also `make gds`).
-`.ci/run` installs what is missing and calls `make test`.
+`make test` runs each sign-off on every core of the machine (`SIGNOFF_JOBS`). `.ci/run` installs
+what is missing and calls `make test`.
 
 `make model` compiles the Verilog-A model into `build/model` with OpenVAF, and `make test`
 builds it too.
 
 Some records are kept outside CI. `make datasheet` runs the whole sign-off, the corner
-crossings, the `curves` bench at the five corners and the error budget, and writes
-`doc/datasheet.md` with its plots in `doc/datasheet/`; it records each run's command, commit and
-date, and a digest of `spice/` and the layout script, which a test holds against the sources.
+crossings, the `curves` bench at the five corners and both ranges, the `margins` sweep of load
+capacitance and the error budget, and writes `doc/datasheet.md` with its plots in
+`doc/datasheet/`. It refuses to start on a tree with uncommitted changes, records each run's
+command, commit and date, and a digest of `spice/`, `layout/`, `benches/`, `model/` and the
+measurement code, which a test holds against the sources.
 `make budget` prints the output-error budget of the last sign-off run (`doc/error_budget.rst`).
 `make ablation` runs the loop bench with and without the feedforward device Mf, and `make
 crossings` runs the shortest bench of each block at the corner crossings of
