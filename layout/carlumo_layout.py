@@ -116,6 +116,7 @@ MIM = {
     "XCM2":  (25.0,   2, 2),
     "XCC":   (30.0,   1, 1),
     "XCX":   (20.0,   1, 1),
+    "XCEI":  (10.0,   1, 1),
     "XCF":   (15.0,   1, 1),
 }
 
@@ -951,6 +952,14 @@ def coupling_row(devices):
     return build
 
 
+def enable_hold_row(devices):
+    """The MIM that holds ENI near VSS early in a supply ramp."""
+    def build(canvas, y):
+        buses, _, top = mim_array(canvas, devices, "XCEI", 0.0, y, "ENI", "VSS")
+        return buses, top
+    return build
+
+
 def supply_coupling_row(devices):
     """Cx, from the gate of Mf to VIN, its bottom plate on VIN."""
     def build(canvas, y):
@@ -1067,7 +1076,7 @@ def core(devices, bias_cell, bias_bands):
     # amplifier column
     pair = [mos_row(devices, entries, tail=clamp(devices) if index == 0 else None)
             for index, entries in enumerate(pair_rows())]
-    amplifier = [control_row(devices), mirror_row(devices), load_row(devices), RING_ROOM, *pair, RING_ROOM, coupling_row(devices),
+    amplifier = [control_row(devices), enable_hold_row(devices), mirror_row(devices), load_row(devices), RING_ROOM, *pair, RING_ROOM, coupling_row(devices),
                  supply_coupling_row(devices), feedforward_row(devices)]
     spined = crossing(amplifier + passive) | set(EXPORTS)
     base = bias_cell.bounding_box()[1][1]

@@ -27,6 +27,10 @@ XIE1P ENB   EN   VIN  VIN  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   nf=1 ad=0.36
 XIE2N ENI   ENB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the first inverter
 XIE2P ENI   ENB  VIN  VIN  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
 
+* Early in a supply ramp the gates of the PMOS pull-ups would carry ENI up with VIN, before the
+* second inverter can hold it, so ENI is held near VSS by a capacitor until it does.
+XCEI  ENI   VSS  sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 0.2 pF, large against the gates on ENI
+
 XIR1N RNGB  RANGE VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as the enable inverters
 XIR1P RNGB  RANGE VIN VIN  sky130_fd_pr__pfet_01v8_lvt w=1.26 l=1   nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
 XIR2N RNGI  RNGB VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
