@@ -391,10 +391,7 @@ def rangestep(folder):
     measure.settled_final(before_t, before_vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE,
                           *target_window(RANGES[1 - level][0]))
 
-    window = t[-1] - edge
-    if window < RANGE_WINDOW:
-        raise MeasureError(f"the run watches {window * 1e6:.3g} us after the range edge, "
-                           f"less than {RANGE_WINDOW * 1e6:.3g} us")
+    window = _watched(t, edge, RANGE_WINDOW, "the range edge")
     band = SETTLE_SHARE * target
     lowest, highest = measure.window_extremes(t, vout, t[-1] - QUIET_SPAN, t[-1])
     if lowest < target - band or highest > target + band:
