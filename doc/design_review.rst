@@ -799,6 +799,9 @@ note.
    * - VOUT at 0.25 V through a supply ramp with EN low, and a spike when EN fell.
      - Low-threshold inverters, pull-up and discharge, the last two 4 um wide.
      - Output rising through a supply ramp with EN low.
+   * - VOUT at 0.1043 V through the same ramp at the crossing ff_hot_high_rc.
+     - XCEI, 0.2 pF from ENI to VSS.
+     - Output rising through a supply ramp with EN low, section 4.
    * - Enable peak of 3.24% at ff_hot.
      - The V1 clamp at half a bias unit.
      - Output peak after EN rises.
