@@ -45,9 +45,9 @@ With that fix, the shutdown bench at the corner crossings (``signoff sim
 signoff/crossings/carlumo_crossings.toml shutdown --at iload=5m`` on the extracted cells of commit
 4bf7a12) still reached 0.1043 V at ff_hot_high_rc, above the row's 0.1 V, and 0.0946 V at
 ff_hot_low_vin. A probe of the schematic at ff_hot showed ENI following VIN up to about 0.3 V of
-VIN, carried by the gates of the PMOS pull-ups, so that XMEG stayed off while the pass device
-already conducted. XCEI, 0.2 pF from ENI to VSS, now holds ENI low until the second inverter takes
-it. The same run on the circuit and layout of commit 3e1bbab gave 0.0632 V at ff_hot_high_rc and 0.0556 V at ff_hot_low_vin,
-and the row's own corners at most 0.0586 V (ss_hot). On the schematic the start-up, start-up
-peak, enable and shutdown rows still held at ff_hot, ss_cold and tt.
-
+VIN, so that XMEG stayed off while the pass device already conducted; the gates of the PMOS
+pull-ups on ENI most likely carry it up, which was not probed. XCEI, 0.2 pF from ENI to VSS, now
+holds ENI low until the second inverter takes it. The same run on the circuit and layout of commit
+3e1bbab gave 0.0632 V at ff_hot_high_rc and 0.0556 V at ff_hot_low_vin, and the row's own corners
+at most 0.0586 V (ss_hot). On the schematic the start-up, start-up peak, enable and shutdown rows
+still held at ff_hot, ss_cold and tt.
