@@ -661,7 +661,7 @@ ff_hot   5m     0.85        35.35       30.47        4.88
 The fourth review read the released regulator as an integrator and a model user would, and then
 the plan of the second output range and the enable (R32 to R44). Its findings are listed in the
 following table. Unless a row names another run, the figures come from ``make datasheet`` on
-commit a7562b8 (2026-12-25), whose ``signoff run signoff/carlumo.toml -j 6`` judged 56 rows and 6
+commit dbb9d6c (2026-12-25), whose ``signoff run signoff/carlumo.toml -j 7`` judged 56 rows and 6
 planted faults on the extracted cells and gave SIGNOFF PASS.
 
 .. list-table::
@@ -679,13 +679,13 @@ planted faults on the extracted cells and gave SIGNOFF PASS.
        second-stage mirror current went below zero.
      - The mirror copies the law of its input device, fitted to a sweep of the second stage,
        which falls to nothing and never below.
-     - model_undershoot: 10.6% at tt and 0.2% at ss_hot (limit 20%), from the model_step bench.
+     - model_undershoot: 10.6% at tt and 0.3% at ss_hot (limit 20%), from the model_step bench.
    * - R33
      - medium
      - The model drew no bias, tail, second-stage or diode current from VIN, so its quiescent
        current read 62 against 89 uA at tt.
      - Each branch's current from VIN comes from the block simulations and is scaled by EN.
-     - model_iq: 0.14% at tt and 0.59% at ss_hot (limit 10%).
+     - model_iq: 0.14% at tt (limit 10%).
    * - R34
      - medium
      - The model's power-up peaked at 1.49 to 1.55 V where the transistors peaked at 1.32 to
@@ -710,8 +710,8 @@ planted faults on the extracted cells and gave SIGNOFF PASS.
      - Rows load_release, load_release_b and startup_peak. The peak came from the gate of Mf
        lagging its diode through RB during the ramp; Cx (0.8 pF from VF to VIN) removed it
        (note on the power-up peak from the lag of Mf's gate).
-     - load_release 85.4 mV and load_release_b 83.4 mV at ss_hot (limit 250 mV); startup_peak
-       1.87% at ff_hot, 100 pF, no external load (limit 3%).
+     - load_release 85.4 mV and load_release_b 83.5 mV at ss_hot (limit 250 mV); startup_peak
+       1.88% at ff_hot, 100 pF, no external load (limit 3%).
    * - R37
      - medium
      - Headline figures of the datasheet named too few conditions and too few runs.
@@ -740,7 +740,7 @@ planted faults on the extracted cells and gave SIGNOFF PASS.
      - Range B at 1.5 V leaves the pass device in triode at 1.6 V.
      - Range B is 1.4 V, from a tap at 5/14 of VOUT.
      - The range B rows at every corner: pm_b 56.8 degrees and psrr_100k_b 21.9 dB at ss_hot,
-       5 mA, dropout_b 69.2 mV, vout_b 1.4011 to 1.4043 V, vout_mismatch_b 1.3896 to 1.4111 V.
+       5 mA, dropout_b 69.2 mV, vout_b 1.4011 to 1.4043 V, vout_mismatch_b 1.3915 to 1.4153 V.
    * - R41
      - high
      - A tap switch driven by the pin at 0.7 VIN, PMOS pull-ups half on, an undriven RANGE, and
@@ -754,8 +754,8 @@ planted faults on the extracted cells and gave SIGNOFF PASS.
      - A longer string raises the resistance at the tap and costs phase margin.
      - The string keeps the 13 units of one range (61 kOhm at the range A tap, 59 kOhm at the
        range B tap), with one unit split 5 to 9 at the range B tap.
-     - pm 61.2 degrees (ff_cold) and pm_b 56.8 degrees (ss_hot); gain_margin 23.9 and
-       gain_margin_b 24.9 dB. The stretch goal of 60 degrees is missed at range B, at ss_hot,
+     - pm 61.2 degrees (ff_cold) and pm_b 56.8 degrees (ss_hot); gain_margin 23.7 and
+       gain_margin_b 24.7 dB. The stretch goal of 60 degrees is missed at range B, at ss_hot,
        5 mA, 100 pF.
    * - R43
      - medium
@@ -812,7 +812,7 @@ note.
      - None kept; it settles since Cx and the clamp change, cause not traced.
      - One mismatch sample still starting at the end of the run.
 
-The undershoot of the load step rose from 168.7 mV (commit 628c765) to 200.8 mV at ss_hot, 10 pF,
+The undershoot of the load step rose from 168.7 mV (commit 628c765) to 200.7 mV at ss_hot, 10 pF,
 because the clamp now holds V1 closer to its operating point. The limit is 250 mV.
 
 6.2 Faults of the modes
@@ -831,5 +831,5 @@ bias_enable_swap    shutdown_iq      0.044 uA at most            19.7 to 28.0 uA
 
 The four faults of the earlier rounds are caught in the same run: the dead start-up fails
 bias_start (70 us) and startup (100 us), the long tail fails model_psrr_range (28.68 dB at
-ss_cold), and the diode of Mf held still in the model fails model_psrr_agree (10.04 dB at
+ss_cold), and the diode of Mf held still in the model fails model_psrr_agree (10.03 dB at
 ff_cold).

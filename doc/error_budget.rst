@@ -66,8 +66,8 @@ be read.
 2. Results
 ==========
 
-The figures below come from the ``signoff run signoff/carlumo.toml -j 6`` of ``make datasheet``
-on commit a7562b8 (2026-12-25), with the regulator's core extracted and carlumo_ea, carlumo_gm2
+The figures below come from the ``signoff run signoff/carlumo.toml -j 7`` of ``make datasheet``
+on commit dbb9d6c (2026-12-25), with the regulator's core extracted and carlumo_ea, carlumo_gm2
 and carlumo_div as schematics, 30 samples at each corner, as ``python -m carlumo.budget`` printed
 them. They are listed in the following table, in mV at VOUT unless a row says otherwise.
 
@@ -81,32 +81,32 @@ them. They are listed in the following table, in mV at VOUT unless a row says ot
      - ss_hot
    * - Offset term, mean and sigma
      -
-     - +2.01, 3.83
-     - +2.09, 3.77
+     - +1.85, 4.42
+     - +1.92, 4.28
    * - Offset term, 3 sigma about the mean
      - 18
-     - -9.49 to +13.52
-     - -9.22 to +13.41
+     - -11.39 to +15.10
+     - -10.92 to +14.76
    * - Ratio term, mean and sigma
      -
-     - -0.02, 0.92
-     - +0.29, 0.92
+     - +0.12, 0.98
+     - +0.44, 0.98
    * - Ratio term, 3 sigma about the mean
      - 5
-     - -2.80 to +2.75
-     - -2.46 to +3.04
+     - -2.83 to +3.07
+     - -2.51 to +3.39
    * - Load term, worst sample
      - 8
      - +0.09
      - +0.19
    * - Root sum of the random terms plus systematic
      - 26.7
-     - 13.73
-     - 13.84
+     - 15.45
+     - 15.35
    * - Predicted VOUT at 5 mA
      - 1.261 to 1.339 V
-     - 1.2901 to 1.3137 V
-     - 1.2906 to 1.3138 V
+     - 1.2883 to 1.3155 V
+     - 1.2890 to 1.3153 V
    * - Amplifier alone, offset term, mean and sigma
      -
      - +1.29, 4.54
@@ -117,13 +117,14 @@ them. They are listed in the following table, in mV at VOUT unless a row says ot
      - +0.33, 0.84
    * - vout_mismatch, 3 sigma about the mean
      - 1.261 to 1.339 V
-     - 1.2901 to 1.3137 V
-     - 1.2906 to 1.3138 V
+     - 1.2883 to 1.3154 V
+     - 1.2891 to 1.3153 V
 
 Every term lies within its allowance at both corners, and the prediction matches the 30 samples
-of vout_mismatch, whose worst sample is 1.3104 V. The draws of this run differ from those of
-commit 628c765 (offset term 0.44 mV in mean and 4.90 mV in sigma at ss_cold). The devices of the
-enable and the range now stand before the amplifier in the netlist, and ngspice hands out each
+of vout_mismatch, whose worst sample is 1.3136 V (+2.59 sigma). The draws of this run differ from those of
+commit 628c765 (offset term 0.44 mV in mean and 4.90 mV in sigma at ss_cold), and from those of
+commit a7562b8 before XCEI was added (2.01 and 3.83 mV). The devices of the enable and the range
+now stand before the amplifier in the netlist, and ngspice hands out each
 sample's draws in the order that it meets the devices, which most likely accounts for it; this was
 not checked device by device. The offset term met its allowance only
 after the first stage was changed: on commit f6c98c1 it reached 23.5 mV at ss_cold and 23.3 mV at
@@ -132,7 +133,7 @@ the first-stage offset gives the three attempts, of which the larger NMOS mirror
 inside. From 30 samples the true sigma lies within 0.80 to 1.34 times the measured one at 95%
 confidence, so the blocks' sigmas agree with the regulator's.
 
-The ratio term is held at range B as well, by the rows budget_ratio_b (-2.85 to +3.10 mV at 3
+The ratio term is held at range B as well, by the rows budget_ratio_b (-3.09 to +3.59 mV at 3
 sigma, worst at ss_hot) and budget_div_ratio_b (-2.73 to +3.11 mV), in the same run. The budget
 script reads the rows of range A only.
 

@@ -25,7 +25,7 @@ carlumo_ldo    VIN VOUT VREF VSS EN RANGE             carlumo_core, VFBO strappe
 Every terminal leaves its device on metal 2 and rises to a channel of metal-3 tracks above its
 row. Nets that cross rows run on metal-4 spines. The MIM capacitors are arrays of equal square
 units whose total area is the schematic's (Cm1 four units of 29 um, Cm2 four of 25 um, Cc one of
-30 um, Cx one of 20 um, Cf one of 15 um).
+30 um, Cx one of 20 um, Cf one of 15 um, XCEI one of 10 um).
 
 2. Floorplan
 ------------
@@ -39,7 +39,7 @@ top within each column.
 Region              Contents
 ==================  ===================================================================
 Bias                carlumo_bias with the devices that stop it, its K-side PMOS in their own guarded well
-Control row         pull-downs and the two inverters of EN and of RANGE
+Control row         pull-downs and the two inverters of EN and of RANGE, XCEI above them
 Mirror row          XM3 and XM4 halves about XMI, end dummies, XMS, the bleeder XMB, the V1 and CLAMP holds
 Load row            tail units, second-stage mirror, XMCB, Mf beside XMFD, XMFS, the VG and VD pull-ups
 Pair block          XM1 and XM2 crossed with dummies, in their guarded well on TAIL
@@ -100,7 +100,7 @@ VSS is the only net that taps the substrate.
 The script computes the resistance of three paths from its own geometry and the sheet and via
 resistances in the extraction section of the kit's Magic technology file. Each must keep the
 drop at 5 mA within 2 mV (``tests/test_layout.py``). The values below are from ``make gds`` on
-commit 02798a2.
+commit 5384410.
 
 ======================================  =========  ==============
 Path                                    Ohm        Drop at 5 mA
@@ -116,9 +116,9 @@ contact of the top divider unit.
 5. View
 -------
 
-``doc/carlumo_ldo.png`` is made by ``make png`` from the layout of commit 02798a2. The cell is
-220 um by 360 um (79285 um2 in ``signoff run signoff/carlumo_ldo.toml`` on that commit). The
-control row, Cx, the split unit, the tap switches, the discharge device and six more spines
+``doc/carlumo_ldo.png`` is made by ``make png`` from the layout of commit 5384410. The cell is
+220 um by 377 um (83027 um2 in ``signoff run signoff/carlumo_ldo.toml`` on that commit). The
+control row, XCEI, Cx, the split unit, the tap switches, the discharge device and six more spines
 widened and raised it from 170 um by 314 um (53304 um2, commit 628c765), before the modes. The
 pass device still stands above the divider, so the outline holds empty corners left of the
 amplifier column and above the passive column; no compaction was tried. On commit d99bb95 it was

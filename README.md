@@ -79,8 +79,8 @@ so the control signals are added after them.
 
 The tables below hold every row of `signoff/carlumo.toml`, the locked rows of the specification
 and the project's own, with the worst value over the row's corners, loads, ranges and mismatch
-samples. The figures come from the `signoff run signoff/carlumo.toml -j 6` of `make datasheet` on
-commit a7562b8 (2026-12-25), whose verdict was SIGNOFF PASS with 56 of 56 rows and 6 of 6 planted
+samples. The figures come from the `signoff run signoff/carlumo.toml -j 7` of `make datasheet` on
+commit dbb9d6c (2026-12-25), whose verdict was SIGNOFF PASS with 56 of 56 rows and 6 of 6 planted
 faults. It simulates carlumo_core and carlumo_bias as Magic extracted them (capacitance only). The
 corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -20 and 95 C) and ff_cold and ff_hot
 (1.98 V, -20 and 95 C). A row without a range runs at range A. The schematic was run only for
@@ -93,18 +93,18 @@ The locked rows of the specification, at range A, are listed in the following ta
 |------------------------|---------------------------------------------------------|-------------------|--------------------|---------------------------|--------|
 | vout_tt                | output at tt, 50 uA and 5 mA                            | 1.261 to 1.339 V  | 1.3011 to 1.3012 V | tt                        | met    |
 | vout                   | output over input, temperature, load and process        | 1.261 to 1.339 V  | 1.3008 to 1.3041 V | ff_hot, 50 uA, 1.6 V      | met    |
-| vout_mismatch          | output in 30 mismatch samples, 1.6 V, 5 mA, ss          | 1.261 to 1.339 V  | 1.2900 to 1.3104 V | ss_hot, sample 25 (high)  | met    |
+| vout_mismatch          | output in 30 mismatch samples, 1.6 V, 5 mA, ss          | 1.261 to 1.339 V  | 1.2921 to 1.3136 V | ss_cold, sample 20 (high) | met    |
 | pm                     | phase margin, 50 uA and 5 mA, CL 10 and 100 pF          | at least 45 deg   | 61.2 deg           | ff_cold, 50 uA, 100 pF    | met    |
 | pm_stretch             | phase margin, stretch goal                              | at least 60 deg   | 61.2 deg           | ff_cold, 50 uA, 100 pF    | met    |
 | dropout                | dropout at 5 mA, ss, 95 C                               | at most 200 mV    | 78.5 mV            | ss_hot, 5 mA              | met    |
 | psrr_10k               | PSRR at 10 kHz, 5 mA, 100 pF                            | at least 30 dB    | 44.8 dB            | ss_cold                   | met    |
 | psrr_100k              | PSRR at 100 kHz, stretch goal                           | at least 20 dB    | 25.3 dB            | ss_hot                    | met    |
-| undershoot             | undershoot, 50 uA to 5 mA in 1 us, 10 pF                | at most 250 mV    | 200.8 mV           | ss_hot                    | met    |
+| undershoot             | undershoot, 50 uA to 5 mA in 1 us, 10 pF                | at most 250 mV    | 200.7 mV           | ss_hot                    | met    |
 | load_settle            | settling to 1% after that step                          | at most 5 us      | 2.08 us            | ss_hot                    | met    |
 | startup                | output within 1% after a 10 us ramp                     | at most 50 us     | 16.6 us            | ss_cold, 5 mA, 100 pF     | met    |
 | bias_start             | bias within 1% after a 10 us or 1 ms ramp               | at most 40 us     | 2.26 us            | ss_cold, 10 us ramp       | met    |
 | iq                     | quiescent current at 50 uA, tt                          | at most 150 uA    | 90.1 uA            | tt                        | met    |
-| model_psrr_agree       | model PSRR at 100 kHz against the transistors           | at most 3 dB      | 1.01 dB            | ff_hot, 50 uA             | met    |
+| model_psrr_agree       | model PSRR at 100 kHz against the transistors           | at most 3 dB      | 1.00 dB            | ff_hot, 50 uA             | met    |
 | model_psrr_range       | worst model PSRR at 10 kHz over five loads              | at least 30 dB    | 45.1 dB            | ss_cold                   | met    |
 
 Every locked row is repeated at range B (1.4 V) as a project row, as listed in the following table.
@@ -113,14 +113,14 @@ Every locked row is repeated at range B (1.4 V) as a project row, as listed in t
 |------------------------|---------------------------------------------------------|-------------------|--------------------|---------------------------|--------|
 | vout_tt_b              | output at tt, 50 uA and 5 mA                            | 1.358 to 1.442 V  | 1.4012 to 1.4013 V | tt                        | met    |
 | vout_b                 | output over input, temperature, load and process        | 1.358 to 1.442 V  | 1.4011 to 1.4043 V | ff_hot, 50 uA, 1.6 V      | met    |
-| vout_mismatch_b        | output in 30 mismatch samples, 1.6 V, 5 mA, ss          | 1.358 to 1.442 V  | 1.3896 to 1.4111 V | ss_hot, sample 25 (high)  | met    |
+| vout_mismatch_b        | output in 30 mismatch samples, 1.6 V, 5 mA, ss          | 1.358 to 1.442 V  | 1.3915 to 1.4153 V | ss_cold, sample 20 (high) | met    |
 | pm_b                   | phase margin, 50 uA and 5 mA, CL 10 and 100 pF          | at least 45 deg   | 56.8 deg           | ss_hot, 5 mA, 100 pF      | met    |
 | pm_stretch_b           | phase margin, stretch goal                              | at least 60 deg   | 56.8 deg           | ss_hot, 5 mA, 100 pF      | missed (goal) |
-| gain_margin_b          | gain margin, same cases                                 | at least 10 dB    | 24.9 dB            | ff_cold, 50 uA, 100 pF    | met    |
+| gain_margin_b          | gain margin, same cases                                 | at least 10 dB    | 24.7 dB            | ff_cold, 50 uA, 100 pF    | met    |
 | dropout_b              | dropout at 5 mA, ss, 95 C                               | at most 200 mV    | 69.2 mV            | ss_hot, 5 mA              | met    |
-| psrr_10k_b             | PSRR at 10 kHz, 5 mA, 100 pF                            | at least 30 dB    | 44.4 dB            | ss_cold                   | met    |
+| psrr_10k_b             | PSRR at 10 kHz, 5 mA, 100 pF                            | at least 30 dB    | 44.5 dB            | ss_cold                   | met    |
 | psrr_100k_b            | PSRR at 100 kHz, stretch goal                           | at least 20 dB    | 21.9 dB            | ss_hot                    | met    |
-| undershoot_b           | undershoot, 50 uA to 5 mA in 1 us, 10 pF                | at most 250 mV    | 201.4 mV           | ss_hot                    | met    |
+| undershoot_b           | undershoot, 50 uA to 5 mA in 1 us, 10 pF                | at most 250 mV    | 201.3 mV           | ss_hot                    | met    |
 | load_settle_b          | settling to 1% after that step                          | at most 5 us      | 2.21 us            | ss_hot                    | met    |
 | startup_b              | output within 1% after a 10 us ramp                     | at most 50 us     | 17.2 us            | ss_cold, 5 mA, 100 pF     | met    |
 | iq_b                   | quiescent current at 50 uA, tt                          | at most 150 uA    | 90.8 uA            | tt                        | met    |
@@ -130,40 +130,40 @@ following table, each at every corner unless it says otherwise.
 
 | Row                    | What                                                    | Limit             | Worst              | Where                     | Status |
 |------------------------|---------------------------------------------------------|-------------------|--------------------|---------------------------|--------|
-| gain_margin            | gain margin, the cases of pm                            | at least 10 dB    | 23.9 dB            | ff_cold, 50 uA, 100 pF    | met    |
+| gain_margin            | gain margin, the cases of pm                            | at least 10 dB    | 23.7 dB            | ff_cold, 50 uA, 100 pF    | met    |
 | vout_pins_a            | output, RANGE at 0.3 VIN, EN at 0.7 VIN, 50 uA and 5 mA | 1.261 to 1.339 V  | 1.3008 to 1.3040 V | ff_hot, 50 uA             | met    |
 | vout_pins_b            | output, RANGE and EN at 0.7 VIN, 50 uA and 5 mA         | 1.358 to 1.442 V  | 1.4011 to 1.4042 V | ff_hot, 50 uA             | met    |
 | pm_pins_a              | phase margin at the pin levels of vout_pins_a           | at least 45 deg   | 61.2 deg           | ff_cold, 50 uA, 100 pF    | met    |
 | pm_pins_b              | phase margin at the pin levels of vout_pins_b           | at least 45 deg   | 56.8 deg           | ss_hot, 5 mA, 100 pF      | met    |
-| range_settle           | within 1% of the new target after RANGE changes, both ways, 0, 50 uA, 5 mA, 10 and 100 pF | at most 20 us | 0.945 us | ss_cold, rising, no load, 10 pF | met |
+| range_settle           | within 1% of the new target after RANGE changes, both ways, 0, 50 uA, 5 mA, 10 and 100 pF | at most 20 us | 0.946 us | ss_cold, rising, no load, 10 pF | met |
 | range_excursion        | excursion past the new target after it is first reached | at most 3%        | 0.84%              | ff_hot, rising, no load, 100 pF | met |
 | load_release           | peak after the 5 mA to 50 uA release, 10 pF             | at most 250 mV    | 85.4 mV            | ss_hot                    | met    |
-| load_release_b         | the same at range B                                     | at most 250 mV    | 83.4 mV            | ss_hot                    | met    |
-| startup_peak           | power-up peak above the target, EN tied to VIN, both ranges, 0 and 50 uA | at most 3% | 1.87% | ff_hot, range A, no load, 100 pF | met |
+| load_release_b         | the same at range B                                     | at most 250 mV    | 83.5 mV            | ss_hot                    | met    |
+| startup_peak           | power-up peak above the target, EN tied to VIN, both ranges, 0 and 50 uA | at most 3% | 1.88% | ff_hot, range A, no load, 100 pF | met |
 | shutdown_iq            | VIN current with EN at 0 V, tt and ss_cold              | at most 1 uA      | 0.044 uA           | tt                        | met    |
 | shutdown_iq_all        | VIN current with EN at 0 V                              | at most 50 uA     | 24.8 uA            | ff_hot                    | met    |
-| shutdown_vout          | VOUT through a 10 us supply ramp with EN at 0 V         | at most 0.1 V     | 0.094 V            | ff_hot                    | met    |
-| disable_discharge      | VOUT below 0.1 V after EN falls, no load, 100 pF, both ranges | at most 20 us | 1.50 us          | ss_hot, range B           | met    |
+| shutdown_vout          | VOUT through a 10 us supply ramp with EN at 0 V         | at most 0.1 V     | 0.059 V            | ss_hot                    | met    |
+| disable_discharge      | VOUT below 0.1 V after EN falls, no load, 100 pF, both ranges | at most 20 us | 1.51 us          | ss_hot, range B           | met    |
 | disable_peak           | highest VOUT after EN falls, 0 and 5 mA, 10 and 100 pF  | at most 1.339 V   | 1.3042 V           | ff_hot, no load, 10 pF    | met    |
 | disable_peak_b         | the same at range B                                     | at most 1.442 V   | 1.4044 V           | ff_hot, no load, 10 pF    | met    |
-| enable_settle          | within 1% of the target after EN rises, both ranges, 50 uA and 5 mA, 10 and 100 pF | at most 50 us | 12.9 us | ss_cold, range B, 5 mA, 100 pF | met |
+| enable_settle          | within 1% of the target after EN rises, both ranges, 50 uA and 5 mA, 10 and 100 pF | at most 50 us | 13.0 us | ss_cold, range B, 5 mA, 100 pF | met |
 | enable_peak            | peak above the target after EN rises, 0 and 50 uA       | at most 3%        | 2.05%              | ff_hot, range A, no load, 100 pF | met |
 
 The rows of the model and of the output-error budget are listed in the following table.
 
 | Row                    | What                                                    | Limit             | Worst              | Where                     | Status |
 |------------------------|---------------------------------------------------------|-------------------|--------------------|---------------------------|--------|
-| model_psrr_10k_spread  | largest model error at 10 kHz, 50 uA, 500 uA, 5 mA      | at most 3 dB      | 2.08 dB            | ff_hot                    | met    |
-| model_psrr_100k_spread | largest model error at 100 kHz, same loads              | at most 3 dB      | 1.01 dB            | ff_hot                    | met    |
-| model_psrr_10k_spread_b | the same at 10 kHz, range B                            | at most 3 dB      | 2.11 dB            | ff_hot                    | met    |
+| model_psrr_10k_spread  | largest model error at 10 kHz, 50 uA, 500 uA, 5 mA      | at most 3 dB      | 2.06 dB            | ff_hot                    | met    |
+| model_psrr_100k_spread | largest model error at 100 kHz, same loads              | at most 3 dB      | 1.00 dB            | ff_hot                    | met    |
+| model_psrr_10k_spread_b | the same at 10 kHz, range B                            | at most 3 dB      | 2.09 dB            | ff_hot                    | met    |
 | model_psrr_100k_spread_b | the same at 100 kHz, range B                          | at most 3 dB      | 2.20 dB            | ss_hot                    | met    |
-| model_iq               | model quiescent current against the transistors, 50 uA  | at most 10%       | 0.14%              | tt (0.59% at ss_hot)      | met    |
-| model_undershoot       | model undershoot against the transistors, 1 us, 10 pF   | at most 20%       | 10.6%              | tt (0.24% at ss_hot)      | met    |
-| model_extracted        | extracted capacitors on the model's transistor side     | at least 1        | 405                | every corner              | met    |
-| budget_offset          | first-stage offset term, 3 sigma about the mean         | -18 to 18 mV      | -9.5 to 13.5 mV    | ss_cold                   | met    |
-| budget_ratio           | divider ratio term, 3 sigma about the mean              | -5 to 5 mV        | -2.8 to 3.0 mV     | ss_hot                    | met    |
-| budget_ratio_b         | the same at range B                                     | -5 to 5 mV        | -2.8 to 3.1 mV     | ss_hot                    | met    |
-| budget_load            | load term, every sample                                 | -8 to 8 mV        | 0.19 mV            | ss_hot, sample 20         | met    |
+| model_iq               | model quiescent current against the transistors, 50 uA  | at most 10%       | 0.14%              | tt                        | met    |
+| model_undershoot       | model undershoot against the transistors, 1 us, 10 pF   | at most 20%       | 10.6%              | tt (0.29% at ss_hot)      | met    |
+| model_extracted        | extracted capacitors on the model's transistor side     | at least 1        | 404                | every corner              | met    |
+| budget_offset          | first-stage offset term, 3 sigma about the mean         | -18 to 18 mV      | -11.4 to 15.1 mV   | ss_cold                   | met    |
+| budget_ratio           | divider ratio term, 3 sigma about the mean              | -5 to 5 mV        | -2.8 to 3.4 mV     | ss_hot                    | met    |
+| budget_ratio_b         | the same at range B                                     | -5 to 5 mV        | -3.1 to 3.6 mV     | ss_hot                    | met    |
+| budget_load            | load term, every sample                                 | -8 to 8 mV        | 0.19 mV            | ss_hot, sample 2          | met    |
 | budget_ea_offset       | offset term of the amplifier alone (schematic)          | -18 to 18 mV      | -12.3 to 14.9 mV   | ss_cold                   | met    |
 | budget_div_ratio       | ratio term of the divider alone (schematic)             | -5 to 5 mV        | -2.5 to 2.8 mV     | ss_hot                    | met    |
 | budget_div_ratio_b     | the same at range B (schematic)                         | -5 to 5 mV        | -2.7 to 3.1 mV     | ss_hot                    | met    |
@@ -199,12 +199,12 @@ each are in `doc/design_review.rst`, and the older runs at the crossings of the 
 `make gds` writes them under `build/gds`. Each drawn cell has a sign-off configuration of its own,
 which runs DRC in KLayout and Magic's full rules, LVS in netgen and extraction, as listed in the
 following table. The carlumo_ldo and carlumo_bias figures come from `signoff run` of each
-configuration on the files of commit 6b8ac98 (2026-12-25), whose circuit and layout are those of
-a7562b8, and the carlumo_core row from the run of section 2.
+configuration on commit 5384410 (2026-12-25), whose circuit and layout are those of dbb9d6c, and
+the carlumo_core row from the run of section 2.
 
 | Cell         | Size             | Configuration               | Row                              | Verdict       |
 |--------------|------------------|-----------------------------|----------------------------------|---------------|
-| carlumo_ldo  | 220 x 360 um (79285 um2) | `signoff/carlumo_ldo.toml`  | vout 1.3008 to 1.3040 V and vout_b 1.4011 to 1.4042 V at every corner | SIGNOFF PASS |
+| carlumo_ldo  | 220 x 377 um (83027 um2) | `signoff/carlumo_ldo.toml`  | vout 1.3008 to 1.3040 V and vout_b 1.4011 to 1.4042 V at every corner | SIGNOFF PASS |
 | carlumo_bias | 5078 um2         | `signoff/carlumo_bias.toml` | bias start-up, met               | SIGNOFF PASS  |
 | carlumo_core | inside carlumo_ldo | `signoff/carlumo.toml` (extraction) | every row of both ranges and the enable | SIGNOFF PASS |
 
