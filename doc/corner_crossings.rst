@@ -160,3 +160,31 @@ output rose to 1.483 V (13.9% over) in ``signoff sim signoff/crossings/carlumo_c
 startup --schematic`` on commit b1b3197, against 1.413 to 1.422 V at ff_hot, through the same lag
 of the gate of Mf behind VIN during the ramp. The startup row still holds there. The cause and
 the attempts are in the failure note on the start-up overshoot at ff_hot.
+
+4. The modes at the crossings
+=============================
+
+The crossings of the benches that hold the second range are in the datasheet, from ``make
+crossings`` of ``make datasheet`` on commit dbb9d6c, which runs reg, loop, psrr, dropout, loadstep,
+startup and iq at both ranges. The benches of the enable and of the range change are not part of
+``make crossings``. They were run once at every crossing on the extracted cells of commit 4ca4c26
+(circuit and layout of dbb9d6c) by ``signoff sim signoff/crossings/carlumo_crossings.toml BENCH``
+at the conditions of their rows, and their worst figures are listed in the following table.
+
+=================  ==================  ============  ==============  ===================================
+Row                Figure              Limit         Worst           Where
+=================  ==================  ============  ==============  ===================================
+shutdown_vout      shutdown.vout_peak  0.1 V         0.0632 V        ff_hot_high_rc
+shutdown_iq_all    shutdown.iq_ua      50 uA         24.84 uA        ff_hot_high_rc
+disable_discharge  disable.discharge   20 us         1.353 us        ff_hot_high_rc, range A, 100 pF
+disable_peak       disable.vout_peak   1.339 V       1.3043 V        ff_hot_low_vin, no load, 10 pF
+disable_peak_b     disable.vout_peak   1.442 V       1.4045 V        ff_hot_low_vin, no load, 10 pF
+enable_settle      enable.settle_us    50 us         12.95 us        ff_cold_high_rc, range B, 5 mA, 100 pF
+enable_peak        enable.overshoot    3%            2.15%           ss_hot_low_rc, range A, no load, 100 pF
+range_settle       rangestep.settle    20 us         0.991 us        ff_hot_high_rc, to range A, no load, 10 pF
+range_excursion    rangestep.excursion 3%            0.86%           ff_hot_low_vin, to range B, no load, 100 pF
+=================  ==================  ============  ==============  ===================================
+
+No bench stopped working at a crossing. Before XCEI was added (commit 4bf7a12) the output through
+the supply ramp with EN low reached 0.1043 V at ff_hot_high_rc, above the row's 0.1 V; the note on
+the output rising through a supply ramp with EN low gives its cause and fix.
