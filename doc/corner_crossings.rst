@@ -171,20 +171,20 @@ startup and iq at both ranges. The benches of the enable and of the range change
 (circuit and layout of dbb9d6c) by ``signoff sim signoff/crossings/carlumo_crossings.toml BENCH``
 at the conditions of their rows, and their worst figures are listed in the following table.
 
-=================  ==================  ============  ==============  ===================================
-Row                Figure              Limit         Worst           Where
-=================  ==================  ============  ==============  ===================================
-shutdown_vout      shutdown.vout_peak  0.1 V         0.0632 V        ff_hot_high_rc
-shutdown_iq_all    shutdown.iq_ua      50 uA         24.84 uA        ff_hot_high_rc
-disable_discharge  disable.discharge   20 us         1.353 us        ff_hot_high_rc, range A, 100 pF
-disable_peak       disable.vout_peak   1.339 V       1.3043 V        ff_hot_low_vin, no load, 10 pF
-disable_peak_b     disable.vout_peak   1.442 V       1.4045 V        ff_hot_low_vin, no load, 10 pF
-enable_settle      enable.settle_us    50 us         12.95 us        ff_cold_high_rc, range B, 5 mA, 100 pF
-enable_peak        enable.overshoot    3%            2.15%           ss_hot_low_rc, range A, no load, 100 pF
-range_settle       rangestep.settle    20 us         0.991 us        ff_hot_high_rc, to range A, no load, 10 pF
-range_excursion    rangestep.excursion 3%            0.86%           ff_hot_low_vin, to range B, no load, 100 pF
-=================  ==================  ============  ==============  ===================================
+==================  ========================  ========  =========  ============================================
+Row                 Figure                    Limit     Worst      Where
+==================  ========================  ========  =========  ============================================
+shutdown_vout       shutdown.vout_peak        0.1 V     0.0632 V   ff_hot_high_rc
+shutdown_iq_all     shutdown.iq_ua            50 uA     24.84 uA   ff_hot_high_rc
+disable_discharge   disable.discharge_us      20 us     1.353 us   ff_hot_high_rc, range A, 100 pF
+disable_peak        disable.vout_peak         1.339 V   1.3043 V   ff_hot_low_vin, no load, 10 pF
+disable_peak_b      disable.vout_peak         1.442 V   1.4045 V   ff_hot_low_vin, no load, 10 pF
+enable_settle       enable.settle_us          50 us     12.95 us   ff_cold_high_rc, range B, 5 mA, 100 pF
+enable_peak         enable.overshoot_pct      3%        2.15%      ss_hot_low_rc, range A, no load, 100 pF
+range_settle        rangestep.settle_us       20 us     0.991 us   ff_hot_high_rc, to range A, no load, 10 pF
+range_excursion     rangestep.excursion_pct   3%        0.86%      ff_hot_low_vin, to range B, no load, 100 pF
+==================  ========================  ========  =========  ============================================
 
 No bench stopped working at a crossing. Before XCEI was added (commit 4bf7a12) the output through
-the supply ramp with EN low reached 0.1043 V at ff_hot_high_rc, above the row's 0.1 V; the note on
+the supply ramp with EN low reached 0.1043 V at ff_hot_high_rc, above the row's 0.1 V. The note on
 the output rising through a supply ramp with EN low gives its cause and fix.
