@@ -15,7 +15,7 @@ from scipy.optimize import least_squares
 from carlumo import measure
 from carlumo.measure import MeasureError
 from carlumo import post
-from carlumo.post import output_range, vout_window
+from carlumo.post import vout_window
 
 ROOT = Path(__file__).resolve().parent.parent
 OSDI = ROOT / "build" / "model" / "carlumo_ldo_model.osdi"
@@ -622,8 +622,7 @@ def main(argv=None):
         return 2
     row_load = os.environ.get("SIGNOFF_ILOAD") or None
     try:
-        output_range()
-        range_level = int(float(os.environ.get("SIGNOFF_RANGE", "0")))
+        range_level = post.range_level()
         result = run(environment["DIR"], environment["NETLIST"], environment["HEADER"],
                      float(environment["VDD"]), float(environment["TEMP"]),
                      spice_number(environment["CL"]), row_load, range_level, mode)

@@ -376,9 +376,7 @@ def startup(folder):
 
 
 def rangestep(folder):
-    columns = _load(folder, "rangestep.dat")
-    t = measure.vector(columns, "time")
-    vout = measure.vector(columns, "v(vout)")
+    columns, t, vout = _output_run(folder, "rangestep.dat")
     select = measure.vector(columns, "v(sel)")
 
     # the row's range is the one after the edge
@@ -539,10 +537,11 @@ def budget(folder):
     heavy = _regulated_until(t, vout, t[-1])
 
     vref, vfb, v1 = _means(columns, ("v(vref)", "vfb", "v1"), rise - FINAL_SPAN, rise)
+    _, ratio = output_range()
 
     return {
-        "offset_mv": (vfb - vref) * output_range()[1] * 1e3,
-        "ratio_mv": vref * (light / vfb - output_range()[1]) * 1e3,
+        "offset_mv": (vfb - vref) * ratio * 1e3,
+        "ratio_mv": vref * (light / vfb - ratio) * 1e3,
         "load_mv": (light - heavy) * 1e3,
         "vout_50u": light,
         "vout_5m": heavy,
