@@ -165,7 +165,7 @@ the attempts are in the failure note on the start-up overshoot at ff_hot.
 =============================
 
 The crossings of the benches that hold the second range are in the datasheet, from ``make
-crossings`` of ``make datasheet`` on commit dbb9d6c, which runs reg, loop, psrr, dropout, loadstep,
+crossings`` of ``make datasheet`` on commit 9707e75, which runs reg, loop, psrr, dropout, loadstep,
 startup and iq at both ranges. The benches of the enable and of the range change are not part of
 ``make crossings``. They were run once at every crossing on the extracted cells of commit 4ca4c26
 (circuit and layout of dbb9d6c) by ``signoff sim signoff/crossings/carlumo_crossings.toml BENCH``

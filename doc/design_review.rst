@@ -661,7 +661,7 @@ ff_hot   5m     0.85        35.35       30.47        4.88
 The fourth review read the released regulator as an integrator and a model user would, and then
 the plan of the second output range and the enable (R32 to R44). Its findings are listed in the
 following table. Unless a row names another run, the figures come from ``make datasheet`` on
-commit dbb9d6c (2026-12-25), whose ``signoff run signoff/carlumo.toml -j 7`` judged 56 rows and 6
+commit 9707e75 (2026-12-25), whose ``signoff run signoff/carlumo.toml -j 7`` judged 56 rows and 6
 planted faults on the extracted cells and gave SIGNOFF PASS.
 
 .. list-table::

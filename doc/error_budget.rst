@@ -67,7 +67,7 @@ be read.
 ==========
 
 The figures below come from the ``signoff run signoff/carlumo.toml -j 7`` of ``make datasheet``
-on commit dbb9d6c (2026-12-25), with the regulator's core extracted and carlumo_ea, carlumo_gm2
+on commit 9707e75 (2026-12-25), with the regulator's core extracted and carlumo_ea, carlumo_gm2
 and carlumo_div as schematics, 30 samples at each corner, as ``python -m carlumo.budget`` printed
 them. They are listed in the following table, in mV at VOUT unless a row says otherwise.
 

@@ -80,7 +80,7 @@ so the control signals are added after them.
 The tables below hold every row of `signoff/carlumo.toml`, the locked rows of the specification
 and the project's own, with the worst value over the row's corners, loads, ranges and mismatch
 samples. The figures come from the `signoff run signoff/carlumo.toml -j 7` of `make datasheet` on
-commit dbb9d6c (2026-12-25), whose verdict was SIGNOFF PASS with 56 of 56 rows and 6 of 6 planted
+commit 9707e75 (2026-12-25), whose verdict was SIGNOFF PASS with 56 of 56 rows and 6 of 6 planted
 faults. It simulates carlumo_core and carlumo_bias as Magic extracted them (capacitance only). The
 corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -20 and 95 C) and ff_cold and ff_hot
 (1.98 V, -20 and 95 C). A row without a range runs at range A. The schematic was run only for
