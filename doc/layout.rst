@@ -47,14 +47,16 @@ V1 clamp            XMCS halves and XMCL, right of the first pair row
 Cc, Cx and Cf       top of the amplifier column, Cx (VF to VIN) above Cc, Cf (VFBO to VOUT) on top
 Spines              metal-4 spines of the nets that cross rows
 RB and Cm2          RB in 26 segments under Cm2
-Divider and Cm1     12 units about a middle dummy, with end dummies, under Cm1, then the minimum-load
-                    sink, the split unit, the tap switches and the discharge device
+Divider and Cm1     12 units about the split unit and the tap switches, with end dummies, under Cm1,
+                    then the minimum-load sink and the discharge device
 Pass device         VIN pin over its source band, VOUT pin at its drain strap
 ==================  ===================================================================
 
-The split unit (two segments between the taps and two below TAPB, each pair joined at the bottom
-so that its ends lie at the top of the row) stands beside the twelve units, because its segments
-are shorter. EN and RANGE are pins on metal 4 at the foot of their spines, on the bottom edge beside
+The split unit stands in the middle of the divider's row. Its two pieces between the taps (XRMA and
+XRMB, 14.19 um) and its two below TAPB (XRLA and XRLB, 26.5 um) form a pair about the middle, with a
+26.5 um dummy at each end, so that each pair has its centroid on the row's own. The tap switches
+XMSA and XMSB stand between the halves, at the top of the row beside the ends that carry TAPA and
+TAPB. Each piece is joined to its partner through the channel below the row. EN and RANGE are pins on metal 4 at the foot of their spines, on the bottom edge beside
 VREF and VSS.
 
 No MIM lies over the pass device, because its VIN and VOUT straps fill metals 3 to 5 there.

@@ -96,18 +96,21 @@ RES = {
     "XR1":   ("res_high_po_1p41", 25.125, 4),
     # divider, one unit
     "XRDIV": ("res_high_po_1p41", 85.0,   1),
-    # split unit: between the taps, and below the range B tap
-    "XRM":   ("res_high_po_1p41", 14.19,  2),
-    "XRL0":  ("res_high_po_1p41", 26.5,   2),
+    # split unit: pieces between the taps, and below the range B tap
+    "XRM":   ("res_high_po_1p41", 14.19,  1),
+    "XRL0":  ("res_high_po_1p41", 26.5,   1),
     # gate bias of Mf
     "XRB":   ("res_high_po_0p35", 50.0,  26),
 }
 
 # Divider row, numbered from the right: a dummy, 12 units symmetric about the centre
-# (U above the range A tap, L below the split unit) with a dummy in the middle, a
-# dummy. Both strings have their centroid on the middle position. The split unit
-# stands beside the row.
+# (U above the range A tap, L below the split unit) with the split unit in the middle,
+# a dummy. Both strings have their centroid on the middle position. The split unit
+# (SPLIT, left to right) is a pair of each piece about the middle, with the tap
+# switches between its halves and short dummies at its ends.
 DIVIDER = "DUULULUDULULUUD"
+SPLIT = [("D", None, None), ("XRLA", "TAPB", "NL"), ("XRMA", "TAPA", "NM"), "switches",
+         ("XRMB", "TAPB", "NM"), ("XRLB", "N8", "NL"), ("D", None, None)]
 UPPER_ORDER = [13, 12, 10, 8, 6, 4, 2, 1]      # from VOUT down to TAPA
 LOWER_ORDER = [3, 5, 9, 11]                     # from the split unit down to VSS
 
@@ -754,39 +757,76 @@ def divider_row(devices, x0, marks):
     unit = res_device(devices, "XRDIV")
     pitch = res_pitch(unit)
     bottom_room = 0.6 + 7 * TRACK_PITCH + 0.8
+    middle = len(DIVIDER) // 2
+    switches = [("XMSA", "TAPA", "RNGB", "VFBO"), ("XMSB", "TAPB", "RNGI", "VFBO")]
 
     def build(canvas, y):
         low = y + bottom_room
-        ends, right = place_segments(canvas, unit, x0, low, len(DIVIDER))
         dy = low - unit.y0
-        rings = [(x0 + SIDE + index * pitch + unit.ring[0] - unit.x0, dy + unit.ring[1],
-                  x0 + SIDE + index * pitch + unit.ring[2] - unit.x0, dy + unit.ring[3])
-                 for index in range(len(DIVIDER))]
+        top_stubs = []
+        bottom_stubs = []
+        stubs = []
+
+        # left half of the units, the split unit, right half, each column a pitch on
+        ends, _ = place_segments(canvas, unit, x0, low, middle)
+        columns = [x0 + SIDE + index * pitch for index in range(middle)]
+        left = columns[-1] + pitch
+        split_ends = []
+        for entry in SPLIT:
+            if entry == "switches":
+                x = left - pitch + unit.width + GAP
+                for instance, drain, gate, source in switches:
+                    device = mos_device(devices, instance)
+                    stubs += place_mos(canvas, device, x, low + unit.height - device.height,
+                                       drain, gate, source, "VSS")
+                    x += mos_width(device) + GAP
+                left = x
+                continue
+            piece = res_device(devices, "XRL0" if entry[0] in ("D", "XRLA", "XRLB") else "XRM")
+            more, _ = place_segments(canvas, piece, left - SIDE, low, 1)
+            split_ends.append((entry, piece, left, more[0]))
+            left += pitch
+        more, right = place_segments(canvas, unit, left - SIDE, low, middle)
+        columns += [None] + [left + index * pitch for index in range(middle)]
+        ends += [None] + more
+
+        # one implant over each half and its side of the split unit, whose gaps are too narrow
+        implant = [bounds(p) for p in unit.cell.polygons if layer_of(p) == PSDM]
+        height = max(b[3] for b in implant) - min(b[1] for b in implant)
+        gap = [index for index, entry in enumerate(SPLIT) if entry == "switches"][0]
+        canvas.rect(PSDM, x0 + SIDE, low, split_ends[gap - 1][2] + unit.width, low + height)
+        canvas.rect(PSDM, split_ends[gap][2], low, right - SIDE, low + height)
+
+        rings = [None if left is None else
+                 (left + unit.ring[0] - unit.x0, dy + unit.ring[1], left + unit.ring[2] - unit.x0, dy + unit.ring[3])
+                 for left in columns]
         ends.reverse()
         rings.reverse()
-        stubs = place_mos(canvas, sink, right + GAP, low + unit.height - sink.height, "VOUT", "VBN", "VSS", "VSS")
+        stubs += place_mos(canvas, sink, right + GAP, low + unit.height - sink.height, "VOUT", "VBN", "VSS", "VSS")
 
-        # split unit, tap switches and discharge, right of the sink
+        # split pieces: tops to the channel above, bottoms linked through the one below
+        for (name, first, second), piece, left, (bottom, top) in split_ends:
+            if name == "D":
+                ring = (left + piece.ring[0] - piece.x0, low - piece.y0 + piece.ring[1],
+                        left + piece.ring[2] - piece.x0, low - piece.y0 + piece.ring[3])
+                ring_tie(canvas, bottom, ring, True)
+                ring_tie(canvas, top, ring, False)
+                continue
+            top_stubs.append(pad_stub(canvas, top, first))
+            bottom_stubs.append(pad_stub(canvas, bottom, second))
+
+        # discharge, right of the sink
         x = right + GAP + mos_width(sink) + GAP
-        for instance, first, last in (("XRM", "TAPA", "TAPB"), ("XRL0", "TAPB", "N8")):
-            more, x = chain(canvas, res_device(devices, instance), x, low, RES[instance][2], first, last, "VSS")
-            stubs += more
-            x += GAP
-        for instance, drain, gate, source in (("XMSA", "TAPA", "RNGB", "VFBO"), ("XMSB", "TAPB", "RNGI", "VFBO"),
-                                              ("XMDS", "VOUT", "ENB", "VSS")):
-            device = mos_device(devices, instance)
-            stubs += place_mos(canvas, device, x, low + unit.height - device.height, drain, gate, source, "VSS")
-            x += mos_width(device) + GAP
+        device = mos_device(devices, "XMDS")
+        stubs += place_mos(canvas, device, x, low + unit.height - device.height, "VOUT", "ENB", "VSS", "VSS")
 
         # dummies tied to the ring at both ends
         for index, kind in enumerate(DIVIDER):
-            if kind == "D":
+            if kind == "D" and ends[index] is not None:
                 ring_tie(canvas, ends[index][0], rings[index], True)
                 ring_tie(canvas, ends[index][1], rings[index], False)
 
         # strings: links alternate between the bottom and the top ends
-        top_stubs = []
-        bottom_stubs = []
         for order, head, tail in ((UPPER_ORDER, "VOUT", "TAPA"), (LOWER_ORDER, "N8", "VSS")):
             if head != "VOUT":
                 top_stubs.append(pad_stub(canvas, ends[order[0]][1], head))
@@ -803,8 +843,7 @@ def divider_row(devices, x0, marks):
                 top_stubs.append(pad_stub(canvas, ends[order[-1]][last_side], tail))
         channel(canvas, bottom_stubs, low - 0.3, down=True)
 
-        top_stubs.append(ring_stub(canvas, unit, x0 + SIDE - unit.x0 + (len(DIVIDER) - 1) * pitch,
-                                   dy, right - SIDE / 2, "VSS"))
+        top_stubs.append(ring_stub(canvas, unit, columns[-1] - unit.x0, dy, right - SIDE / 2, "VSS"))
 
         # sense plate over the top of the upper string, for the straps from the VOUT pin
         pad = ends[UPPER_ORDER[0]][1]
