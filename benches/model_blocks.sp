@@ -134,7 +134,7 @@ wrdata blocks_op.dat i(vd1_out) i(vea1_in) i(vg1_in) i(vbs_in) v(bs_vbn)
 
 * ---- Small signal ----
 ac dec 10 100 10meg
-wrdata blocks_ea.dat i(vea1_v1) i(vea2_v1) i(vea3_v1)
+wrdata blocks_ea.dat i(vea1_v1) i(vea2_v1) i(vea3_v1) i(vea1_fb)
 wrdata blocks_gm2.dat i(vg1_vg) i(vg1_v1) i(vg2_vg) i(vg3_vg)
 wrdata blocks_pass.dat i(vp1_vg) i(vp1_out) i(vp2_vg) i(vp2_out)
 wrdata blocks_comp.dat i(vc1_v1) i(vc1_out) v(xc1.vf) v(xc2.vf) v(xc3.vf) i(vc4_vg)

@@ -63,6 +63,16 @@ Vdy_out   dx_vout  dy_vout  0
 xdx       dx_vout  dx_vfb  0  0  dx_enb  dx_sw  0  carlumo_div
 xdy       dy_vout  dy_vfb  0  0  0       dx_sw  0  carlumo_div
 
+* minimum-load sink over VOUT, with the discharge off
+Vds_out   ds_vout  0        {vout_op}
+Vds_bn    ds_vbn   0        {vbn_op}
+Vds_sw    ds_sw    0        {vin_op}
+xds       ds_vout  ds_vfb  0  ds_vbn  0  ds_sw  0  carlumo_div
+
+* bias core over VIN, running with ENI on VIN
+Vbz_in    bz_vin   0        {vin_op}
+xbz       bz_vin   0  bz_vbp  bz_vbn  0  bz_vin  carlumo_bias
+
 * Mf over its diode's current (VBN) and VSD, with V1 low so that the bleeder is off; V1 reaches
 * the gate of Mf only through Cc, so it moves no DC current of Mf
 Vcf_in    cf_vin   0        {vin_op}
@@ -115,6 +125,15 @@ wrdata blocks_ea_law.dat i(ves_v1)
 let gate_step = vin_op / 9
 dc vdx_out 0 $&vin_op 0.05 vdx_enb 0 $&vin_op $&gate_step
 wrdata blocks_discharge_law.dat v(dx_enb) v(dx_vout) i(vdx_out) i(vdy_out)
+
+* ---- Minimum-load sink ----
+dc vds_out 0 $&vout_op 0.01
+wrdata blocks_sink_law.dat i(vds_out)
+
+* ---- Bias core against VIN ----
+* Swept up from VSS, so the core leaves its zero state through its own start-up.
+dc vbz_in 0 $&vin_op 0.01
+wrdata blocks_bias_law.dat i(vbz_in)
 
 * ---- Mf law ----
 let bn_low = vbn_op - 0.1

@@ -25,7 +25,7 @@ REFERENCE_LOAD = "500u"
 REFERENCE_RANGE = {"SIGNOFF_RANGE": "0"}   # the card is fitted at range A only
 COMPARED_LOADS = ("50u", "500u", "5m")
 MODEL_LOADS    = ("50u", "150u", "500u", "1.5m", "5m")
-ROW_FREQUENCY  = {"10k": 1e4, "100k": 1e5}
+ROW_FREQUENCY  = {"10k": 1e4, "100k": 1e5, "1m": 1e6}
 CAP_FREQUENCY  = 1e5        # Hz, where block capacitances are read
 PASS_TOP       = 20e-3      # A, largest pass current fitted, four times the load range
 BLEEDER_SPAN   = (-0.3, 0.35)  # V about V1's operating point, the bleeder's fitted range
@@ -37,6 +37,10 @@ BIAS_AGREEMENT = 0.01       # V, VBN of the bias core alone against the regulato
 CLAMP_SPAN     = 0.1        # V below V1's operating point, the clamp's fitted range
 
 STEP_SIDES     = ("step_card", "step_regulator")
+OFF_SIDES      = ("off_card", "off_regulator")
+RANGE_SIDES    = ("range_card", "range_regulator")
+RANGE_CASES    = {"rise": 1, "fall": 0}   # range after the edge
+RANGE_LOADS    = ("0", "5m")
 FAILURE_WORDS  = ("error", "aborted", "timestep too small")
 
 SPICEINIT = """set num_threads=1
@@ -227,6 +231,35 @@ def fit_gate_network(freq, measured, gmb=0.0):
 
 
 # ---------------------------------------------------------------------------
+# Divider
+# ---------------------------------------------------------------------------
+
+def divider_response(cff, cfb, beta, gdiv, omega):
+    """VFB over VOUT of the string with Cff across its upper part and Cfb at the tap."""
+    upper, lower = gdiv / (1 - beta), gdiv / beta
+    jw = 1j * np.asarray(omega, dtype=float)
+    return (upper + jw * cff) / (upper + lower + jw * (cff + cfb))
+
+
+def fit_divider(freq, response, beta, gdiv):
+    """(Cff, Cfb) from the tap's response to VOUT, which is linear in both."""
+    freq, response = np.asarray(freq, dtype=float), np.asarray(response, dtype=complex)
+    if len(freq) < 12:
+        raise MeasureError(f"the divider's response needs at least 12 points, got {len(freq)}")
+    upper, lower = gdiv / (1 - beta), gdiv / beta
+    jw = 1j * 2 * np.pi * freq
+    matrix = np.column_stack([jw * (response - 1), jw * response])
+    rhs = upper - response * (upper + lower)
+    stacked = np.vstack([matrix.real, matrix.imag])
+    solution, *_ = np.linalg.lstsq(stacked, np.concatenate([rhs.real, rhs.imag]), rcond=None)
+    cff, cfb = (float(value) for value in solution)
+    if cff <= 0 or cfb < 0:
+        raise MeasureError(f"divider: Cff {cff:.3g} F and Cfb {cfb:.3g} F, not a "
+                           f"capacitive divider")
+    return cff, cfb
+
+
+# ---------------------------------------------------------------------------
 # Card
 # ---------------------------------------------------------------------------
 
@@ -379,6 +412,19 @@ def card_parameters(folder, op, ut):
     card["betab"] = float(measure.vector(div, "v(d2_vfb)", True)[0].real)
     card["gdiv"] = float(-measure.vector(div, "i(vd1_out)", True)[0].real)
     card["isink"] = -at_op("i(vd1_out)") - card["gdiv"] * op["vout"]
+    card["cff"], card["cfb"] = fit_divider(measure.vector(div, "frequency"),
+                                           measure.vector(div, "v(d1_vfb)", True),
+                                           card["betaa"], card["gdiv"])
+
+    # The first stage's input loads the tap.
+    card["cfb"] += float(-_at(freq, measure.vector(ea, "i(vea1_fb)", True),
+                              CAP_FREQUENCY).imag / omega_cap)
+
+    # The sink's knee, with the string's current taken off
+    law = load("blocks_sink_law.dat")
+    v = measure.vector(law, "v-sweep")
+    sink = -measure.vector(law, "i(vds_out)") - card["gdiv"] * v
+    (_, card["vsk"], _), fits["sink_knee"] = fit_tanh(v, sink)
 
     # Vdx_out feeds both copies and Vdy_out the one with its discharge off.
     law = load("blocks_discharge_law.dat", nested=True)
@@ -387,6 +433,12 @@ def card_parameters(folder, op, ut):
                                         measure.vector(law, "v(dx_vout)"),
                                         -measure.vector(law, "i(vdx_out)") - 2 * string, ut)
     card.update(zip(("isd", "vtd", "nd", "sigd", "thd", "lamd"), params))
+
+    # ---- bias core against VIN, from VSS up ----
+    law = load("blocks_bias_law.dat")
+    share = -measure.vector(law, "i(vbz_in)") / card["ibias"]
+    (card["vbias"], card["wbias"]), fits["bias"] = fit_switch(measure.vector(law, "v-sweep"),
+                                                             share)
 
     # ---- pin inverters, levels as shares of VIN ----
     pins = load("blocks_ctl.dat")
@@ -490,6 +542,43 @@ def step_figures(model_folder, transistor_folder):
     return result
 
 
+def powerup_lowest(folder):
+    """Lowest VOUT from time zero of the supply ramp up to the load step."""
+    columns = measure.read_wrdata(Path(folder) / "loadstep.dat")
+    t = measure.vector(columns, "time")
+    rise, _ = measure.edge_span(t, measure.vector(columns, "v(iset)"), "rise")
+    return float(np.min(measure.vector(columns, "v(vout)")[t <= rise]))
+
+
+def off_figures(model_folder, transistor_folder):
+    """VIN current with EN low of the model and of the transistors, in uA."""
+    result = {f"off_iq_{side}_ua": post.shutdown(folder)["iq_ua"]
+              for side, folder in (("model", model_folder), ("transistor", transistor_folder))}
+    result["off_iq_err_ua"] = abs(result["off_iq_model_ua"] - result["off_iq_transistor_ua"])
+    return result
+
+
+def range_figures(results):
+    """Settling and excursion of both sides after each range edge, keyed by case.
+
+    results maps (case, side) to the rangestep figures of that run, where side is model or
+    transistor. An output that never settles gives no excursion, and fails here."""
+    figures = {}
+    for case in sorted({case for case, _ in results}):
+        for side in ("model", "transistor"):
+            if (case, side) not in results:
+                raise MeasureError(f"range change {case}: no {side} run")
+            run = results[(case, side)]
+            if "excursion_pct" not in run:
+                raise MeasureError(f"range change {case}: the {side} output never settles")
+            figures[f"range_{case}_settle_{side}_us"] = run["settle_us"]
+            figures[f"range_{case}_excursion_{side}_pct"] = run["excursion_pct"]
+        model = figures[f"range_{case}_settle_model_us"]
+        transistor = figures[f"range_{case}_settle_transistor_us"]
+        figures[f"range_{case}_settle_err_pct"] = (model - transistor) / transistor * 100
+    return figures
+
+
 def extracted_caps(netlist):
     """Capacitors inside the extracted carlumo_core of a netlist."""
     count, inside = 0, False
@@ -558,7 +647,8 @@ def fit_card(folder, netlist, header, temp):
         ".param " + " ".join(f"{key}_op={value:.10g}" for key, value in op.items()) + "\n"
         ".csparam vin_op={vin_op} vbn_op={vbn_op} vout_op={vout_op} vfb_op={vfb_op}\n")
     _ngspice(folder, "model_blocks.sp", ["blocks_op.dat", "blocks_div.dat"])
-    _ngspice(folder, "model_laws.sp", ["laws_op.dat", "blocks_bleeder_law.dat"])
+    _ngspice(folder, "model_laws.sp", ["laws_op.dat", "blocks_bleeder_law.dat",
+                                       "blocks_sink_law.dat", "blocks_bias_law.dat"])
     _ngspice(folder, "model_pins.sp", ["blocks_ctl.dat"])
     ut = 8.617333262e-5 * (temp + 273.15)
     card, fits = card_parameters(folder, op, ut)
@@ -582,10 +672,15 @@ def run(folder, netlist, header, vdd, temp, cl, row_load, range_level=0, mode="p
         _write_curves(folder / "model_psrr.dat", model, transistors)
         result = figures(model, transistors, row_load)
     elif mode == "step":
-        for side in STEP_SIDES:
+        for side in STEP_SIDES + OFF_SIDES:
             (folder / side).mkdir(exist_ok=True)
-            _ngspice(folder, f"model_{side}.sp", [f"{side}/loadstep.dat"])
+            output = "shutdown.dat" if side in OFF_SIDES else "loadstep.dat"
+            _ngspice(folder, f"model_{side}.sp", [f"{side}/{output}"])
         result = step_figures(folder / "step_card", folder / "step_regulator")
+        result["powerup_min_model_v"] = powerup_lowest(folder / "step_card")
+        result["powerup_min_transistor_v"] = powerup_lowest(folder / "step_regulator")
+        result.update(off_figures(folder / "off_card", folder / "off_regulator"))
+        result.update(range_figures(range_runs(folder)))
     else:
         raise MeasureError(f"unknown mode {mode!r}")
 
@@ -594,6 +689,25 @@ def run(folder, netlist, header, vdd, temp, cl, row_load, range_level=0, mode="p
     for name, error in fits.items():
         result[f"fit_{name}_err"] = error
     return result
+
+
+def range_runs(folder):
+    """Rangestep figures of the model and the transistors at each edge and load."""
+    results = {}
+    for direction, level in RANGE_CASES.items():
+        for load in RANGE_LOADS:
+            case = f"{direction}_{load}"
+            (folder / "range_case.inc").write_text(f".param range={level} iload={load}\n")
+            for side in RANGE_SIDES:
+                (folder / side).mkdir(exist_ok=True)
+                _ngspice(folder, f"model_{side}.sp", [f"{side}/rangestep.dat"])
+                kept = folder / f"{side}_{case}"
+                if kept.exists():
+                    shutil.rmtree(kept)
+                (folder / side).rename(kept)
+                name = "model" if side == "range_card" else "transistor"
+                results[(case, name)] = post.rangestep(kept, level)
+    return results
 
 
 def _write_curves(path, model, transistors):

@@ -375,12 +375,12 @@ def startup(folder):
     }
 
 
-def rangestep(folder):
+def rangestep(folder, level=None):
     columns, t, vout = _output_run(folder, "rangestep.dat")
     select = measure.vector(columns, "v(sel)")
 
-    # the row's range is the one after the edge
-    level = range_level()
+    # the row's range is the one after the edge, unless the caller names it
+    level = range_level() if level is None else level
     target, _ = RANGES[level]
     direction = "rise" if level else "fall"
     edge, _ = measure.edge_span(t, select, direction)
@@ -402,7 +402,7 @@ def rangestep(folder):
         return {"settle_us": window * 1e6, "vout_end": end}
 
     final = measure.settled_final(t, vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE,
-                                  *vout_window())
+                                  *target_window(target))
     after = t >= edge
     settle = measure.settling_time(t[after], vout[after], target, band, edge)
     excursion = measure.excursion_past(t, vout, target, direction, edge)

@@ -8,7 +8,7 @@
 module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
     inout VIN, VOUT, VREF, VSS, EN, RANGE;
     electrical VIN, VOUT, VREF, VSS, EN, RANGE;
-    electrical V1, VG, VF;
+    electrical V1, VG, VF, FB, VS;
 
     // ---- Operating point of the card ----
     parameter real vin0   = 1.8;
@@ -23,6 +23,10 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
     parameter real wen  = 0.01;
     parameter real vrng = 0.5;
     parameter real wrng = 0.01;
+
+    // ---- Bias core against VIN, as a share of its current at vin0 ----
+    parameter real vbias = 1.2;
+    parameter real wbias = 0.1;
 
     // ---- Branches from VIN besides the signal path ----
     parameter real ibias  = 10e-6;        // bias core
@@ -105,7 +109,10 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
     parameter real betaa = 5.0 / 13.0;
     parameter real betab = 5.0 / 14.0;
     parameter real gdiv  = 4e-6;
+    parameter real cff   = 0.45e-12;      // VFB to VOUT
+    parameter real cfb   = 0.3e-12;       // VFB to VSS, with the first stage's input
     parameter real isink = 44e-6;
+    parameter real vsk   = 0.1;           // knee of the sink
     parameter real isd   = 1e-4;
     parameter real vtd   = 0.5;
     parameter real nd    = 1.3;
@@ -113,12 +120,14 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
     parameter real thd   = 0.0;
     parameter real lamd  = 0.0;
 
-    // ---- Rail clamps of V1 and VG ----
-    parameter real gclamp = 1e-3;
-    parameter real vclamp = 0.02;
+    // ---- Supply injection into VG and VF, fitted from carlumo_psr ----
+    // Zero capacitance leaves it out; a zero corner makes it an ideal differentiator.
+    parameter real cpsg = 0.0;
+    parameter real cpsf = 0.0;
+    parameter real fpsr = 0.0;
 
     real ut, vin, vout, vfb, vsg, vsd, vsgf, ip, ifw, imir, isnk, ibl;
-    real on, upper, beta, drive, shape0, error1;
+    real imin, enable, supply, on, upper, beta, drive, shape0, error1, irail1, irailg, tpsr;
 
     analog function real soft;
         input x;
@@ -147,12 +156,27 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
         end
     endfunction
 
-    // current into a node beyond a rail, smooth at the rail
-    analog function real clamp;
-        input v, low, high, g, width;
-        real v, low, high, g, width;
+    // Zero up to the rail, then a parabola over one width and a line beyond,
+    // so the current and its slope are continuous.
+    analog function real beyond;
+        input x;
+        real x;
         begin
-            clamp = g * width * (soft((v - high) / width) - soft((low - v) / width));
+            if (x <= 0)
+                beyond = 0;
+            else if (x < 1)
+                beyond = 0.5 * x * x;
+            else
+                beyond = x - 0.5;
+        end
+    endfunction
+
+    // current into a node beyond a rail, none within the rails
+    analog function real clamp;
+        input v, low, high, imax, width;
+        real v, low, high, imax, width;
+        begin
+            clamp = imax * (beyond((v - high) / width) - beyond((low - v) / width));
         end
     endfunction
 
@@ -161,12 +185,22 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
         vin  = V(VIN, VSS);
         vout = V(VOUT, VSS);
 
-        // ---- Pins ----
-        // Each inverter chain switches at a share of VIN, over a width fitted at vin0.
-        on    = 0.5 * (1 + tanh((V(EN, VSS) - ven * vin) / (wen * vin0)));
-        upper = 0.5 * (1 + tanh((V(RANGE, VSS) - vrng * vin) / (wrng * vin0)));
+        // ---- Pins and bias ----
+        // Each inverter chain switches at a share of VIN, over a width fitted at vin0. The
+        // stages carry current only once the bias core runs, which takes most of a volt of
+        // VIN, so nothing is on at the start of a supply ramp.
+        enable = 0.5 * (1 + tanh((V(EN, VSS) - ven * vin) / (wen * vin0)));
+        supply = (1 + tanh((vin - vbias) / wbias)) / (1 + tanh((vin0 - vbias) / wbias));
+        on     = enable * supply;
+        upper  = 0.5 * (1 + tanh((V(RANGE, VSS) - vrng * vin) / (wrng * vin0)));
         beta  = betaa + upper * (betab - betaa);
-        vfb   = beta * vout;
+
+        // ---- Divider ----
+        // The tap is a node of its own, so the capacitance across the upper part and at the
+        // tap shape both the loop and the change of range.
+        I(VOUT, FB) <+ gdiv / (1 - beta) * V(VOUT, FB) + cff * ddt(V(VOUT, FB));
+        I(FB, VSS)  <+ gdiv / beta * V(FB, VSS) + cfb * ddt(V(FB, VSS));
+        vfb = V(FB, VSS);
 
         // ---- First stage at V1 ----
         // With EN low the stage carries nothing and its output conductance takes V1 to VSS.
@@ -175,7 +209,13 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
                       + go1 * (V(V1, VSS) - on * v10) + c1 * ddt(V(V1, VSS));
         I(V1, VOUT) <+ cm1 * ddt(V(V1, VOUT));
         I(V1, VF)   <+ cc * ddt(V(V1, VF));
-        I(V1, VSS)  <+ clamp(V(V1, VSS), 0, vin, gclamp, vclamp);
+        // The rail clamps stand in for the drain junctions, which hold a node about 0.5 V
+        // beyond a rail. They hold it within a few thermal voltages at the largest current
+        // of its stage, and carry nothing within the rails.
+        irail1 = ilim1;
+        irailg = max(mos(vin0, vdx, isx, vtx, nx, sigx, thx, lamx, ut),
+                     max(mos(vin0, vin0, isu, vtu, nu, sigu, thu, lamu, ut), is2));
+        I(V1, VSS)  <+ clamp(V(V1, VSS), 0, vin, irail1, ut);
         I(V1, VSS)  <+ -on * gk * wk * soft((vk - V(V1, VSS)) / wk);
 
         // ---- Gate network of Mf ----
@@ -189,12 +229,19 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
         shape0 = tanh((vin0 - vg0) / vm2) * (1 + lm2 * (vin0 - vg0));
         imir = drive * tanh(V(VIN, VG) / vm2) * (1 + lm2 * V(VIN, VG)) / shape0;
         isnk = on * is2 * tanh(V(VG, VSS) / vs2) * (1 + ls2 * V(VG, VSS));
-        I(VIN, VG)  <+ imir + mos((1 - on) * vin, V(VIN, VG), isu, vtu, nu, sigu, thu, lamu, ut);
+        I(VIN, VG)  <+ imir + mos((1 - enable) * vin, V(VIN, VG), isu, vtu, nu, sigu, thu, lamu, ut);
         I(VG, VSS)  <+ isnk;
         I(VG, VIN)  <+ (cgs + cgin) * ddt(V(VG, VIN));
         I(VG, VOUT) <+ (cm2 + cgd) * ddt(V(VG, VOUT));
         I(VG, VSS)  <+ cgss * ddt(V(VG, VSS));
-        I(VG, VSS)  <+ clamp(V(VG, VSS), 0, vin, gclamp, vclamp);
+        I(VG, VSS)  <+ clamp(V(VG, VSS), 0, vin, irailg, ut);
+
+        // ---- Supply injection ----
+        // VS follows VIN through the injector's corner, and the currents come from VIN.
+        tpsr = (fpsr > 0) ? 1 / (2 * `M_PI * fpsr) : 0;
+        I(VS, VSS)  <+ V(VS, VSS) - vin + tpsr * ddt(V(VS, VSS));
+        I(VIN, VG)  <+ cpsg * ddt(V(VS, VSS));
+        I(VIN, VF)  <+ cpsf * ddt(V(VS, VSS));
 
         // ---- Branches from VIN ----
         I(VIN, VSS) <+ on * (ibias + itail + iclamp + idiode) + drive;
@@ -207,9 +254,11 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
         ifw  = mos(vsgf, vsd, isf, vtf, nf, sigf, thf, lamf, ut);
         I(VIN, VOUT) <+ ip + ifw + cdb * ddt(V(VIN, VOUT));
 
-        // ---- Bleeder, divider, minimum-load sink and discharge ----
+        // ---- Bleeder, minimum-load sink and discharge ----
         ibl = mos(V(V1, VSS), vout, isb, vtb, nb, sigb, thb, lamb, ut);
-        I(VOUT, VSS) <+ ibl + gdiv * vout + on * isink
-                        + mos((1 - on) * vin, vout, isd, vtd, nd, sigd, thd, lamd, ut);
+        // The sink needs a saturation voltage, so it draws nothing with VOUT at VSS.
+        imin = on * isink * tanh(vout / vsk) / tanh(vfb0 / (betaa * vsk));
+        I(VOUT, VSS) <+ ibl + imin
+                        + mos((1 - enable) * vin, vout, isd, vtd, nd, sigd, thd, lamd, ut);
     end
 endmodule

@@ -262,3 +262,54 @@ def test_step_figures_refuse_a_garbled_run(tmp_path):
     (tmp_path / "loadstep.dat").write_text("time v(vout) v(iset)\n0 1.3\n")
     with pytest.raises(MeasureError):
         model.step_figures(tmp_path, CASES / "model_step_low")
+
+
+# ---------------------------------------------------------------------------
+# Divider, power-up and change of range
+# ---------------------------------------------------------------------------
+
+def test_divider_fit_gives_its_capacitors_back():
+    freq = np.logspace(2, 7, 51)
+    response = model.divider_response(0.68e-12, 0.25e-12, 5 / 13, 5.75e-6, 2 * np.pi * freq)
+    cff, cfb = model.fit_divider(freq, response, 5 / 13, 5.75e-6)
+    assert cff == pytest.approx(0.68e-12, rel=1e-6)
+    assert cfb == pytest.approx(0.25e-12, rel=1e-6)
+
+
+def test_divider_without_capacitors_fails():
+    freq = np.logspace(2, 7, 51)
+    with pytest.raises(MeasureError, match="not a capacitive divider"):
+        model.fit_divider(freq, np.full(51, 5 / 13 + 0j), 5 / 13, 5.75e-6)
+    with pytest.raises(MeasureError, match="at least 12 points"):
+        model.fit_divider(freq[:5], np.full(5, 5 / 13 + 0j), 5 / 13, 5.75e-6)
+
+
+def test_powerup_lowest_stops_at_the_load_step(tmp_path):
+    # the load step's dip comes after the rise of ISET and is not part of the power-up
+    assert model.powerup_lowest(CASES / "model_step_high") == 0.0
+    lines = (CASES / "model_step_low" / "loadstep.dat").read_text().splitlines()
+    fields = lines[2].split()
+    fields[1] = "-2.6000000e-01"
+    lines[2] = " ".join(fields)
+    (tmp_path / "loadstep.dat").write_text("\n".join(lines) + "\n")
+    assert model.powerup_lowest(tmp_path) == pytest.approx(-0.26)
+
+
+RANGE_RUN = {"settle_us": 0.6, "excursion_pct": 0.3, "vout_final": 1.4}
+
+
+def test_range_figures_side_by_side():
+    results = {("rise_0", "model"): dict(RANGE_RUN, settle_us=0.5),
+               ("rise_0", "transistor"): RANGE_RUN}
+    figures = model.range_figures(results)
+    assert figures["range_rise_0_settle_model_us"] == 0.5
+    assert figures["range_rise_0_settle_transistor_us"] == 0.6
+    assert figures["range_rise_0_settle_err_pct"] == pytest.approx(-100 / 6)
+
+
+def test_range_figures_unsettled_or_missing_fail():
+    unsettled = {"settle_us": 60.0, "vout_end": 1.35}
+    with pytest.raises(MeasureError, match="model output never settles"):
+        model.range_figures({("fall_0", "model"): unsettled, ("fall_0", "transistor"): RANGE_RUN})
+    with pytest.raises(MeasureError, match="no transistor run"):
+        model.range_figures({("fall_0", "model"): RANGE_RUN})

@@ -1,0 +1,31 @@
+Carlumo model: transistor side on a change of range
+* ---------------------------------------------------------------------------
+* model_range_regulator.sp -- regulator with RANGE changed, for the model
+* ---------------------------------------------------------------------------
+* Run by carlumo.model in the run folder, with the stimulus of rangestep.sp, once
+* for each case that range_case.inc sets (range after the edge and load).
+
+.include ldo_env.inc
+.include header.spice
+.include cells.spice
+.include carlumo_ldo.spice
+.include range_case.inc
+
+.param tedge=60u tpin=10n
+
+Vsup   vsrc   0      pwl(0 0 10u {vdd})
+Viset  iset   0      {iload}
+Vsel   sel    0      pwl(0 {1 - range} {tedge} {1 - range} {tedge + tpin} {range})
+Ben    en     0      v = v(vin)
+Brng   rng    0      v = v(sel) * v(vin)
+xdut   vin    vout   vref   0      en     rng    carlumo_ldo
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(sel)
+tran 10n 120u 0 10n
+wrdata range_regulator/rangestep.dat v(vout) v(sel)
+.endc
+
+.end
