@@ -62,6 +62,17 @@ DISABLE_RUN      = "cl_100p_iload_0"
 RANGESTEP_RUN    = "cl_100p_iload_0"
 MODEL_STEP_RUN   = "cl_10p"
 MODEL_CORNERS    = ("tt", "ss_hot")
+PSRR_SPAN        = (1e3, 1e7)          # Hz, the curves drawn
+PSRR_MARK        = 1e6                 # Hz, marked
+PSRR_BAND        = (1e5, 1e7)          # Hz, marked band
+RANGE_CASES      = (("rise", "0", "to range B, no load"), ("rise", "5m", "to range B, 5 mA"),
+                    ("fall", "0", "to range A, no load"), ("fall", "5m", "to range A, 5 mA"))
+PIN_BENCH        = "pins"
+PIN_CURRENTS     = (("EN", "en_pin", "en_current_ua"), ("RANGE", "range_pin", "range_current_ua"))
+PIN_SHARES       = (0.3, 1.0)          # of VIN, the levels at which the pins' current is read
+PIN_LOW, PIN_HIGH = 0.3, 0.7           # of VIN, VIL and VIH
+LINESTEP_BENCH   = "linestep"
+GLITCH_ROW       = "en_glitch"
 EDGE_WINDOWS     = ((59e-6, 66e-6), (99e-6, 106e-6))   # s, around the edges of both steps
 COLOURS          = {"tt": "#222222", "ss_cold": "#1f5fbf", "ss_hot": "#17a2b8",
                     "ff_cold": "#d9822b", "ff_hot": "#c0392b"}
@@ -265,6 +276,16 @@ def read_text(path):
 
 def read_values(path):
     """{row: [(where, value, unit)]} from a run's spec/values.csv."""
+    return {row: [entry[:3] for entry in entries] for row, entries in _value_rows(path).items()}
+
+
+def read_netlists(path):
+    """{row: netlists} from a run's spec/values.csv, such as "extracted" or "schematic"."""
+    return {row: " and ".join(sorted({entry[3] for entry in entries}))
+            for row, entries in _value_rows(path).items()}
+
+
+def _value_rows(path):
     path = Path(path)
     reader = csv.reader(read_text(path).splitlines())
     header = next(reader, None)
@@ -280,7 +301,9 @@ def read_values(path):
             raise DatasheetError(f"{path}: line {number} has no number") from None
         if not math.isfinite(value):
             raise DatasheetError(f"{path}: line {number} is not finite")
-        values.setdefault(fields[0], []).append((fields[1], value, fields[3]))
+        if not fields[4]:
+            raise DatasheetError(f"{path}: line {number} names no netlist")
+        values.setdefault(fields[0], []).append((fields[1], value, fields[3], fields[4]))
     if not values:
         raise DatasheetError(f"{path}: no values")
     return values
@@ -529,6 +552,117 @@ def largest_held(found, output_range):
     return held
 
 
+def next_grid_point(found, output_range, held):
+    """The sweep's next load capacitance above the held one, or None at the top of the grid."""
+    above = sorted({cl for number, _, cl, _, _ in found
+                    if number == output_range and (held is None or cl > held)})
+    return above[0] if above else None
+
+
+def sign_off_runs(root, bench, corners):
+    """(folder, corner, figures) of every sign-off run of a bench, from post.log or command.log."""
+    base = Path(root) / SIGNOFF_OUT / "spec" / bench
+    if not base.is_dir():
+        raise DatasheetError(f"{base}: the sign-off run holds no {bench} bench")
+    found = []
+    for folder in sorted(path for path in base.iterdir() if path.is_dir()):
+        corner = next((name for name in sorted(corners, key=len, reverse=True)
+                       if folder.name == name or folder.name.startswith(name + "_")), None)
+        if corner is None:
+            raise DatasheetError(f"{folder}: starts with none of the corners")
+        logs = [folder / name for name in ("post.log", "command.log") if (folder / name).exists()]
+        if not logs:
+            raise DatasheetError(f"{folder}: no figures, see its run.log")
+        figures, notes = runs.read_figures(logs[0])
+        if not figures:
+            raise DatasheetError(f"{folder}: no figures ({'; '.join(notes)})")
+        found.append((folder, corner, figures))
+    if not found:
+        raise DatasheetError(f"{base}: no runs")
+    return sorted(found, key=lambda item: (corners.index(item[1]), item[0].name))
+
+
+def run_condition(name, key):
+    """The value of one condition in a run folder's name, such as 0.3 for en_pin_0.3, or None."""
+    match = re.search(rf"(?:^|_){re.escape(key)}_([-+0-9.e]+?)(?=_[a-z]|$)", name)
+    return float(match.group(1)) if match else None
+
+
+def pin_currents(root, corners):
+    """{(pin, share of VIN): (largest input current in uA, corner)} from the pins bench."""
+    found = sign_off_runs(root, PIN_BENCH, corners)
+    result = {}
+    for pin, level_key, figure in PIN_CURRENTS:
+        for share in PIN_SHARES:
+            matched = [(figures, corner) for folder, corner, figures in found
+                       if run_condition(folder.name, level_key) == share]
+            if not matched:
+                raise DatasheetError(f"the {PIN_BENCH} bench has no run with {level_key} at "
+                                     f"{share:g}, so the input current of {pin} is unknown")
+            if any(figure not in figures for figures, _ in matched):
+                raise DatasheetError(f"a {PIN_BENCH} run with {level_key} at {share:g} prints "
+                                     f"no {figure}")
+            value, corner = max(((figures[figure], corner) for figures, corner in matched),
+                                key=lambda item: abs(item[0]))
+            result[(pin, share)] = (value, corner)
+    return result
+
+
+def pin_level_table(currents):
+    rows = []
+    for pin, _, _ in PIN_CURRENTS:
+        cells = [f"{figure_text(currents[(pin, share)][0])} ({currents[(pin, share)][1]})"
+                 for share in PIN_SHARES]
+        rows.append([pin, f"{PIN_LOW:g} VIN", f"{PIN_HIGH:g} VIN", *cells])
+    return table(["Pin", "VIL (max)", "VIH (min)", "Input current at 0.3 VIN (uA)",
+                  "Input current at VIN (uA)"], rows)
+
+
+def linestep_table(root, corners):
+    """Every figure of the sign-off run's linestep bench, or None where the run has none."""
+    if not (Path(root) / SIGNOFF_OUT / "spec" / LINESTEP_BENCH).is_dir():
+        return None
+    found = sign_off_runs(root, LINESTEP_BENCH, corners)
+    names = sorted({name for _, _, figures in found for name in figures})
+    rows = [[corner, runs.split_case(folder.name, [corner])[1] or "-"]
+            + [figure_text(figures.get(name)) for name in names]
+            for folder, corner, figures in found]
+    return table(["Corner", "Case"] + names, rows)
+
+
+def model_range_rows(root):
+    """Settling and excursion of the model and the transistors after each change of range."""
+    rows = []
+    for corner in MODEL_CORNERS:
+        folder = run_folder(root, "model_step", corner, MODEL_STEP_RUN)
+        figures, notes = runs.read_figures(folder / "command.log")
+        for direction, load, words in RANGE_CASES:
+            names = [f"range_{direction}_{load}_{kind}_{side}_{unit}"
+                     for kind, unit in (("settle", "us"), ("excursion", "pct"))
+                     for side in ("transistor", "model")]
+            lost = [name for name in names if name not in figures]
+            if lost:
+                raise DatasheetError(f"model_step at {corner} prints no {', '.join(lost)}"
+                                     + (f" ({'; '.join(notes)})" if notes else ""))
+            rows.append([corner, words] + [figure_text(figures[name]) for name in names])
+    return table(["Corner", "Edge", "Settling, transistors (us)", "Settling, model (us)",
+                  "Excursion, transistors (%)", "Excursion, model (%)"], rows)
+
+
+def glitch_words(rows, values):
+    """What the en_glitch row holds, from the configuration and the run."""
+    row = next((row for row in rows if row["name"] == GLITCH_ROW), None)
+    if row is None:
+        raise DatasheetError(f"the configuration has no row {GLITCH_ROW}, which holds the peak "
+                             f"after an EN low pulse")
+    entries = values.get(GLITCH_ROW)
+    if not entries:
+        raise DatasheetError(f"the sign-off run holds no values of {GLITCH_ROW}")
+    value, index = worst(row, [value for _, value, _ in entries])
+    where, unit = entries[index][0], entries[index][2]
+    return f"{figure_text(value, unit)}{' ' + unit if unit else ''} ({where})", limit_text(row)
+
+
 def curve_data(root, corner, name, output_range=0):
     base = Path(root) / CURVES_OUT / "spec" / "curves"
     for folder in sorted(base.glob(f"{corner}_range_*")):
@@ -630,6 +764,10 @@ def plot_psrr(root, folder, corners, stamps, draft, ranges=(0,)):
         for corner in corners:
             freq, rejection = post.psrr_curve(run_folder(root, "psrr", corner, PSRR_RUN,
                                                          output_range))
+            if freq[0] > PSRR_SPAN[0] * 1.001 or freq[-1] < PSRR_SPAN[1] * 0.999:
+                raise DatasheetError(f"psrr at {corner}, range {'AB'[output_range]}: the sweep "
+                                     f"spans {freq[0]:.3g} to {freq[-1]:.3g} Hz, not "
+                                     f"{PSRR_SPAN[0]:.3g} to {PSRR_SPAN[1]:.3g} Hz")
             axis.semilogx(freq, rejection, color=COLOURS[corner], label=corner)
             try:
                 model_freq, model = model_psrr(root, corner, output_range)
@@ -639,6 +777,9 @@ def plot_psrr(root, folder, corners, stamps, draft, ranges=(0,)):
                 missing.append(f"{corner} range {'AB'[output_range]}")
                 continue
             axis.semilogx(model_freq, model, color=COLOURS[corner], linestyle="--")
+        axis.axvspan(*PSRR_BAND, color="#f2e6c9", alpha=0.5, zorder=0)
+        axis.axvline(PSRR_MARK, color="#c0392b", linestyle=":", linewidth=1)
+        axis.set_xlim(*PSRR_SPAN)
         axis.set_xlabel("frequency (Hz)")
         axis.set_ylabel("PSRR (dB)")
         name = f"range {'AB'[output_range]}"
@@ -911,7 +1052,7 @@ def table(header, rows):
     return "\n".join(lines)
 
 
-def characteristics(root, rows, corners, crossing_corners, values, items):
+def characteristics(root, rows, corners, crossing_corners, values, items, netlists):
     lines = []
     not_measured = []
     for number, row in enumerate(rows, start=1):
@@ -931,11 +1072,38 @@ def characteristics(root, rows, corners, crossing_corners, values, items):
             not_measured.append((row["name"], item.get("text", "no value in the run")))
             cells = ["not measured"] * 3
         lines.append([number, PARAMETERS.get(row["name"], row.get("about", row["name"])),
-                      f"`{row['name']}`", conditions(row), *cells, unit, limit_text(row),
-                      crossing_text])
-    header = ["No.", "Parameter", "Row", "Conditions", "Min", "Typ (tt)", "Max", "Unit", "Limit",
-              "Worst crossing"]
+                      f"`{row['name']}`", conditions(row), netlists.get(row["name"], "-"),
+                      *cells, unit, limit_text(row), crossing_text])
+    header = ["No.", "Parameter", "Row", "Conditions", "Netlist", "Min", "Typ (tt)", "Max", "Unit",
+              "Limit", "Worst crossing"]
     return table(header, lines), not_measured
+
+
+def limits_table(context):
+    held, beyond = context["held"], context["beyond"]
+    glitch, glitch_limit = context["glitch"]
+    rows = [
+        ["VOUT with EN low", "driven by no other source",
+         "The discharge device holds VOUT at VSS while EN is low."],
+        ["VREF", "valid before EN rises", "The loop starts from the reference as EN rises."],
+        ["EN low pulse", "any width",
+         f"The pulse starts a power-down, and the regulator re-enters regulation as after an "
+         f"enable. The row {GLITCH_ROW} holds the peak above the target ({glitch_limit} %, "
+         f"worst {glitch})."],
+    ]
+    for number in (0, 1):
+        words = ("The largest point of the margins sweep's grid at which every corner and both "
+                 "loads keep 45 degrees and 10 dB.")
+        if beyond[number] is not None:
+            words += (f" The next point, {_capacitance(beyond[number])}, loses them, and the "
+                      f"grid does not resolve the limit between the two.")
+        rows.append([f"Load capacitance, range {'AB'[number]}",
+                     f"at most {_capacitance(held[number])}", words])
+    return table(["Condition", "Limit", "Reason"], rows)
+
+
+def _capacitance(value):
+    return "none of the sweep" if value is None else f"{value * 1e12:.0f} pF"
 
 
 def curves_table(figures, corners, output_range):
@@ -970,7 +1138,10 @@ def write(root=ROOT, draft=False):
         raise DatasheetError(f"{CONFIG} holds no rows")
     crossing_corners, _ = read_config(root, CROSSINGS_CONFIG)
     values = read_values(root / SIGNOFF_OUT / "spec" / "values.csv")
+    netlists = read_netlists(root / SIGNOFF_OUT / "spec" / "values.csv")
     verdict, items = spec_items(root)
+    currents = pin_currents(root, corners)
+    glitch = glitch_words(rows, values)
     curves = curve_figures(root, corners)
     pin_shapes, size = pins(root / GDS)
 
@@ -998,11 +1169,17 @@ def write(root=ROOT, draft=False):
     if len(pngs) > MAX_FIGURES:
         raise DatasheetError(f"{len(pngs)} figures, more than {MAX_FIGURES}")
 
-    electrical, not_measured = characteristics(root, rows, corners, crossing_corners, values, items)
+    electrical, not_measured = characteristics(root, rows, corners, crossing_corners, values, items,
+                                               netlists)
     held = {output_range: largest_held(margins, output_range) for output_range in (0, 1)}
+    beyond = {output_range: next_grid_point(margins, output_range, held[output_range])
+              for output_range in (0, 1)}
     text = document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
                     electrical, not_measured, verdict, values, budget, curves, corners,
-                    {"rows": rows, "crossings": crossing_corners, "held": held})
+                    {"rows": rows, "crossings": crossing_corners, "held": held,
+                     "beyond": beyond, "pins": pin_level_table(currents), "glitch": glitch,
+                     "linestep": linestep_table(root, corners),
+                     "model_range": model_range_rows(root)})
     (root / DOCUMENT).write_text(text)
     return missing_parts
 
@@ -1048,14 +1225,11 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
     _, off_all = span(("shutdown_iq_all",))
     held = context["held"]
 
-    def capacitance(value):
-        return "none of the sweep" if value is None else f"{value * 1e12:.0f} pF"
-
     out = [
         "# Carlumo capacitor-less LDO regulator on SKY130, 1.3 V and 1.4 V",
         "",
         f"*Generated by {command} on {made['commit']}, {made['date']}, from the "
-        f"runs listed in section 8. Do not edit by hand.*",
+        f"runs listed in section 9. Do not edit by hand.*",
         "",
     ]
     if draft:
@@ -1068,7 +1242,8 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         "feedforward PMOS (NMCF) keeps the three-stage loop stable without an external "
         "capacitor, and a self-biased beta multiplier with its own start-up sets every bias "
         "current. EN turns the regulator off, with its bias stopped and its output discharged. "
-        "Every figure below comes from the extracted layout unless it says otherwise.",
+        "Each row of section 4 names the netlist that it ran on, as the run records it: the "
+        "extracted layout, or the schematic where the row's bench simulates blocks alone.",
         "",
         "## 1. Features",
         "",
@@ -1079,8 +1254,8 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         f"1.261 to 1.339 V and 1.358 to 1.442 V)",
         "- 1.6 to 1.98 V input, -20 to 95 C",
         "- 50 uA to 5 mA load into 10 to 100 pF, no external capacitor; phase and gain margin "
-        f"held (45 degrees, 10 dB) at every corner up to {capacitance(held[0])} at range A and "
-        f"{capacitance(held[1])} at range B",
+        f"held (45 degrees, 10 dB) at every corner up to {_capacitance(held[0])} at range A and "
+        f"{_capacitance(held[1])} at range B, the largest points of the sweep's grid that hold",
         f"- Dropout at most {figure_text(dropout)} mV at 5 mA, range A ({dropout_where}), worst "
         f"of the dropout row and the dropout curves of every corner",
         f"- PSRR at least {figure_text(psrr)} dB at 10 kHz, 5 mA, 100 pF, range A "
@@ -1106,8 +1281,8 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
                ["high", "low", "range A", "1.3 V"],
                ["high", "high", "range B", "1.4 V"]]),
         "",
-        "The reference must be valid before EN rises. RANGE may change while the regulator "
-        "runs. An undriven EN keeps the regulator off, and an undriven RANGE selects range A.",
+        "RANGE may change while the regulator runs. An undriven EN keeps the regulator off, and "
+        "an undriven RANGE selects range A. Section 7 gives the limits of use.",
         "",
         "## 3. Pins",
         "",
@@ -1120,11 +1295,19 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
                 PIN_FUNCTIONS[name]]
                for name, (metal, x, y, width, height) in sorted(pin_shapes.items())]),
         "",
+        f"EN and RANGE are static CMOS inputs. Their levels and their largest input current "
+        f"over the corners at each level are listed in the following table, from the pins "
+        f"bench of {credit(stamps['signoff'])}. The current flows into the pin's weak pull-down.",
+        "",
+        context["pins"],
+        "",
         "## 4. Electrical characteristics",
         "",
         f"Each row of the sign-off configuration is listed in the following table, with the least, "
         f"the typical and the greatest value over the five corners (tt, ss_cold, ss_hot, ff_cold, "
-        f"ff_hot) and every condition of the row, on the extracted layout. Where a row holds "
+        f"ff_hot) and every condition of the row, on the netlist that its column names. The "
+        f"model rows run the card fitted to the blocks as schematics, and the budget rows of "
+        f"the amplifier and the divider alone run those blocks as schematics. Where a row holds "
         f"several conditions, the typical value is the one at tt nearest the limit. The last "
         f"column is the worst value of the same figure over the corner crossings of the "
         f"crossings record (section 2), at the row's conditions. The figures come from "
@@ -1170,7 +1353,9 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         "",
         "![PSRR](datasheet/psrr.png)",
         "",
-        f"PSRR at 5 mA and 100 pF, from the psrr bench of {signoff}, with {model_words}.",
+        f"PSRR at 5 mA and 100 pF from 1 kHz to 10 MHz, from the psrr bench of {signoff}, with "
+        f"{model_words}. The dotted line marks 1 MHz and the shaded band 100 kHz to 10 MHz, "
+        f"where the supply ripple of the clock-and-data-recovery slice lies.",
         "",
         "### 6.2 Loop gain",
         "",
@@ -1185,6 +1370,11 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         f"The load step comes from the loadstep bench of {signoff}, and the line step from "
         f"{curves_run}.",
         "",
+    ]
+    if context["linestep"] is not None:
+        out += [f"The figures of the linestep bench of {signoff} are listed in the following "
+                f"table.", "", context["linestep"], ""]
+    out += [
         "### 6.4 Start-up",
         "",
         "![Start-up](datasheet/startup.png)",
@@ -1224,9 +1414,16 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         f"last. The enable, disable and range-change runs are those of the rows enable_settle, "
         f"disable_discharge and range_settle in {signoff}, drawn from the edge of EN or RANGE. "
         f"The reference is present before EN rises. The last panel sets the model's power-up "
-        f"beside the transistors' from the model_step bench of the same run. The model holds "
-        f"no start-up of the bias core: its stages follow EN and VIN at once, so its power-up "
-        f"shows the loop alone and must not be used to study sequencing or start-up time.",
+        f"beside the transistors' from the model_step bench of the same run. The model's "
+        f"stages follow the bias core's current against VIN, fitted to the core alone, so "
+        f"nothing in the model conducts at the start of the ramp. It holds no start-up "
+        f"circuit, and must not be used to study start-up time.",
+        "",
+        f"The model's change of range beside the transistors' is listed in the following "
+        f"table, from the model_step bench of {signoff} at 10 pF. Settling is to 1% of the new "
+        f"target, and the excursion is taken past it after it is first reached.",
+        "",
+        context["model_range"],
         "",
         "### 6.7 Margins against load capacitance",
         "",
@@ -1235,12 +1432,15 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         f"Phase and gain margin at 50 uA (solid) and 5 mA (dotted) from 1 pF to 1 nF at every "
         f"corner, both ranges, from {credit(stamps['margins'])}, with the limits of use dashed. "
         f"The margins come from the crossings of the "
-        f"loop gain alone. The load capacitance must stay at or below "
-        f"{capacitance(held[0])} at range A and {capacitance(held[1])} at range B, the largest "
-        f"values of the sweep up to which every corner and both loads keep 45 degrees and 10 dB. "
-        f"Beyond them the loop loses its margins.",
+        f"loop gain alone. Section 7 gives the limit of use that they set.",
         "",
-        "## 7. Layout",
+        "## 7. Limits of use",
+        "",
+        "The regulator must be used within the limits listed in the following table.",
+        "",
+        limits_table(context),
+        "",
+        "## 8. Layout",
         "",
         "The view below shows the drawn cell with its pins.",
         "",
@@ -1249,7 +1449,7 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         f"The view is drawn from build/gds/carlumo_ldo.gds of `make gds` on {made['commit']}, "
         f"{made['date']}.",
         "",
-        "## 8. Runs",
+        "## 9. Runs",
         "",
         "The runs behind this datasheet are listed in the following table.",
         "",

@@ -320,7 +320,7 @@ STAMP = {"command": "signoff run signoff/carlumo.toml", "commit": "abc1234", "da
 def psrr_tree(tmp_path, model):
     run = tmp_path / datasheet.SIGNOFF_OUT / "spec" / "psrr" / f"tt_{datasheet.PSRR_RUN}"
     run.mkdir(parents=True)
-    shutil.copy(CASES / "psrr_ok" / "psrr_ac.dat", run)
+    shutil.copy(CASES / "datasheet" / "psrr_ac.dat", run)
     if model:
         folder = tmp_path / datasheet.SIGNOFF_OUT / "spec" / "model" / "tt_cl_100p_iload_5m"
         folder.mkdir(parents=True)
@@ -340,6 +340,186 @@ def test_psrr_plot_without_model_fails(tmp_path):
         datasheet.plot_psrr(root, tmp_path, ["tt"], {"signoff": STAMP}, draft=False)
     _, missing = datasheet.plot_psrr(root, tmp_path, ["tt"], {"signoff": STAMP}, draft=True)
     assert missing == ["tt range A"]
+
+
+def test_psrr_plot_short_of_10_mhz_fails(tmp_path):
+    root = psrr_tree(tmp_path, model=True)
+    run = root / datasheet.SIGNOFF_OUT / "spec" / "psrr" / f"tt_{datasheet.PSRR_RUN}"
+    shutil.copy(CASES / "psrr_ok" / "psrr_ac.dat", run)
+    with pytest.raises(DatasheetError, match="spans 1e\\+03 to 1e\\+06 Hz"):
+        datasheet.plot_psrr(root, tmp_path, ["tt"], {"signoff": STAMP}, draft=False)
+
+
+# ---------------------------------------------------------------------------
+# Netlist of each row
+# ---------------------------------------------------------------------------
+
+NETLISTS = ("row,where,value,unit,netlist\n"
+            "pm,tt cl=10p,66.1,deg,extracted\n"
+            "model_iq,tt cl=10p,0.14,%,schematic\n"
+            "budget_load,ss_cold sample 1,0.1,mV,extracted\n"
+            "budget_load,ss_hot sample 1,0.2,mV,schematic\n")
+
+
+def test_netlist_of_each_row(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(NETLISTS)
+    assert datasheet.read_netlists(path) == {"pm": "extracted", "model_iq": "schematic",
+                                             "budget_load": "extracted and schematic"}
+    assert datasheet.read_values(path)["model_iq"] == [("tt cl=10p", 0.14, "%")]
+
+
+def test_row_without_netlist_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(NETLISTS + "pm,ss_cold cl=10p,61.0,deg,\n")
+    with pytest.raises(DatasheetError, match="line 6 names no netlist"):
+        datasheet.read_netlists(path)
+
+
+def test_netlist_column_in_the_table(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(NETLISTS)
+    rows = [{"name": "pm", "figure": "loop.pm_deg", "min": 45},
+            {"name": "model_iq", "figure": "model_step.iq_err_pct", "max": 10}]
+    text, _ = datasheet.characteristics(tmp_path, rows, ["tt"], ["tt"],
+                                        datasheet.read_values(path), {},
+                                        datasheet.read_netlists(path))
+    lines = text.splitlines()
+    assert "| Netlist |" in lines[0]
+    assert "| `pm` | every corner | extracted |" in lines[2]
+    assert "| `model_iq` | every corner | schematic |" in lines[3]
+
+
+# ---------------------------------------------------------------------------
+# Pins, line step and the model's change of range
+# ---------------------------------------------------------------------------
+
+def signoff_tree(tmp_path, bench, case):
+    target = tmp_path / datasheet.SIGNOFF_OUT / "spec" / bench
+    shutil.copytree(CASES / case, target)
+    return target
+
+
+@pytest.mark.parametrize("name, key, value", [
+    ("tt_en_pin_0.3_range_pin_1", "en_pin", 0.3),
+    ("tt_en_pin_0.3_range_pin_1", "range_pin", 1.0),
+    ("ss_cold_range_pin_0.3", "range_pin", 0.3),
+    ("tt_cl_10p_range_1.0", "range_pin", None),
+    ("tt_cl_10p", "en_pin", None),
+])
+def test_run_condition_from_folder_name(name, key, value):
+    assert datasheet.run_condition(name, key) == value
+
+
+def test_pin_currents_take_the_largest(tmp_path):
+    signoff_tree(tmp_path, "pins", "datasheet_pins")
+    found = datasheet.pin_currents(tmp_path, ["tt", "ff_cold"])
+    assert found[("EN", 0.3)] == (0.35, "ff_cold")
+    assert found[("EN", 1.0)] == (0.92, "ff_cold")
+    assert found[("RANGE", 0.3)] == (0.33, "ff_cold")
+    assert found[("RANGE", 1.0)] == (0.97, "ff_cold")
+    text = datasheet.pin_level_table(found)
+    assert "| EN | 0.3 VIN | 0.7 VIN | 0.35 (ff_cold) | 0.92 (ff_cold) |" in text
+
+
+def test_pin_currents_in_the_other_order(tmp_path):
+    # the tt run now holds the larger EN current at VIN
+    folder = signoff_tree(tmp_path, "pins", "datasheet_pins")
+    (folder / "ff_cold_en_pin_1_range_pin_1" / "post.log").write_text(
+        "en_current_ua = 0.5\nrange_current_ua = 0.97\npin_current_ua = 0.97\n")
+    found = datasheet.pin_currents(tmp_path, ["tt", "ff_cold"])
+    assert found[("EN", 1.0)] == (0.64, "tt")
+
+
+def test_pins_bench_missing_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="holds no pins bench"):
+        datasheet.pin_currents(tmp_path, ["tt"])
+
+
+def test_pins_bench_without_a_level_fails(tmp_path):
+    folder = signoff_tree(tmp_path, "pins", "datasheet_pins")
+    for name in ("tt_en_pin_1_range_pin_1", "ff_cold_en_pin_1_range_pin_1"):
+        shutil.rmtree(folder / name)
+    with pytest.raises(DatasheetError, match="no run with en_pin at 1"):
+        datasheet.pin_currents(tmp_path, ["tt", "ff_cold"])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("en_current_ua = 0.21\npin_current_ua = 0.21\n", "prints no range_current_ua"),
+    ("post pins: the pin floats\n", "no figures"),
+    ("en_current_ua = zero\n", "has no number"),
+])
+def test_garbled_pins_run_fails(tmp_path, text, message):
+    folder = signoff_tree(tmp_path, "pins", "datasheet_pins")
+    (folder / "tt_en_pin_0.3_range_pin_0.3" / "post.log").write_text(text)
+    with pytest.raises((DatasheetError, datasheet.RunError), match=message):
+        datasheet.pin_currents(tmp_path, ["tt", "ff_cold"])
+
+
+def test_linestep_table_only_when_run(tmp_path):
+    assert datasheet.linestep_table(tmp_path, ["tt", "ss_cold"]) is None
+    signoff_tree(tmp_path, "linestep", "datasheet_linestep")
+    lines = datasheet.linestep_table(tmp_path, ["tt", "ss_cold"]).splitlines()
+    assert lines[0] == "| Corner | Case | dip_pct | peak_pct |"
+    assert lines[2] == "| tt | cl=10p iload=50u | 1.8 | 0.9 |"
+    assert lines[3] == "| ss_cold | cl=10p iload=5m | 3.4 | 1.2 |"
+
+
+def test_model_range_change_beside_the_transistors(tmp_path):
+    folder = signoff_tree(tmp_path, "model_step", "datasheet_model_step")
+    shutil.copytree(folder / "tt_cl_10p", folder / "ss_hot_cl_10p")
+    lines = datasheet.model_range_rows(tmp_path).splitlines()
+    assert len(lines) == 2 + 4 * len(datasheet.MODEL_CORNERS)
+    assert lines[2] == "| tt | to range B, no load | 0.66 | 0.68 | 0.37 | 0.33 |"
+
+
+def test_model_range_change_missing_fails(tmp_path):
+    folder = signoff_tree(tmp_path, "model_step", "datasheet_model_step")
+    shutil.copytree(folder / "tt_cl_10p", folder / "ss_hot_cl_10p")
+    log = folder / "ss_hot_cl_10p" / "command.log"
+    log.write_text("".join(line + "\n" for line in log.read_text().splitlines()
+                           if "fall_5m_excursion_model" not in line))
+    with pytest.raises(DatasheetError, match="ss_hot prints no range_fall_5m_excursion_model_pct"):
+        datasheet.model_range_rows(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Limits of use
+# ---------------------------------------------------------------------------
+
+GLITCH = {"name": "en_glitch", "figure": "glitch.peak_pct", "max": 3, "unit": "%"}
+
+
+@pytest.mark.parametrize("peaks", [(1.2, 2.4), (2.4, 1.2)])
+def test_glitch_words_take_the_worst_in_both_orders(peaks):
+    values = {"en_glitch": [("tt cl=10p", peaks[0], "%"), ("ss_cold cl=100p", peaks[1], "%")]}
+    words, limit = datasheet.glitch_words([GLITCH], values)
+    where = "tt cl=10p" if peaks[0] == 2.4 else "ss_cold cl=100p"
+    assert words == f"2.4 % ({where})" and limit == "at most 3"
+
+
+def test_glitch_row_missing_fails():
+    with pytest.raises(DatasheetError, match="has no row en_glitch"):
+        datasheet.glitch_words([FLOOR], {})
+    with pytest.raises(DatasheetError, match="no values of en_glitch"):
+        datasheet.glitch_words([GLITCH], {})
+
+
+def test_limits_name_the_grid(tmp_path):
+    cases = {}
+    for cl, held in (("100p", 1), ("220p", 1), ("330p", 0), ("470p", 0)):
+        cases[f"tt_cl_{cl}_iload_50u_range_0.0"] = margin_log(60 if held else 35, 20, held)
+        cases[f"tt_cl_{cl}_iload_50u_range_1.0"] = margin_log(60, 20, 1)
+    found = datasheet.margin_runs(margins_tree(tmp_path, cases), ["tt"])
+    held = {number: datasheet.largest_held(found, number) for number in (0, 1)}
+    beyond = {number: datasheet.next_grid_point(found, number, held[number]) for number in (0, 1)}
+    assert beyond[0] == pytest.approx(330e-12) and beyond[1] is None
+    text = datasheet.limits_table({"held": held, "beyond": beyond,
+                                   "glitch": ("2.4 % (tt)", "at most 3")})
+    assert "| Load capacitance, range A | at most 220 pF |" in text
+    assert "The next point, 330 pF, loses them" in text
+    assert "| Load capacitance, range B | at most 470 pF |" in text
+    assert "en_glitch" in text and "driven by no other source" in text
 
 
 # ---------------------------------------------------------------------------
