@@ -59,10 +59,13 @@ benches were not run at the crossings.
 2. Results
 ==========
 
-All figures come from ``make crossings`` on commit f5a41e0. The biasstart, reg and loop benches
-ran on the extracted carlumo_bias and carlumo_core, and the device figures of the oppoint bench
-on the schematic, because extracted devices are renumbered. The four tables below are its output,
-unchanged.
+The figures of this section come from ``make crossings`` on commit f5a41e0, before range B and
+the enable were added, and are kept as the record of that commit. The biasstart, reg and loop
+benches ran on the extracted carlumo_bias and carlumo_core, and the device figures of the oppoint
+bench on the schematic, because extracted devices are renumbered. The four tables below are its
+output, unchanged. The crossings of the current circuit are given in the last column of the
+datasheet's electrical table, from ``make crossings`` of ``make datasheet`` on commit 9707e75, and
+they replace these tables wherever the two differ.
 
 The bias core settles within 1.8 us after either ramp at every crossing, as the following table
 shows (settle_us in us, currents of the unit copy in uA).
@@ -112,9 +115,10 @@ oppoint  ff_hot_high_rc   -     0.699       27.52  788.7   383.7   35.3
 oppoint  ff_hot_low_vin   -     0.6637      36.82  896.7   491.8   43.8
 =======  ===============  ====  ==========  =====  ======  ======  ======
 
-Every loop has one unity-gain crossing, a phase margin of at least 60.1 degrees and a gain
-margin of at least 15.4 dB, as the following table shows (pm_deg in degrees, gm_db in dB,
-ugf_hz in kHz).
+On f5a41e0 every loop had one unity-gain crossing, a phase margin of at least 60.1 degrees and a
+gain margin of at least 15.4 dB, as the following table shows (pm_deg in degrees, gm_db in dB,
+ugf_hz in kHz). The datasheet's crossings on 9707e75 give less: 58.75 degrees at range A
+(ss_hot_low_rc, 50 uA, 100 pF) and 54.71 degrees at range B (ss_hot_low_rc, 5 mA, 100 pF).
 
 =====  ===============  =================  ======  =====  =========  ======
 bench  corner           case               pm_deg  gm_db  crossings  ugf_hz
@@ -149,8 +153,10 @@ multiplier, which scales with 1/R, and with it the crossover (514 kHz at ss_hot_
 100 pF, on the extracted core). On the schematic with Cm1 at 6 pF (commit 2b672b5) the phase
 margin there was 57.9 degrees, below the 60 degrees of the stretch row. Cm1 was raised to 6.7 pF
 in one attempt (commit 222e9e7), which gave 60.9 degrees there on the schematic and 60.1 degrees
-on the extracted core of f5a41e0, and keeps every locked row. The specification's limit of 45
-degrees was met at every crossing before and after.
+on the extracted core of f5a41e0, and keeps every locked row. The datasheet's crossings on
+9707e75 give 58.75 degrees there, below the 60 degrees of the stretch row again, and 54.71
+degrees at range B (5 mA, 100 pF). The specification's limit of 45 degrees is met at every
+crossing.
 
 The same spread of the bias current moves the current of Mf from 19.9 uA (ff_cold_high_rc) to
 38.0 uA (ss_hot_low_rc) at 50 uA, inside the 18.0 to 41.1 uA of the locked corners.
