@@ -14,6 +14,10 @@ Vsup   vsrc   0      dc {vdd} ac 1
 Viset  iset   0      500u
 N1     vin    vout   vref   0      en     rng    carlumo_ldo_model_card
 
+* The operating point starts from the range's target. From VSS Newton can stop with VG a few
+* millivolts over VIN and the pass device off, a state that the model does not hold.
+.nodeset v(vout)={1.3 + 0.1 * range}
+
 .control
 pre_osdi carlumo_ldo_model.osdi
 set wr_singlescale

@@ -193,7 +193,7 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
         supply = (1 + tanh((vin - vbias) / wbias)) / (1 + tanh((vin0 - vbias) / wbias));
         on     = enable * supply;
         upper  = 0.5 * (1 + tanh((V(RANGE, VSS) - vrng * vin) / (wrng * vin0)));
-        beta  = betaa + upper * (betab - betaa);
+        beta   = betaa + upper * (betab - betaa);
 
         // ---- Divider ----
         // The tap is a node of its own, so the capacitance across the upper part and at the
