@@ -624,7 +624,7 @@ def linestep_table(root, corners):
         return None
     found = sign_off_runs(root, LINESTEP_BENCH, corners)
     names = sorted({name for _, _, figures in found for name in figures})
-    rows = [[corner, runs.split_case(folder.name, [corner])[1] or "-"]
+    rows = [[corner, folder.name[len(corner) + 1:] or "-"]
             + [figure_text(figures.get(name)) for name in names]
             for folder, corner, figures in found]
     return table(["Corner", "Case"] + names, rows)

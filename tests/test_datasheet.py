@@ -403,6 +403,8 @@ def signoff_tree(tmp_path, bench, case):
 @pytest.mark.parametrize("name, key, value", [
     ("tt_en_pin_0.3_range_pin_1", "en_pin", 0.3),
     ("tt_en_pin_0.3_range_pin_1", "range_pin", 1.0),
+    ("tt_en_pin_0.7_iload_50u_range_0_range_pin_0.3", "range_pin", 0.3),
+    ("tt_en_pin_0.7_iload_50u_range_0_range_pin_0.3", "en_pin", 0.7),
     ("ss_cold_range_pin_0.3", "range_pin", 0.3),
     ("tt_cl_10p_range_1.0", "range_pin", None),
     ("tt_cl_10p", "en_pin", None),
@@ -461,8 +463,8 @@ def test_linestep_table_only_when_run(tmp_path):
     signoff_tree(tmp_path, "linestep", "datasheet_linestep")
     lines = datasheet.linestep_table(tmp_path, ["tt", "ss_cold"]).splitlines()
     assert lines[0] == "| Corner | Case | dip_pct | peak_pct |"
-    assert lines[2] == "| tt | cl=10p iload=50u | 1.8 | 0.9 |"
-    assert lines[3] == "| ss_cold | cl=10p iload=5m | 3.4 | 1.2 |"
+    assert lines[2] == "| tt | cl_10p_iload_50u | 1.8 | 0.9 |"
+    assert lines[3] == "| ss_cold | cl_10p_iload_5m | 3.4 | 1.2 |"
 
 
 def test_model_range_change_beside_the_transistors(tmp_path):
