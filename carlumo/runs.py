@@ -58,14 +58,29 @@ def read_figures(path):
     return figures, notes
 
 
+def _conditions(run, text):
+    """NAME=VALUE pairs of a folder name's tail; a name may hold underscores (en_pin), a value never
+    starts with a letter."""
+    pairs = []
+    name = []
+    for word in text.split("_") if text else []:
+        if name and (word[0].isdigit() or word[0] in "-+."):
+            pairs.append(f"{'_'.join(name)}={word}")
+            name = []
+        elif word[0].isdigit() or word[0] in "-+.":
+            raise RunError(f"run {run}: value {word} has no name")
+        else:
+            name.append(word)
+    if name:
+        raise RunError(f"run {run}: conditions {text} do not pair up")
+    return pairs
+
+
 def split_case(run, corners):
     """Corner and conditions of a run folder name such as ss_cold_cl_10p_iload_50u."""
     for corner in sorted(corners, key=len, reverse=True):
         if run == corner or run.startswith(corner + "_"):
-            rest = run[len(corner) + 1:].split("_") if run != corner else []
-            if len(rest) % 2:
-                raise RunError(f"run {run}: conditions {'_'.join(rest)} do not pair up")
-            return corner, " ".join(f"{rest[i]}={rest[i + 1]}" for i in range(0, len(rest), 2))
+            return corner, " ".join(_conditions(run, run[len(corner) + 1:]))
     raise RunError(f"run {run} starts with none of the corners {', '.join(corners)}")
 
 

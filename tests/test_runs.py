@@ -46,6 +46,17 @@ def test_run_name_takes_the_longest_corner(corners):
     assert runs.split_case("ss_cl_10p", corners) == ("ss", "cl=10p")
 
 
+def test_run_name_keeps_names_with_underscores():
+    assert runs.split_case("tt_en_pin_0.7_iload_5m_range_pin_0.3", CORNERS) == (
+        "tt", "en_pin=0.7 iload=5m range_pin=0.3")
+    assert runs.split_case("tt_range_pin_-1_cl_10p", CORNERS) == ("tt", "range_pin=-1 cl=10p")
+
+
+def test_run_name_with_a_value_and_no_name_fails():
+    with pytest.raises(RunError, match="no name"):
+        runs.split_case("tt_10p_cl_10p", CORNERS)
+
+
 def test_run_name_without_a_known_corner_fails():
     with pytest.raises(RunError):
         runs.split_case("ff_cold_cl_10p", CORNERS)
