@@ -12,7 +12,7 @@ Carlumo model: transfer of the EN and RANGE inverters
 * EN and RANGE share one swept pin, so that both chains are read in one sweep
 Vct_in    ct_vin   0        {vin_op}
 Vct_pin   ct_pin   0        0
-xct       ct_vin   0  ct_pin  ct_pin  ct_enb  ct_eni  ct_rngb  ct_rngi  carlumo_ctl
+xct       ct_vin   0  ct_pin  ct_pin  ct_enb  ct_eni  ct_rngb  ct_rngi  ct_vin  ct_hold  ct_holdb  carlumo_ctl
 
 .control
 set wr_singlescale

@@ -6,14 +6,12 @@ Carlumo shutdown: input current and output with EN held low through a supply ram
 .include spice/carlumo_core.spice
 .include spice/carlumo_ldo.spice
 .include benches/ldo_env.inc
-
-.param range=0
+.include benches/ldo_pins.inc
 
 * ---- Pins ----
-* EN has its own source at 0 V, so that its pull-down draws from that source and
-* never from VIN.
-Ven    en     0      0
-Brng   rng    0      v = {range} * v(vin)
+* EN is low unless the row sets its level. The pins' sources sense VIN but draw
+* nothing from it, so the pull-downs and the gates load only their own drivers.
+.param en_pin=0
 
 Vsup   vsrc   0      pwl(0 0 10u {vdd})
 Viset  iset   0      {iload}

@@ -36,6 +36,10 @@ SHUTDOWN_HOLD  = 100e-6     # s, least hold after the ramp before the off curren
 SHUTDOWN_QUIET = 1e-9       # A, least drift allowed to the mean off current over the quiet span
 ENABLE_WINDOW  = 60e-6      # s, least run after EN rises: beyond the 50 us of the enable row
 DISABLE_WINDOW = 30e-6      # s, least run after EN falls: beyond the 20 us of the discharge row
+PIN_LEVELS     = (0.3, 1.0) # pin levels as shares of VIN at which the pin current is read
+PIN_SPAN       = 5e-6       # s, end of each level over which the pin current is averaged
+PIN_HOLD       = 20e-6      # s, least time at each level
+PIN_QUIET      = 1e-9       # A, least drift allowed to a pin current between two spans
 RANGE_WINDOW   = 40e-6      # s, least run after a range edge: an unsettled output's lower
                             # bound must exceed the 20 us of the range change rows
 LINE_TOP       = 1.98       # V, levels of the line step and the dropout curve
@@ -486,6 +490,94 @@ def disable(folder):
     return {"discharge_us": discharge * 1e6, "vout_on": regulated, "vout_peak": highest}
 
 
+def glitch(folder):
+    columns, t, vout = _output_run(folder, "glitch.dat")
+    level = measure.vector(columns, "v(enlevel)")
+    target, _ = output_range()
+
+    edges = measure.crossings(t, level, 0.5)
+    falls = [position for position, sign in edges if sign < 0]
+    rises = [position for position, sign in edges if sign > 0]
+    if not falls:
+        raise MeasureError("EN never falls, so the run holds no pulse")
+    if len(rises) != len(falls) or any(rise <= fall for fall, rise in zip(falls, rises)):
+        raise MeasureError("EN does not return high after every low pulse")
+
+    # each pulse must find the output settled in the window, and the run must settle after
+    # the last one, so that a peak is never read on an output that is still moving
+    worst, worst_width = None, None
+    for index, (fall, rise) in enumerate(zip(falls, rises)):
+        before_t, before_vout = _until(t, vout, fall)
+        try:
+            measure.settled_final(before_t, before_vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE,
+                                  *vout_window())
+        except MeasureError as error:
+            raise MeasureError(f"before the pulse at {fall * 1e6:.4g} us: {error}") from None
+        stop = falls[index + 1] if index + 1 < len(falls) else t[-1]
+        _, highest = measure.window_extremes(t, vout, fall, stop)
+        if worst is None or highest > worst:
+            worst, worst_width = highest, rise - fall
+    try:
+        measure.settled_final(t, vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE, *vout_window())
+    except MeasureError as error:
+        raise MeasureError(f"after the last pulse: {error}") from None
+
+    return {
+        "peak_pct": (worst - target) / target * 100,
+        "vout_peak": worst,
+        "worst_width_us": worst_width * 1e6,
+        "pulses": len(falls),
+    }
+
+
+def _level_ends(t, level):
+    """Each level of a stepped stimulus, with the times at which it starts and ends."""
+    changes = np.flatnonzero(np.abs(np.diff(level)) > 1e-9)
+    starts = np.concatenate(([0], changes + 1))
+    stops = np.concatenate((changes, [len(t) - 1]))
+    steps = []
+    for start, stop in zip(starts, stops):
+        if stop > start and np.ptp(level[start:stop + 1]) <= 1e-9:
+            steps.append((float(level[stop]), float(t[start]), float(t[stop])))
+    return steps
+
+
+def pins(folder):
+    columns = _load(folder, "pins.dat")
+    t = measure.vector(columns, "time")
+    level = measure.vector(columns, "v(level)")
+    currents = {"en": measure.vector(columns, "i(vien)"),
+                "range": measure.vector(columns, "i(virng)")}
+
+    steps = _level_ends(t, level)
+    for wanted in PIN_LEVELS:
+        if not any(abs(share - wanted) < 1e-6 for share, _, _ in steps):
+            raise MeasureError(f"the pins never rest at {wanted} VIN")
+
+    worst = {name: 0.0 for name in currents}
+    for share, start, stop in steps:
+        if not any(abs(share - wanted) < 1e-6 for wanted in PIN_LEVELS):
+            continue
+        if stop - start < PIN_HOLD:
+            raise MeasureError(f"the pins rest at {share} VIN for {(stop - start) * 1e6:.3g} us, "
+                               f"less than {PIN_HOLD * 1e6:.3g} us")
+        # means, not extremes, because the solver rings on a current this small
+        for name, current in currents.items():
+            mean = measure.window_mean(t, current, stop - PIN_SPAN, stop)
+            before = measure.window_mean(t, current, stop - 2 * PIN_SPAN, stop - PIN_SPAN)
+            if abs(mean - before) > max(0.01 * abs(mean), PIN_QUIET):
+                raise MeasureError(f"the {name} current at {share} VIN moves {mean - before:.3g} A "
+                                   f"between the last two {PIN_SPAN * 1e6:.3g} us spans, so it "
+                                   f"is not at rest")
+            worst[name] = max(worst[name], abs(mean))
+
+    return {
+        "en_current_ua": worst["en"] * 1e6,
+        "range_current_ua": worst["range"] * 1e6,
+        "pin_current_ua": max(worst.values()) * 1e6,
+    }
+
+
 def biasstart(folder):
     forced = _load(folder, "biasstart_on.dat")
     forced_t = measure.vector(forced, "time")
@@ -712,6 +804,8 @@ BENCHES = {
     "shutdown": shutdown,
     "enable": enable,
     "disable": disable,
+    "glitch": glitch,
+    "pins": pins,
     "biasstart": biasstart,
     "budget": budget,
     "budget_ea": budget_ea,

@@ -2,7 +2,7 @@
 * carlumo_comp.spice -- nested Miller capacitors and feedforward PMOS
 * ---------------------------------------------------------------------------
 
-.subckt carlumo_comp VIN VSS V1 VG VOUT VBN ENI
+.subckt carlumo_comp VIN VSS V1 VG VOUT VBN ENI HOLD HOLDB
 
 * Miller capacitors, bottom plates on VOUT
 XCM1  V1   VOUT sky130_fd_pr__cap_mim_m3_1 w=58 l=58  $ outer, 6.7 pF: crossover 330 to 570 kHz, 60 deg at the crossings of passives and process
@@ -40,5 +40,8 @@ XMB   VOUT V1   VSS  VSS  sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 
 * already move its current.
 
 XMED  VD   ENI  VIN  VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ holds VD, and through RB VF, at VIN
+
+XMHN  VF   HOLD  VD  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHP  VF   HOLDB VD  VIN  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends carlumo_comp
