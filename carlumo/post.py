@@ -512,7 +512,7 @@ def glitch(folder):
             measure.settled_final(before_t, before_vout, FINAL_SPAN, QUIET_SPAN, SETTLE_SHARE,
                                   *vout_window())
         except MeasureError as error:
-            raise MeasureError(f"before the pulse at {fall * 1e6:.4g} us: {error}") from None
+            raise MeasureError(f"before the pulse at {fall * 1e6:.3g} us: {error}") from None
         stop = falls[index + 1] if index + 1 < len(falls) else t[-1]
         _, highest = measure.window_extremes(t, vout, fall, stop)
         if worst is None or highest > worst:

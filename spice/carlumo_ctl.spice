@@ -79,6 +79,6 @@ XIT1N HOLD  TMR  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 
 XIT1P HOLD  TMR  VIN  VIN  sky130_fd_pr__pfet_01v8 w=1.26 l=1    nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
 XIT2N HOLDB HOLD VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIT2P HOLDB HOLD VIN  VIN  sky130_fd_pr__pfet_01v8 w=1.26 l=1    nf=1 ad=0.3654 as=0.3654 pd=3.1  ps=3.1
-XMTF  TMR   HOLD VIN  VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ snaps the timer full once HOLD falls, a tenth of XMTR
+XMTF  TMR   HOLD VIN  VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=19   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ snaps the timer full once HOLD falls. L 19: a short one rang with XCT on the solver
 
 .ends carlumo_ctl

@@ -142,6 +142,25 @@ def replace_row(time, row):
     return change
 
 
+def replace_rows(rows):
+    """A change that puts several whole rows in place, keyed by their times."""
+    def change(text):
+        for time, row in rows.items():
+            text = replace_row(time, row)(text)
+        return text
+    return change
+
+
+def rewrite_rows(change):
+    """A change that passes every row, as numbers, through a function of its columns."""
+    def rewrite(text):
+        lines = text.splitlines()
+        rows = [change(*(float(field) for field in line.split())) for line in lines[1:]]
+        body = ["  " + "  ".join(f"{value: .8e}" for value in row) + " " for row in rows]
+        return "\n".join([lines[0]] + body) + "\n"
+    return rewrite
+
+
 def test_shutdown(monkeypatch, capsys):
     # the ramp ends at 10 us, VOUT peaks at 60 mV on it, and the input settles at 50 nA
     figures = passes(monkeypatch, capsys, "shutdown", "shutdown_ok")
@@ -280,7 +299,124 @@ def test_disable_on_a_rising_edge_fails(monkeypatch, capsys, tmp_path):
     fails(monkeypatch, capsys, "disable", folder, "no fall")
 
 
-@pytest.mark.parametrize("bench", ["shutdown", "enable", "disable"])
+def test_glitch(monkeypatch, capsys):
+    # a 50 ns pulse at 30 us peaks at 1.33 V, and a 1 us pulse at 70 us at 1.34 V
+    figures = passes(monkeypatch, capsys, "glitch", "glitch_ok")
+    assert figures["peak_pct"] == pytest.approx(0.04 / 1.3 * 100)
+    assert figures["vout_peak"] == pytest.approx(1.34)
+    assert figures["worst_width_us"] == pytest.approx(1.0)
+    assert figures["pulses"] == 2
+
+
+def test_glitch_takes_the_larger_first_peak(monkeypatch, capsys, tmp_path):
+    # the peaks swapped: 1.34 V after the 50 ns pulse, 1.33 V after the 1 us pulse
+    folder = copy_case(tmp_path, "glitch_ok", "glitch.dat",
+                       replace_rows({35e-6: (1.34, 1.0), 75e-6: (1.33, 1.0)}))
+    figures = passes(monkeypatch, capsys, "glitch", folder)
+    assert figures["peak_pct"] == pytest.approx(0.04 / 1.3 * 100)
+    assert figures["worst_width_us"] == pytest.approx(0.05)
+
+
+def test_glitch_at_range_b(monkeypatch, capsys, tmp_path):
+    # every level raised by 0.1 V is read against 1.4 V: the 1.44 V peak is 2.86% above it
+    folder = copy_case(tmp_path, "glitch_ok", "glitch.dat",
+                       rewrite_rows(lambda t, vout, level: (t, vout + 0.1, level)))
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    figures = passes(monkeypatch, capsys, "glitch", folder)
+    assert figures["peak_pct"] == pytest.approx(0.04 / 1.4 * 100, rel=1e-5)
+
+
+def test_glitch_of_range_a_output_at_range_b_fails(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    fails(monkeypatch, capsys, "glitch", "glitch_ok", "outside 1.358 to 1.442")
+
+
+def test_glitch_pulse_on_a_moving_output_fails(monkeypatch, capsys, tmp_path):
+    # VOUT is still 20 mV high at 60 us, within 20 us of the second pulse
+    folder = copy_case(tmp_path, "glitch_ok", "glitch.dat", replace_row(60e-6, (1.321, 1.0)))
+    fails(monkeypatch, capsys, "glitch", folder, "before the pulse at 70 us: not settled")
+
+
+def test_glitch_unsettled_end_fails(monkeypatch, capsys, tmp_path):
+    # VOUT climbs to 1.33 V over the last 30 us of the run
+    folder = copy_case(tmp_path, "glitch_ok", "glitch.dat", replace_row(110e-6, (1.33, 1.0)))
+    fails(monkeypatch, capsys, "glitch", folder, "after the last pulse")
+
+
+def test_glitch_dead_output_fails(monkeypatch, capsys, tmp_path):
+    # an output that never comes up fails before the first pulse, not with a low peak
+    folder = copy_case(tmp_path, "glitch_ok", "glitch.dat",
+                       rewrite_rows(lambda t, vout, level: (t, 0.0, level)))
+    fails(monkeypatch, capsys, "glitch", folder, "before the pulse at 30 us")
+
+
+def test_glitch_without_a_pulse_fails(monkeypatch, capsys, tmp_path):
+    folder = copy_case(tmp_path, "glitch_ok", "glitch.dat",
+                       rewrite_rows(lambda t, vout, level: (t, vout, 1.0)))
+    fails(monkeypatch, capsys, "glitch", folder, "never falls")
+
+
+def test_glitch_pulse_left_low_fails(monkeypatch, capsys, tmp_path):
+    # EN falls at 70 us and never returns
+    folder = copy_case(tmp_path, "glitch_ok", "glitch.dat",
+                       rewrite_rows(lambda t, vout, level: (t, vout,
+                                                            0.0 if t > 70e-6 else level)))
+    fails(monkeypatch, capsys, "glitch", folder, "does not return high")
+
+
+def test_pins(monkeypatch, capsys):
+    # EN draws 0.25 uA at VIN and 0.19 uA at 0.3 VIN, RANGE 0.20 and 0.30 uA
+    figures = passes(monkeypatch, capsys, "pins", "pins_ok")
+    assert figures == pytest.approx({"en_current_ua": 0.25, "range_current_ua": 0.30,
+                                     "pin_current_ua": 0.30})
+
+
+def test_pins_takes_the_larger_pin_either_way(monkeypatch, capsys, tmp_path):
+    # the two pins' columns swapped, so that EN is the larger
+    folder = copy_case(tmp_path, "pins_ok", "pins.dat",
+                       rewrite_rows(lambda t, level, en, rng: (t, level, rng, en)))
+    figures = passes(monkeypatch, capsys, "pins", folder)
+    assert figures == pytest.approx({"en_current_ua": 0.30, "range_current_ua": 0.25,
+                                     "pin_current_ua": 0.30})
+
+
+def test_pins_current_out_of_a_pin_counts(monkeypatch, capsys, tmp_path):
+    # 0.4 uA out of EN at 0.3 VIN is larger than any current into a pin
+    folder = copy_case(tmp_path, "pins_ok", "pins.dat",
+                       replace_rows({60.01e-6: (0.3, -0.4e-6, 0.3e-6),
+                                     120e-6: (0.3, -0.4e-6, 0.3e-6)}))
+    figures = passes(monkeypatch, capsys, "pins", folder)
+    assert figures["en_current_ua"] == pytest.approx(0.4)
+    assert figures["pin_current_ua"] == pytest.approx(0.4)
+
+
+def test_pins_missing_level_fails(monkeypatch, capsys, tmp_path):
+    # the second level is 0.5 VIN, so the pins never rest at 0.3 VIN
+    folder = copy_case(tmp_path, "pins_ok", "pins.dat",
+                       replace_rows({60.01e-6: (0.5, 0.19e-6, 0.3e-6),
+                                     120e-6: (0.5, 0.19e-6, 0.3e-6)}))
+    fails(monkeypatch, capsys, "pins", folder, "never rest at 0.3 VIN")
+
+
+def test_pins_short_level_fails(monkeypatch, capsys, tmp_path):
+    # the run ends 10 us after the pins fall to 0.3 VIN
+    def cut(text):
+        lines = text.splitlines()
+        return "\n".join(lines[:-1] + ["  7.00100000e-05  3.00000000e-01  1.90000000e-07  "
+                                        "3.00000000e-07 "]) + "\n"
+    folder = copy_case(tmp_path, "pins_ok", "pins.dat", cut)
+    fails(monkeypatch, capsys, "pins", folder, "for 10 us, less than 20 us")
+
+
+def test_pins_creeping_current_fails(monkeypatch, capsys, tmp_path):
+    # RANGE's current climbs from 0.3 to 0.4 uA over the last 10 us
+    folder = copy_case(tmp_path, "pins_ok", "pins.dat",
+                       replace_rows({110e-6: (0.3, 0.19e-6, 0.3e-6),
+                                     120e-6: (0.3, 0.19e-6, 0.4e-6)}))
+    fails(monkeypatch, capsys, "pins", folder, "range current at 0.3 VIN moves")
+
+
+@pytest.mark.parametrize("bench", ["shutdown", "enable", "disable", "glitch", "pins"])
 def test_power_down_garbled_row_fails(monkeypatch, capsys, tmp_path, bench):
     def cut(text):
         lines = text.splitlines(True)
