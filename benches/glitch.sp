@@ -12,6 +12,10 @@ Carlumo glitch: output peak after short EN low pulses
 .param t2={t1 + w1 + gap} t3={t2 + w2 + gap} t4={t3 + w3 + gap} t5={t4 + w4 + gap}
 
 * ---- Pins ----
+* enlevel is EN as a share of VIN, high from the start of the supply ramp. Each low
+* pulse is w wide at half level, with 10 ns edges, and the next one comes gap after
+* it ends, so that the output has settled before every pulse. The run ends about
+* 70 us after the last one.
 Venl   enlevel 0     pwl(0 1
 +                        {t1} 1 {t1 + tpin} 0 {t1 + w1} 0 {t1 + w1 + tpin} 1
 +                        {t2} 1 {t2 + tpin} 0 {t2 + w2} 0 {t2 + w2 + tpin} 1
@@ -28,9 +32,9 @@ xdut   vin    vout   vref   0      en     rng    carlumo_ldo
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(enlevel) v(xdut.xcore.v1) v(xdut.xcore.vg) v(xdut.xcore.xcomp.vf) v(xdut.xcore.xcomp.vd) v(xdut.xcore.eni) v(xdut.xcore.hold) v(xdut.xcore.xctl.tmr)
+save v(vout) v(enlevel)
 tran 10n 380u 0 10n
-wrdata glitch.dat v(vout) v(enlevel) v(xdut.xcore.v1) v(xdut.xcore.vg) v(xdut.xcore.xcomp.vf) v(xdut.xcore.xcomp.vd) v(xdut.xcore.eni) v(xdut.xcore.hold) v(xdut.xcore.xctl.tmr)
+wrdata glitch.dat v(vout) v(enlevel)
 .endc
 
 .end

@@ -27,3 +27,7 @@ ss and 95 C was not traced further.
 ------
 
 Both pull-downs are drawn at L 15 um, which still draws only a few microamperes from a driven pin.
+
+The twelve-device stacks that later replaced these pull-downs failed the same way at L 20 um, at
+ss_cold as well as ss_hot, and are drawn at L 19 um (see the note on the current drawn at legal
+pin levels).
