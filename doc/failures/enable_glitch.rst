@@ -9,10 +9,12 @@ Output lifted by a short EN low pulse
 ----------
 
 A low pulse of 50 ns on EN, with no external load and 10 pF, lifted the output to 1.3922 V at tt
-and range A (7.1% above the target) on the schematic. Pulses of 1 to 5 us lifted it by 1.0 to
-1.4%. This was seen in ``signoff sim signoff/carlumo.toml glitch --corner tt --schematic --at
-iload=0 --at cl=10p`` with the glitch testbench run on the circuit of commit d722d1c. The
-extracted regulator of that commit reaches 20.5% at ss_cold (design review, fifth round, R45).
+and range A (7.1% above the target) on the schematic, and a pulse of 200 ns lifted it to 1.5788 V
+at ss_cold (21.4%), 13.7% at range B and 10.8% at ss_hot. ff_hot stayed within 1.8%. This was seen
+in ``signoff sim signoff/carlumo.toml glitch --corner tt,ss_cold,ss_hot,ff_hot --schematic --at
+iload=0 --at cl=10p --at range=0,1`` with the glitch testbench run on the circuit of commit
+d722d1c. The extracted regulator of that commit reaches 20.5% at ss_cold (design review, fifth
+round, R45).
 
 2. Cause
 --------
@@ -44,3 +46,12 @@ rose from 2.32 to 2.48% there, because the feedforward is held during the enable
 figures come from ``signoff sim signoff/carlumo.toml glitch --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot --schematic`` on commit c419d05, with V1 and HOLD written by
 the run.
+
+Pulses shorter than the row's 50 ns were also run at ff_hot, range A, no external load and
+100 pF, where the peak is highest. With 10 ns edges a pulse of 15 ns peaks at 2.54% and one of
+10 ns at 2.68%, but one of 5 ns, which only touches 0 V at its tip, reaches 3.17%. It reaches ENB
+and restarts the hold, while V1 dips only to 0.57 V and the bias core keeps running, so the output
+dips by 50 mV and the loop, which runs without the feedforward of Mf while HOLD is high, recovers
+with a peak of 37 mV. This was seen in ``signoff sim signoff/carlumo.toml glitch --corner ff_hot
+--schematic --at iload=0 --at cl=100p --at range=0 --at w1=5n,15n --at w2=30n --at w3=100n`` on
+commit c419d05. No row holds these widths, and the case is left open.
