@@ -8,7 +8,7 @@ Carlumo pins: current into EN and RANGE at a low and a high level
 .include benches/ldo_env.inc
 
 * ---- Pins ----
-* Both pins sit at VIN, then at 0.3 VIN, each for 50 us after the supply ramp. Each driver
+* Both pins sit at VIN until 60 us and at 0.3 VIN for the last 60 us. Each driver
 * senses VIN but draws nothing from it, and a 0 V source in series reads the current
 * into its pin.
 Vlevel level  0      pwl(0 1 60u 1 60.01u 0.3)
