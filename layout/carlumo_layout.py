@@ -40,16 +40,24 @@ MOS = {
     "XMEP":  ("pfet_01v8",      0.42,  0.5,  1),
     "XMES":  ("pfet_01v8",      0.42,  0.5,  1),
     # pin pull-downs and inverters
-    "XMPE":  ("nfet_01v8",      0.42, 15.0,  1),
-    "XMPR":  ("nfet_01v8",      0.42, 15.0,  1),
-    "XIE1N": ("nfet_01v8_lvt",  0.42,  1.0,  1),
+    "XMPD":  ("nfet_01v8",      0.42, 19.0,  1),
+    "XIE1N": ("nfet_01v8",      0.42,  1.0,  1),
     "XIE1P": ("pfet_01v8_lvt",  1.26,  1.0,  1),
     "XIE2N": ("nfet_01v8_lvt",  0.42,  1.0,  1),
     "XIE2P": ("pfet_01v8_lvt",  1.26,  1.0,  1),
-    "XIR1N": ("nfet_01v8_lvt",  0.42,  1.0,  1),
-    "XIR1P": ("pfet_01v8_lvt",  1.26,  1.0,  1),
-    "XIR2N": ("nfet_01v8_lvt",  0.42,  1.0,  1),
-    "XIR2P": ("pfet_01v8_lvt",  1.26,  1.0,  1),
+    "XIR1N": ("nfet_01v8",      0.42,  1.0,  1),
+    "XIR1P": ("pfet_01v8",      1.26,  1.0,  1),
+    "XIR2N": ("nfet_01v8",      0.42,  1.0,  1),
+    "XIR2P": ("pfet_01v8",      1.26,  1.0,  1),
+    # hold timer of the feedforward gate
+    "XMTR":  ("nfet_01v8",      1.0,   0.5,  1),
+    "XMTS":  ("pfet_01v8",      0.42, 19.0,  1),
+    "XMTT":  ("pfet_01v8",      0.42, 19.0,  1),
+    "XMTF":  ("pfet_01v8",      0.42, 19.0,  1),
+    "XIT1N": ("nfet_01v8",      0.42,  1.0,  1),
+    "XIT1P": ("pfet_01v8",      1.26,  1.0,  1),
+    "XIT2N": ("nfet_01v8",      0.42,  1.0,  1),
+    "XIT2P": ("pfet_01v8",      1.26,  1.0,  1),
     # divider
     "XMK":   ("nfet_01v8",      2.0,   2.0,  8),
     "XMSA":  ("nfet_01v8",      1.0,   0.5,  1),
@@ -87,6 +95,8 @@ MOS = {
     "XMFS":  ("nfet_01v8",      2.0,   2.0,  1),
     "XMFD":  ("pfet_01v8",     14.0,   0.5,  1),
     "XMED":  ("pfet_01v8",      0.42,  0.5,  1),
+    "XMHN":  ("nfet_01v8",      1.0,   0.5,  1),
+    "XMHP":  ("pfet_01v8",      1.0,   0.5,  1),
     "XMF":   ("pfet_01v8",     14.0,   0.5,  6),
     "XMP":   ("pfet_01v8",     10.0,   0.15, 40),
 }
@@ -114,12 +124,17 @@ SPLIT = [("D", None, None), ("XRLA", "TAPB", "NL"), ("XRMA", "TAPA", "NM"), "swi
 UPPER_ORDER = [13, 12, 10, 8, 6, 4, 2, 1]      # from VOUT down to TAPA
 LOWER_ORDER = [3, 5, 9, 11]                     # from the split unit down to VSS
 
+# Pull-down of each pin, in series from the pin to VSS
+PULL_DOWN_STACK = 12
+PULL_DOWN_ROW = 3
+
 MIM = {
     "XCM1":  (29.0,   2, 2),
     "XCM2":  (25.0,   2, 2),
     "XCC":   (30.0,   1, 1),
     "XCX":   (20.0,   1, 1),
     "XCEI":  (10.0,   1, 1),
+    "XCT":   (19.0,   1, 1),
     "XCF":   (15.0,   1, 1),
 }
 
@@ -577,7 +592,8 @@ def clearance(build, y, spines, spined, busy, margin=1.0):
 # ---------------------------------------------------------------------------
 
 SPINE_ORDER = ["VSS", "VIN", "VBP", "VBN", "KICK", "SRC", "VOUT", "VFBO", "VFBI", "V1", "VG", "VREF", "VF", "VD",
-               "CLAMP", "TAIL", "N1", "ND", "ENB", "ENI", "RNGB", "RNGI", "EN", "RANGE"]
+               "CLAMP", "TAIL", "N1", "ND", "ENB", "ENI", "RNGB", "RNGI", "EN", "RANGE", "HOLD", "HOLDB",
+               "TMR", "PE3", "PE6", "PE9", "PR3", "PR6", "PR9"]
 EXPORTS = ["VIN", "VSS", "VBP", "VBN", "VOUT", "VFBO", "VFBI", "VREF", "V1", "VG", "EN", "RANGE", "ENB", "ENI"]
 
 
@@ -939,13 +955,14 @@ def load_row(devices):
         ("XMFS", "VD", "VBN", "VSS", "VSS"),
         ("XMEG", "VG", "ENI", "VIN", "VIN"),
         ("XMED", "VD", "ENI", "VIN", "VIN"),
+        ("XMHN", "VF", "HOLD", "VD", "VSS"),
+        ("XMHP", "VF", "HOLDB", "VD", "VIN"),
     ])
 
 
 def control_row(devices):
-    """Pull-downs and inverters of EN and RANGE, under the amplifier they drive."""
+    """Inverters of EN, of RANGE and of the hold timer, under the amplifier they drive."""
     return mos_row(devices, [
-        ("XMPE", "EN", "VIN", "VSS", "VSS"),
         ("XIE1N", "ENB", "EN", "VSS", "VSS"),
         ("XIE1P", "ENB", "EN", "VIN", "VIN"),
         ("XIE2N", "ENI", "ENB", "VSS", "VSS"),
@@ -954,8 +971,42 @@ def control_row(devices):
         ("XIR1P", "RNGB", "RANGE", "VIN", "VIN"),
         ("XIR2N", "RNGI", "RNGB", "VSS", "VSS"),
         ("XIR2P", "RNGI", "RNGB", "VIN", "VIN"),
-        ("XMPR", "RANGE", "VIN", "VSS", "VSS"),
+        ("XIT1N", "HOLD", "TMR", "VSS", "VSS"),
+        ("XIT1P", "HOLD", "TMR", "VIN", "VIN"),
+        ("XIT2N", "HOLDB", "HOLD", "VSS", "VSS"),
+        ("XIT2P", "HOLDB", "HOLD", "VIN", "VIN"),
     ])
+
+
+def timer_row(devices):
+    """The hold timer's reset, its current source from VBP and its snap device."""
+    return mos_row(devices, [
+        ("XMTR", "TMR", "ENB", "VSS", "VSS"),
+        ("XMTS", "TMR", "VBP", "TSRC", "VIN"),
+        ("XMTT", "TSRC", "VBP", "VIN", "VIN"),
+        ("XMTF", "TMR", "HOLD", "VIN", "VIN"),
+    ])
+
+
+def timer_cap_row(devices):
+    """The hold timer's MIM, its bottom plate on VSS."""
+    def build(canvas, y):
+        buses, _, top = mim_array(canvas, devices, "XCT", 0.0, y, "TMR", "VSS")
+        return buses, top
+    return build
+
+
+def pull_down_rows(devices):
+    """The pins' pull-down stacks, three devices a row from the pin down to VSS.
+
+    A node between two rows crosses on a spine of its own."""
+    rows = []
+    for pin, prefix in (("EN", "PE"), ("RANGE", "PR")):
+        nets = [pin] + [f"{prefix}{index}" for index in range(1, PULL_DOWN_STACK)] + ["VSS"]
+        entries = [("XMPD", nets[index], "VIN", nets[index + 1], "VSS") for index in range(PULL_DOWN_STACK)]
+        for first in range(0, PULL_DOWN_STACK, PULL_DOWN_ROW):
+            rows.append(mos_row(devices, entries[first:first + PULL_DOWN_ROW]))
+    return rows
 
 
 def clamp(devices):
@@ -1115,7 +1166,8 @@ def core(devices, bias_cell, bias_bands):
     # amplifier column
     pair = [mos_row(devices, entries, tail=clamp(devices) if index == 0 else None)
             for index, entries in enumerate(pair_rows())]
-    amplifier = [control_row(devices), enable_hold_row(devices), mirror_row(devices), load_row(devices), RING_ROOM, *pair, RING_ROOM, coupling_row(devices),
+    amplifier = [*pull_down_rows(devices), timer_row(devices), timer_cap_row(devices),
+                 control_row(devices), enable_hold_row(devices), mirror_row(devices), load_row(devices), RING_ROOM, *pair, RING_ROOM, coupling_row(devices),
                  supply_coupling_row(devices), feedforward_row(devices)]
     spined = crossing(amplifier + passive) | set(EXPORTS)
     base = bias_cell.bounding_box()[1][1]

@@ -49,7 +49,7 @@ XMED  VD   ENI  VIN  VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as
 * EN falling until V1 is back, through a pair because VD sits near 0.5 V at ss_cold,
 * where a PMOS alone would be off.
 
-XMHN  VF   HOLD  VD  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few kOhm against RB, and little capacitance on VF
-XMHP  VF   HOLDB VD  VIN  sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries VF to VIN with VD while EN is low
+XMHN  VF   HOLD  VD  VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few kOhm against RB, and little capacitance on VF
+XMHP  VF   HOLDB VD  VIN  sky130_fd_pr__pfet_01v8 w=1 l=0.5  nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries VF to VIN with VD while EN is low
 
 .ends carlumo_comp

@@ -71,7 +71,7 @@ XIR2P RNGI  RNGB VIN  VIN  sky130_fd_pr__pfet_01v8     w=1.26 l=1   nf=1 ad=0.36
 * once the bias core has restarted. HOLD stays high until it is full, which keeps VF tied to VD
 * while V1 climbs back from VSS.
 
-XMTR  TMR   ENB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ empties the timer within a few ns
+XMTR  TMR   ENB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58  $ empties the timer within a few ns
 XMTS  TMR   VBP  TSRC VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=19   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ with XMTT, L 38: tens of nA
 XMTT  TSRC  VBP  VIN  VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=19   nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCT   TMR   VSS  sky130_fd_pr__cap_mim_m3_1 w=19 l=19  $ 0.72 pF: 12 to 25 us, 1.5 times V1's return at ss_cold
