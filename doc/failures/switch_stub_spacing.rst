@@ -28,7 +28,7 @@ device off within half a microsecond.
 The hold pair of Mf's gate (XMHN and XMHP) and the hold timer's reset XMTR were first sized at
 L 0.15 um, and the first carlumo_ldo that drew them failed m1.2 and m2.2 in the same way, 3 and 6
 places in KLayout and 18 and 42 in Magic, in ``signoff run signoff/carlumo_ldo.toml -j 2`` on the
-tree after commit 4752d78's parent. All three are now drawn and simulated at L 0.5 um. The pair
+working tree that became commit 4752d78. All three are now drawn and simulated at L 0.5 um. The pair
 still has a few kilohms against RB's 1.2 MOhm, and the reset still empties the 0.72 pF timer
 within nanoseconds. en_glitch on the extraction at ff_hot and ss_cold then gave 2.09% at worst
 (ff_hot, range A, no load, 100 pF), from ``signoff sim signoff/carlumo.toml glitch --corner
