@@ -82,28 +82,28 @@ Vc1_bn    c1_vbn   0        {vbn_op}
 Vc1_v1    c1_v1    0        {v1_op}   ac 1
 Vc1_vg    c1_vg    0        {vg_op}
 Vc1_out   c1_vout  0        {vout_op}
-xc1       c1_vin   0  c1_v1  c1_vg  c1_vout  c1_vbn  c1_vin  carlumo_comp
+xc1       c1_vin   0  c1_v1  c1_vg  c1_vout  c1_vbn  c1_vin  c1_vf  carlumo_comp
 
 Vc2_in    c2_vin   0        {vin_op}  ac 1
 Vc2_bn    c2_vbn   0        {vbn_op}
 Vc2_v1    c2_v1    0        {v1_op}
 Vc2_vg    c2_vg    0        {vg_op}
 Vc2_out   c2_vout  0        {vout_op}
-xc2       c2_vin   0  c2_v1  c2_vg  c2_vout  c2_vbn  c2_vin  carlumo_comp
+xc2       c2_vin   0  c2_v1  c2_vg  c2_vout  c2_vbn  c2_vin  c2_vf  carlumo_comp
 
 Vc3_in    c3_vin   0        {vin_op}
 Vc3_bn    c3_vbn   0        {vbn_op}
 Vc3_v1    c3_v1    0        {v1_op}
 Vc3_vg    c3_vg    0        {vg_op}
 Vc3_out   c3_vout  0        {vout_op} ac 1
-xc3       c3_vin   0  c3_v1  c3_vg  c3_vout  c3_vbn  c3_vin  carlumo_comp
+xc3       c3_vin   0  c3_v1  c3_vg  c3_vout  c3_vbn  c3_vin  c3_vf  carlumo_comp
 
 Vc4_in    c4_vin   0        {vin_op}
 Vc4_bn    c4_vbn   0        {vbn_op}
 Vc4_v1    c4_v1    0        {v1_op}
 Vc4_vg    c4_vg    0        {vg_op}   ac 1
 Vc4_out   c4_vout  0        {vout_op}
-xc4       c4_vin   0  c4_v1  c4_vg  c4_vout  c4_vbn  c4_vin  carlumo_comp
+xc4       c4_vin   0  c4_v1  c4_vg  c4_vout  c4_vbn  c4_vin  c4_vf  carlumo_comp
 
 * ---------------------------------------------------------------------------
 * Divider and sink: drive on VOUT, tap A and tap B
@@ -137,7 +137,7 @@ ac dec 10 100 10meg
 wrdata blocks_ea.dat i(vea1_v1) i(vea2_v1) i(vea3_v1)
 wrdata blocks_gm2.dat i(vg1_vg) i(vg1_v1) i(vg2_vg) i(vg3_vg)
 wrdata blocks_pass.dat i(vp1_vg) i(vp1_out) i(vp2_vg) i(vp2_out)
-wrdata blocks_comp.dat i(vc1_v1) i(vc1_out) v(xc1.vf) v(xc2.vf) v(xc3.vf) i(vc4_vg)
+wrdata blocks_comp.dat i(vc1_v1) i(vc1_out) v(c1_vf) v(c2_vf) v(c3_vf) i(vc4_vg)
 wrdata blocks_div.dat i(vd1_out) v(d1_vfb) v(d2_vfb)
 .endc
 

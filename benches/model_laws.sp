@@ -70,7 +70,7 @@ Vcf_bn    cf_vbn   0        {vbn_op}
 Vcf_v1    cf_v1    0        0
 Vcf_vg    cf_vg    0        {vg_op}
 Vcf_sd    cf_vin   cf_vout  {vin_op - vout_op}
-xcf       cf_vin   0  cf_v1  cf_vg  cf_vout  cf_vbn  cf_vin  carlumo_comp
+xcf       cf_vin   0  cf_v1  cf_vg  cf_vout  cf_vbn  cf_vin  cf_vf  carlumo_comp
 
 * bleeder over V1 and VOUT, with VIN on VOUT so that Mf carries nothing
 Vbl_v1    bl_v1    0        {v1_op}
@@ -78,7 +78,7 @@ Vbl_out   bl_vout  0        {vout_op}
 Ebl_in    bl_vin   0        bl_vout  0  1
 Vbl_bn    bl_vbn   0        {vbn_op}
 Vbl_vg    bl_vg    0        {vg_op}
-xbl       bl_vin   0  bl_v1  bl_vg  bl_vout  bl_vbn  bl_vin  carlumo_comp
+xbl       bl_vin   0  bl_v1  bl_vg  bl_vout  bl_vbn  bl_vin  bl_vf  carlumo_comp
 
 .control
 set wr_singlescale

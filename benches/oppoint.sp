@@ -22,6 +22,7 @@ save v(vout)
 save @m.xdut.xcore.xpass.xmp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xpass.xmp.msky130_fd_pr__pfet_01v8[gm]
 save @m.xdut.xcore.xcomp.xmf.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcore.xcomp.xmf.msky130_fd_pr__pfet_01v8[gm]
 save @m.xdut.xcore.xgm2.xmi.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xgm2.xmi.msky130_fd_pr__nfet_01v8[gm]
+save @c.xdut.xcore.xpsr.xcy.c1[i]
 tran 10n 100u 0 20n
 
 * ngspice gives a conducting PMOS a positive id, from source to drain
@@ -31,7 +32,10 @@ let imf = @m.xdut.xcore.xcomp.xmf.msky130_fd_pr__pfet_01v8[id]
 let gmf = @m.xdut.xcore.xcomp.xmf.msky130_fd_pr__pfet_01v8[gm]
 let igm2 = @m.xdut.xcore.xgm2.xmi.msky130_fd_pr__nfet_01v8[id]
 let gm2 = @m.xdut.xcore.xgm2.xmi.msky130_fd_pr__nfet_01v8[gm]
-wrdata oppoint.dat v(vout) ipass gmpass imf gmf igm2 gm2
+
+* The injector reaches VG through XCY alone, whose current flows from VG to Z
+let ipsr = -@c.xdut.xcore.xpsr.xcy.c1[i]
+wrdata oppoint.dat v(vout) ipass gmpass imf gmf igm2 gm2 ipsr
 .endc
 
 .end

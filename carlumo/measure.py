@@ -410,6 +410,73 @@ def gain_db_at(freq, ratio, at):
     return float(np.interp(math.log10(at), np.log10(freq), magnitude))
 
 
+def band_lowest(freq, values, low, high):
+    """Lowest value over [low, high] and its frequency; the sweep must span the band."""
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=float)
+    tolerance = 1e-6
+    if freq[0] > low * (1 + tolerance) or freq[-1] < high * (1 - tolerance):
+        raise MeasureError(f"the sweep runs from {freq[0]:.4g} to {freq[-1]:.4g} Hz and does "
+                           f"not span {low:.4g} to {high:.4g} Hz")
+    inside = (freq >= low * (1 - tolerance)) & (freq <= high * (1 + tolerance))
+    index = int(np.argmin(values[inside]))
+    return float(values[inside][index]), float(freq[inside][index])
+
+
+def capacitance_at(freq, current, reference):
+    """Capacitance that a current from a unit AC source stands for, I over j 2 pi f, at one
+    frequency, and its phase against a pure capacitance in degrees."""
+    freq = np.asarray(freq, dtype=float)
+    if not freq[0] <= reference <= freq[-1]:
+        raise MeasureError(f"{reference:.3g} Hz lies outside the sweep")
+    ratio = np.asarray(current) / (2j * math.pi * freq)
+    magnitude = float(np.interp(math.log10(reference), np.log10(freq), np.abs(ratio)))
+    if magnitude <= 0:
+        raise MeasureError(f"no current at {reference:.3g} Hz")
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    return magnitude, float(np.interp(math.log10(reference), np.log10(freq), phase))
+
+
+def capacitance_corner(freq, current, reference):
+    """First frequency above the reference at which the capacitance of capacitance_at has
+    fallen to 1/sqrt(2) of its value there, interpolated in log f."""
+    freq = np.asarray(freq, dtype=float)
+    level, _ = capacitance_at(freq, current, reference)
+    magnitude = np.abs(np.asarray(current) / (2j * math.pi * freq))
+    above = freq > reference
+    below = np.nonzero(above & (magnitude < level / math.sqrt(2)))[0]
+    if len(below) == 0:
+        raise MeasureError(f"the current never falls 3 dB below its value at {reference:.3g} Hz "
+                           f"within the sweep")
+    index = below[0]
+    if not above[index - 1]:
+        raise MeasureError(f"the current is 3 dB down just above {reference:.3g} Hz")
+    fraction = ((level / math.sqrt(2) - magnitude[index - 1])
+                / (magnitude[index] - magnitude[index - 1]))
+    logs = np.log10(freq[index - 1:index + 1])
+    return float(10 ** (logs[0] + fraction * (logs[1] - logs[0])))
+
+
+def plateaus(t, y, least, flat):
+    """(start, stop) of each span of at least least seconds over which |dy/dt| < flat."""
+    t = np.asarray(t, dtype=float)
+    slope = np.abs(np.gradient(np.asarray(y, dtype=float), t))
+    still = slope < flat
+    spans = []
+    index = 0
+    while index < len(t):
+        if not still[index]:
+            index += 1
+            continue
+        end = index
+        while end + 1 < len(t) and still[end + 1]:
+            end += 1
+        if t[end] - t[index] >= least:
+            spans.append((float(t[index]), float(t[end])))
+        index = end + 1
+    return spans
+
+
 def rational_fit(freq, response, zeros, poles, iterations=30):
     """Zeros and poles of N(s)/D(s) fitted to a frequency response, in Hz.
 

@@ -362,9 +362,9 @@ def card_parameters(folder, op, ut):
     # The bleeder's gm reaches VOUT from V1 beside Mf, so the gate network is fitted with it.
     comp = load("blocks_comp.dat")
     measured = {
-        "vf_v1": measure.vector(comp, "v(xc1.vf)", True),
-        "vf_vin": measure.vector(comp, "v(xc2.vf)", True),
-        "vf_vout": measure.vector(comp, "v(xc3.vf)", True),
+        "vf_v1": measure.vector(comp, "v(c1_vf)", True),
+        "vf_vin": measure.vector(comp, "v(c2_vf)", True),
+        "vf_vout": measure.vector(comp, "v(c3_vf)", True),
         "i_v1": measure.vector(comp, "i(vc1_v1)", True),
         "i_vout": measure.vector(comp, "i(vc1_out)", True),
     }

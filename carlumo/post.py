@@ -47,14 +47,26 @@ NOISE_SUM      = 0.02       # integral against ngspice's own, share
 CORE_PATH      = "xdut.xcore."
 POLY_BLOCKS    = {"divider": "VOUT", "bias": "VIN"}
 FIT_TOP        = 10e6       # Hz, top of the band of the pole-zero fit
-FIT_ZEROS      = 4
-FIT_POLES      = 6
+FIT_ZEROS      = 5
+FIT_POLES      = 7
 FIT_ERROR      = 0.15       # largest error of the fit, relative to |T|
 K_FREQUENCY    = 1e4        # Hz, where VG over VIN is read with the loop open
 HELD_PM        = 45.0       # deg, least phase margin of a held load capacitance
 HELD_GM        = 10.0       # dB, least gain margin of a held load capacitance
 SERVO_ERROR    = 1e-3       # V, largest VG error left by the offset servo
 SERVO_QUIET    = 10e-6      # V, largest drift of the servoed input over the quiet span
+PSRR_SPOT      = 1e6        # Hz, spot frequency of the lane's band
+BAND_LOW       = 1e5        # Hz, band over which the worst PSRR is taken
+BAND_HIGH      = 1e7        # Hz
+INJECT_AT      = 1e6        # Hz, where the injector's capacitance is read
+INJECT_ALIVE   = 0.1        # V, least drop from VIN to the injector's output node
+BALANCE_STEPS  = 16         # levels of the swept pass gate
+BALANCE_HOLD   = 5e-6       # s, least flat span of one level
+BALANCE_READ   = 2e-6       # s, end of each level that is averaged
+BALANCE_FLAT   = 1e3        # V/s, largest slope of a level
+BALANCE_LOW    = 0.06       # V, highest first level: 0.05 V and its tolerance
+BALANCE_TOP    = 0.31       # V, largest gap from VIN to the last level: 0.3 V and its tolerance
+SINK_LEAST     = 0.5e-6     # A, least current of the sink copy at the top level
 
 
 def range_level(environ=None):
@@ -177,7 +189,7 @@ def oppoint(folder):
 
     start, stop = t[-1] - FINAL_SPAN, t[-1]
     values = {name: measure.window_mean(t, measure.vector(columns, name), start, stop)
-              for name in ("ipass", "gmpass", "imf", "gmf", "igm2", "gm2")}
+              for name in ("ipass", "gmpass", "imf", "gmf", "igm2", "gm2", "ipsr")}
     if values["ipass"] + values["imf"] <= 0:
         raise MeasureError(f"pass device and Mf carry no current "
                            f"({values['ipass'] + values['imf']:.3g} A)")
@@ -190,6 +202,7 @@ def oppoint(folder):
         "gm2_ua": values["igm2"] * 1e6,
         "gm2_us": values["gm2"] * 1e6,
         "pass_share": values["ipass"] / (values["ipass"] + values["imf"]),
+        "psr_vg_na": values["ipsr"] * 1e9,
     }
 
 
@@ -262,9 +275,81 @@ def psrr(folder):
     vin = measure.vector(columns, "v(vin)", True)
     vout = measure.vector(columns, "v(vout)", True)
 
+    rejection = -20 * np.log10(np.abs(vout / vin))
+    band, band_at = measure.band_lowest(freq, rejection, BAND_LOW, BAND_HIGH)
     return {
         "psrr_10k_db": -measure.gain_db_at(freq, vout / vin, 1e4),
         "psrr_100k_db": -measure.gain_db_at(freq, vout / vin, 1e5),
+        "psrr_1m_db": -measure.gain_db_at(freq, vout / vin, PSRR_SPOT),
+        "psrr_band_db": band,
+        "psrr_band_hz": band_at,
+    }
+
+
+def psr_block(folder):
+    op = _load(folder, "psr_block_op.dat")
+    drop = float(measure.vector(op, "v(vin)")[0] - measure.vector(op, "v(xpsr.z)")[0])
+    if drop < INJECT_ALIVE:
+        raise MeasureError(f"the injector's output sits {drop * 1e3:.0f} mV below VIN, less "
+                           f"than {INJECT_ALIVE * 1e3:.0f} mV, so its output device is off")
+
+    columns = _load(folder, "psr_block_ac.dat")
+    freq = measure.vector(columns, "frequency")
+    # a held source's current flows from the node into it, so it is what the block drives in
+    current = measure.vector(columns, "i(vvg)", True)
+    level, phase = measure.capacitance_at(freq, current, INJECT_AT)
+    if abs(phase) > 90:
+        raise MeasureError(f"the current into VG lags a capacitance from VIN by {-phase:.0f} deg, "
+                           f"so the block injects in the wrong sense")
+    feedforward, _ = measure.capacitance_at(freq, measure.vector(columns, "i(vvf)", True),
+                                            INJECT_AT)
+    return {
+        "ceff_pf": level * 1e12,
+        "corner_mhz": measure.capacitance_corner(freq, current, INJECT_AT) / 1e6,
+        "phase_1m_deg": phase,
+        "cvf_pf": feedforward * 1e12,
+        "output_drop_v": drop,
+    }
+
+
+def psr_balance(folder):
+    columns = _load(folder, "psr_balance.dat")
+    t = measure.vector(columns, "time")
+    vg = measure.vector(columns, "v(vg)")
+    spans = measure.plateaus(t, vg, BALANCE_HOLD, BALANCE_FLAT)
+    if len(spans) != BALANCE_STEPS:
+        raise MeasureError(f"the swept gate has {len(spans)} levels, not {BALANCE_STEPS}")
+
+    worst = None
+    largest = 0.0
+    weakest = math.inf
+    for start, stop in spans:
+        begin = max(start, stop - BALANCE_READ)
+        level, through, sink = _means(columns, ("v(vg)", "i(vblock)", "i(vsink)"), begin, stop)
+        # Vblock carries the bench's current into the block, so the block drives the opposite
+        net = -through
+        if sink <= 0:
+            raise MeasureError(f"the sink copy carries {sink * 1e6:.3g} uA at VG {level:.3f} V")
+        ratio = abs(net) / sink
+        if worst is None or ratio > worst[0]:
+            worst = (ratio, level)
+        largest = max(largest, abs(net))
+        weakest = min(weakest, sink)
+
+    first = _means(columns, ("v(vg)",), *spans[0])[0]
+    last, supply = _means(columns, ("v(vg)", "v(vin)"), *spans[-1])
+    if first > BALANCE_LOW or supply - last > BALANCE_TOP:
+        raise MeasureError(f"the gate sweeps {first:.3f} to {last:.3f} V with VIN at {supply:.3f} V, "
+                           f"short of {BALANCE_LOW} V to VIN less {BALANCE_TOP} V")
+    top_sink = _means(columns, ("i(vsink)",), spans[-1][1] - BALANCE_READ, spans[-1][1])[0]
+    if top_sink < SINK_LEAST:
+        raise MeasureError(f"the sink copy carries {top_sink * 1e6:.3g} uA at the top level, so "
+                           f"the bias is not running")
+    return {
+        "ratio": worst[0],
+        "ratio_vg": worst[1],
+        "net_na": largest * 1e9,
+        "sink_min_ua": weakest * 1e6,
     }
 
 
@@ -579,8 +664,8 @@ def budget_div(folder):
 # Datasheet curves
 # ---------------------------------------------------------------------------
 
-def _line_step(folder):
-    columns = _load(folder, "curves_line.dat")
+def _line_step(folder, name="curves_line.dat"):
+    columns = _load(folder, name)
     t = measure.vector(columns, "time")
     source = measure.vector(columns, "v(vsrc)")
     vout = measure.vector(columns, "v(vout)")
@@ -604,6 +689,10 @@ def _line_step(folder):
         figures[f"line_{edge}_recover_us"] = recover * 1e6
         if edge == "fall":
             figures["line_fall_dip_pct"] = (before - lowest) / before * 100
+
+    target, _ = output_range()
+    lowest, highest = measure.window_extremes(t, vout, fall, t[-1])
+    figures["line_deviation_pct"] = max(target - lowest, highest - target) / target * 100
     return figures
 
 
@@ -641,9 +730,9 @@ def _dropout_curve(folder):
     }
 
 
-def _noise(folder):
-    _operating_point(folder, "curves_noise_op.dat")
-    columns = _load(folder, "curves_noise.dat")
+def _noise(folder, stem="curves_noise"):
+    _operating_point(folder, f"{stem}_op.dat")
+    columns = _load(folder, f"{stem}.dat")
     freq = measure.vector(columns, "frequency")
     density = measure.vector(columns, "onoise_spectrum")
     if not (math.isclose(freq[0], NOISE_LOW, rel_tol=1e-3)
@@ -652,7 +741,7 @@ def _noise(folder):
                            f"not {NOISE_LOW:.4g} to {NOISE_HIGH:.4g} Hz")
     total = measure.integrated_noise(freq, density)
 
-    totals = noise.read_totals(Path(folder) / "curves_noise_total.txt")
+    totals = noise.read_totals(Path(folder) / f"{stem}_total.txt")
     reported, devices = noise.device_noise(totals)
     if abs(total - reported) > NOISE_SUM * reported:
         raise MeasureError(f"the density integrates to {total * 1e6:.4g} uV rms, ngspice "
@@ -689,6 +778,14 @@ def _noise(folder):
     return figures
 
 
+def linestep(folder):
+    return _line_step(folder, "linestep.dat")
+
+
+def output_noise(folder):
+    return _noise(folder, "noise")
+
+
 def curves(folder):
     figures = _line_step(folder)
     for load in ("10p", "100p"):
@@ -704,6 +801,8 @@ BENCHES = {
     "loop": loop,
     "margins": margins,
     "psrr": psrr,
+    "psr_block": psr_block,
+    "psr_balance": psr_balance,
     "dropout": dropout,
     "loadstep": loadstep,
     "startup": startup,
@@ -716,6 +815,8 @@ BENCHES = {
     "budget": budget,
     "budget_ea": budget_ea,
     "budget_div": budget_div,
+    "linestep": linestep,
+    "noise": output_noise,
     "curves": curves,
 }
 

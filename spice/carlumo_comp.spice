@@ -2,7 +2,7 @@
 * carlumo_comp.spice -- nested Miller capacitors and feedforward PMOS
 * ---------------------------------------------------------------------------
 
-.subckt carlumo_comp VIN VSS V1 VG VOUT VBN ENI
+.subckt carlumo_comp VIN VSS V1 VG VOUT VBN ENI VF
 
 * Miller capacitors, bottom plates on VOUT
 XCM1  V1   VOUT sky130_fd_pr__cap_mim_m3_1 w=58 l=58  $ outer, 6.7 pF: crossover 330 to 570 kHz, 60 deg at the crossings of passives and process

@@ -11,7 +11,8 @@ xbias VIN  VSS  VBP  VBN  ENB  ENI             carlumo_bias
 xea   VIN  VSS  VREF VFBI V1   VBP             carlumo_ea
 xgm2  VIN  VSS  V1   VG   VBN  VBP  ENB  ENI   carlumo_gm2
 xpass VIN  VG   VOUT                           carlumo_pass
-xcomp VIN  VSS  V1   VG   VOUT VBN  ENI        carlumo_comp
+xcomp VIN  VSS  V1   VG   VOUT VBN  ENI  VF    carlumo_comp
+xpsr  VIN  VSS  VG   VF   VBN                  carlumo_psr
 xdiv  VOUT VFBO VSS  VBN  ENB  RNGB RNGI       carlumo_div
 
 .ends carlumo_core

@@ -630,3 +630,64 @@ def test_drift_of_a_short_run_fails():
     t = np.linspace(0, 10e-6, 101)
     with pytest.raises(MeasureError, match="shorter than"):
         measure.check_drift(t, np.ones_like(t), 20e-6, 5e-6, 0.1)
+
+
+# ---------------------------------------------------------------------------
+# Band, injected capacitance and plateaus
+# ---------------------------------------------------------------------------
+
+BAND_FREQ = np.array([1e4, 1e5, 1e6, 1e7, 1e8])
+
+
+@pytest.mark.parametrize("values, lowest, at", [
+    ([-9.0, 3.0, 5.0, 7.0, -9.0], 3.0, 1e5),
+    ([-9.0, 7.0, 5.0, 3.0, -9.0], 3.0, 1e7),
+])
+def test_band_lowest_in_both_orders(values, lowest, at):
+    # the -9 outside the band must not count
+    assert measure.band_lowest(BAND_FREQ, values, 1e5, 1e7) == pytest.approx((lowest, at))
+
+
+def test_band_lowest_of_a_sweep_short_of_the_band_fails():
+    with pytest.raises(MeasureError, match="does not span"):
+        measure.band_lowest(BAND_FREQ[:3], [1.0, 2.0, 3.0], 1e5, 1e7)
+
+
+def first_order(freq, capacitance, corner):
+    return 2j * math.pi * freq * capacitance / (1 + 1j * freq / corner)
+
+
+def test_capacitance_of_a_first_order_injection():
+    freq = 10 ** np.arange(4, 9.0001, 1 / 40)
+    level, phase = measure.capacitance_at(freq, first_order(freq, 6.5e-12, 20e6), 1e6)
+    assert level == pytest.approx(6.5e-12 / abs(1 + 1j / 20), rel=1e-4)
+    assert phase == pytest.approx(-math.degrees(math.atan(1 / 20)), rel=1e-3)
+    corner = measure.capacitance_corner(freq, first_order(freq, 6.5e-12, 20e6), 1e6)
+    assert corner == pytest.approx(20.0499e6, rel=1e-3)
+
+
+def test_capacitance_of_an_inverted_injection_is_half_a_turn_off():
+    freq = 10 ** np.arange(4, 9.0001, 1 / 40)
+    _, phase = measure.capacitance_at(freq, -first_order(freq, 6.5e-12, 20e6), 1e6)
+    assert abs(phase) == pytest.approx(180 - math.degrees(math.atan(1 / 20)), rel=1e-3)
+
+
+def test_capacitance_corner_of_a_pure_capacitor_fails():
+    freq = 10 ** np.arange(4, 9.0001, 1 / 40)
+    with pytest.raises(MeasureError, match="never falls"):
+        measure.capacitance_corner(freq, 2j * math.pi * freq * 3e-12, 1e6)
+
+
+def test_capacitance_outside_the_sweep_fails():
+    freq = np.array([1e7, 1e8])
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.capacitance_at(freq, 2j * math.pi * freq * 3e-12, 1e6)
+
+
+def test_plateaus_of_a_staircase():
+    # flat 0 to 10 us, a 1 us edge, flat to 20 us, a 1 us edge, flat 3 us to the end
+    t = np.arange(0, 24.0001, 0.25) * US
+    y = np.interp(t, np.array([0, 10, 11, 20, 21, 24]) * US, [0, 0, 1, 1, 2, 2])
+    spans = measure.plateaus(t, y, 2 * US, 1e3)
+    assert np.array(spans) == pytest.approx(np.array([(0, 9.75), (11.25, 19.75), (21.25, 24)]) * US)
+    assert len(measure.plateaus(t, y, 5 * US, 1e3)) == 2

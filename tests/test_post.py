@@ -61,6 +61,7 @@ def test_oppoint(monkeypatch, capsys):
     assert figures["gm2_ua"] == pytest.approx(4.2)
     assert figures["gm2_us"] == pytest.approx(61)
     assert figures["pass_share"] == pytest.approx(0.999)
+    assert figures["psr_vg_na"] == pytest.approx(-0.02)
 
 
 def test_oppoint_dead_output_fails(monkeypatch, capsys):
@@ -533,10 +534,23 @@ def test_loop_bench_on_known_loop(monkeypatch, capsys, tmp_path):
 
 
 def test_psrr(monkeypatch, capsys):
+    # VOUT over VIN is 0.01 at 10 kHz, 0.1 at 100 kHz, 0.5 at 1 MHz, 1.2 at 3 MHz and 0.1 at
+    # 10 MHz, so the band's worst is the gain at 3 MHz
     figures = passes(monkeypatch, capsys, "psrr", "psrr_ok")
     assert figures["psrr_10k_db"] == pytest.approx(40.0)
     assert figures["psrr_100k_db"] == pytest.approx(20.0)
+    assert figures["psrr_1m_db"] == pytest.approx(-20 * math.log10(0.5), rel=1e-5)
+    assert figures["psrr_band_db"] == pytest.approx(-20 * math.log10(1.2), rel=1e-5)
+    assert figures["psrr_band_hz"] == pytest.approx(3e6)
     assert "k_10k" not in figures
+
+
+def test_psrr_sweep_short_of_the_band_fails(monkeypatch, capsys, tmp_path):
+    for path in (CASES / "psrr_ok").iterdir():
+        shutil.copy(path, tmp_path)
+    data = tmp_path / "psrr_ac.dat"
+    data.write_text("".join(data.read_text().splitlines(True)[:-1]))
+    fails(monkeypatch, capsys, "psrr", tmp_path, "does not span")
 
 
 def test_psrr_dead_operating_point_fails(monkeypatch, capsys):
@@ -641,6 +655,7 @@ def test_curves(monkeypatch, capsys):
         "line_rise_dip_mv": 19.0,
         "line_rise_peak_mv": 40.0,
         "line_rise_recover_us": 2.0484,
+        "line_deviation_pct": 150 / 13,
         "noload_10p_peak_v": 1.50,
         "noload_10p_peak_pct": 0.2 / 1.3 * 100,
         "noload_10p_settle_us": 28.7,
@@ -744,3 +759,111 @@ def test_command_line(tmp_path):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "iq.dat" in result.stderr
+
+
+# ---------------------------------------------------------------------------
+# Ripple injector, line step and noise
+# ---------------------------------------------------------------------------
+
+def test_psr_block(monkeypatch, capsys):
+    # 6.5 pF behind a first-order corner at 20 MHz: 6.4919 pF and -2.862 deg at 1 MHz, and
+    # 3 dB below that at 20.05 MHz; 3 pF into VF
+    figures = passes(monkeypatch, capsys, "psr_block", "psr_block_ok")
+    assert figures["ceff_pf"] == pytest.approx(6.5 / abs(1 + 1j / 20), rel=1e-4)
+    assert figures["corner_mhz"] == pytest.approx(20.0499, rel=1e-3)
+    assert figures["phase_1m_deg"] == pytest.approx(-math.degrees(math.atan(1 / 20)), rel=1e-3)
+    assert figures["cvf_pf"] == pytest.approx(3.0, rel=1e-4)
+    assert figures["output_drop_v"] == pytest.approx(0.35)
+
+
+def test_psr_block_with_its_output_off_fails(monkeypatch, capsys):
+    fails(monkeypatch, capsys, "psr_block", "psr_block_dead", "output device is off")
+
+
+def test_psr_block_in_the_wrong_sense_fails(monkeypatch, capsys, tmp_path):
+    for path in (CASES / "psr_block_ok").iterdir():
+        shutil.copy(path, tmp_path)
+    run_file = tmp_path / "psr_block_ac.dat"
+    lines = run_file.read_text().splitlines()
+    flipped = [lines[0]]
+    for line in lines[1:]:
+        values = [float(value) for value in line.split()]
+        values[1:3] = [-values[1], -values[2]]
+        flipped.append(" " + "".join(f"{value: .8e} " for value in values))
+    run_file.write_text("\n".join(flipped) + "\n")
+    fails(monkeypatch, capsys, "psr_block", tmp_path, "wrong sense")
+
+
+def test_psr_block_garbled_run_fails(monkeypatch, capsys, tmp_path):
+    for path in (CASES / "psr_block_ok").iterdir():
+        shutil.copy(path, tmp_path)
+    run_file = tmp_path / "psr_block_ac.dat"
+    run_file.write_text(run_file.read_text().replace("e-0", "x-0", 1))
+    fails(monkeypatch, capsys, "psr_block", tmp_path, "not numeric")
+
+
+@pytest.mark.parametrize("case, ratio, level, largest", [
+    # 0.3 uA into VG at the first level against 1 uA of sink
+    ("psr_balance_ok", 0.3, 0.05, 300),
+    # 0.8 uA out of VG at the last level against 2 uA of sink
+    ("psr_balance_top", 0.4, 1.5, 800),
+])
+def test_psr_balance(monkeypatch, capsys, case, ratio, level, largest):
+    figures = passes(monkeypatch, capsys, "psr_balance", case)
+    assert figures["ratio"] == pytest.approx(ratio, rel=1e-4)
+    assert figures["ratio_vg"] == pytest.approx(level, rel=1e-4)
+    assert figures["net_na"] == pytest.approx(largest, rel=1e-4)
+    assert figures["sink_min_ua"] == pytest.approx(1.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("change, message", [
+    # the run ends before the last level is reached
+    (lambda lines: lines[:1 + int(310e-6 / 0.25e-6)], "not 16"),
+    # no current in the sink copy: the bias never ran
+    (lambda lines: [lines[0]] + [line[:-16] + f"{0: .8e} " for line in lines[1:]], "sink copy"),
+])
+def test_psr_balance_damaged_run_fails(monkeypatch, capsys, tmp_path, change, message):
+    run_file = tmp_path / "psr_balance.dat"
+    lines = (CASES / "psr_balance_ok" / "psr_balance.dat").read_text().splitlines()
+    run_file.write_text("\n".join(change(lines)) + "\n")
+    fails(monkeypatch, capsys, "psr_balance", tmp_path, message)
+
+
+def test_psr_balance_missing_run_fails(monkeypatch, capsys, tmp_path):
+    fails(monkeypatch, capsys, "psr_balance", tmp_path, "cannot be read")
+
+
+def test_linestep(monkeypatch, capsys):
+    # the curves case's line step: 1.150 V at its lowest against 1.3 V, its highest 1.339 V
+    figures = passes(monkeypatch, capsys, "linestep", "linestep_ok")
+    assert figures["line_deviation_pct"] == pytest.approx(150 / 13, rel=1e-4)
+    assert figures["line_fall_dip_mv"] == pytest.approx(150.0, rel=1e-4)
+    assert figures["line_rise_peak_mv"] == pytest.approx(40.0, rel=1e-4)
+
+
+def test_linestep_takes_the_larger_side(monkeypatch, capsys, tmp_path):
+    # the peak after the rise moved to 1.5 V outlasts the 150 mV dip
+    text = (CASES / "linestep_ok" / "linestep.dat").read_text()
+    (tmp_path / "linestep.dat").write_text(text.replace("1.33900000e+00", "1.50000000e+00"))
+    figures = passes(monkeypatch, capsys, "linestep", tmp_path)
+    assert figures["line_deviation_pct"] == pytest.approx(200 / 13, rel=1e-4)
+
+
+def test_linestep_of_range_a_output_at_range_b_fails(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_RANGE", "1")
+    fails(monkeypatch, capsys, "linestep", "linestep_ok", "outside 1.358 to 1.442")
+
+
+def test_noise(monkeypatch, capsys):
+    # the curves case's noise run under the bench's own names
+    power = 1e-14 * ((1e6 - 10) + 1e4 * math.log(1e5))
+    figures = passes(monkeypatch, capsys, "noise", "noise_ok")
+    assert figures["noise_uv"] == pytest.approx(math.sqrt(power) * 1e6, rel=1e-4)
+    assert figures["divider_share_pct"] == pytest.approx(10.0, rel=1e-4)
+
+
+def test_noise_missing_totals_fails(monkeypatch, capsys, tmp_path):
+    for path in (CASES / "noise_ok").iterdir():
+        if path.name != "noise_total.txt":
+            shutil.copy(path, tmp_path)
+    fails(monkeypatch, capsys, "noise", tmp_path, "cannot be read")
