@@ -13,8 +13,8 @@
 XRF   VBN  VBNF VSS sky130_fd_pr__res_high_po w=0.35 l=1000  $ 1 MOhm
 XCF   VBNF VSS  sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
 
-XMBN  BR   VBNF VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=8    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ an eighth of a unit
-XMBR  BR   BR   VIN  VIN  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ lvt in strong inversion: BR tracks XMF's threshold 0.3 to 0.4 V lower
+XMBN  BR   VBNF VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=8    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ a sixteenth of a unit: BR is only a gate bias
+XMBR  BR   BR   VIN  VIN  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ lvt in strong inversion: its VSG tracks XMF's and exceeds it by 0.3 to 0.5 V
 XCBR  BR   VIN  sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ 3.3 pF: BR follows VIN at AC, and its own noise is filtered
 
 * ---------------------------------------------------------------------------
@@ -23,11 +23,12 @@ XCBR  BR   VIN  sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ 3.3 pF: BR follows VIN a
 * X is held at BR plus XMF's VSG by a flipped voltage follower, whose shunt device
 * XMS is mirrored from XMD, so X follows VIN beyond 20 MHz and XMS carries XCS's
 * current C dVIN/dt on top of its DC. XMD's small share of XMB's current sets the
-* loop gain, near XMS over XMD. The sense node carries the whole ripple, so the
-* block's noise reaches VG as supply ripple of the amplifier's own input noise.
+* loop gain, near XMS over XMD. Because X carries the whole ripple, the block's
+* noise acts as supply ripple of the follower's input noise plus its sinks' current
+* noise over omega XCS, which is why the sinks are filtered and degenerated.
 
 XMF   Y    BR   X    X    sky130_fd_pr__pfet_01v8_lvt w=20   l=0.35 nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ follower, well on X
-XMB   Y    VBNF SB   VSS  sky130_fd_pr__nfet_01v8     w=12   l=2    nf=1 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ about two units through RSB: the follower's speed at ss
+XMB   Y    VBNF SB   VSS  sky130_fd_pr__nfet_01v8     w=12   l=2    nf=1 ad=3.48   as=3.48   pd=24.58  ps=24.58  $ degenerated, wide enough for the follower's speed at ss
 XRSB  SB   VSS  VSS sky130_fd_pr__res_high_po w=0.35 l=10  $ 10 kOhm: degeneration cuts the sink's noise current
 XMD   Y    Y    VIN  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ a fiftieth of XMB's current
 XMS   X    Y    VIN  VIN  sky130_fd_pr__pfet_01v8     w=20   l=0.35 nf=1 ad=5.8    as=5.8    pd=40.58  ps=40.58  $ 48 times XMD
