@@ -9,9 +9,10 @@ Carlumo psr_balance: DC current of the ripple injector into the pass gate
 .param vdd=1.8
 
 * ---- Supply and the swept pass gate ----
-* VG climbs from 0.05 V to VIN less 0.3 V in 15 steps of 20 us after power-up.
+* VG climbs from 0.05 V to VIN less 0.3 V in 15 steps of 20 us, 90 us after power-up,
+* because the injector's output node settles through the output conductances alone.
 * Each step has 1 us edges and is read at its end, once XCY has settled.
-.param vlow=0.05 span={vdd - 0.35} tstep=20u tfirst=40u
+.param vlow=0.05 span={vdd - 0.35} tstep=20u tfirst=100u
 
 Vsup   vin    0      pwl(0 0 10u {vdd})
 Vvg    vg     0      pwl(0 {vlow}
@@ -44,7 +45,7 @@ Vsink  vg     nsink  0
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vg) i(vblock) i(vsink)
-tran 50n 360u 0 50n
+tran 50n 420u 0 50n
 wrdata psr_balance.dat v(vin) v(vg) i(vblock) i(vsink)
 .endc
 
