@@ -345,7 +345,9 @@ def test_psrr_plot_without_model_fails(tmp_path):
 def test_psrr_plot_short_of_10_mhz_fails(tmp_path):
     root = psrr_tree(tmp_path, model=True)
     run = root / datasheet.SIGNOFF_OUT / "spec" / "psrr" / f"tt_{datasheet.PSRR_RUN}"
-    shutil.copy(CASES / "psrr_ok" / "psrr_ac.dat", run)
+    lines = (CASES / "psrr_ok" / "psrr_ac.dat").read_text().splitlines()
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= 1.0001e6]
+    (run / "psrr_ac.dat").write_text("\n".join(kept) + "\n")
     with pytest.raises(DatasheetError, match="spans 1e\\+03 to 1e\\+06 Hz"):
         datasheet.plot_psrr(root, tmp_path, ["tt"], {"signoff": STAMP}, draft=False)
 
