@@ -99,6 +99,17 @@ MOS = {
     "XMHP":  ("pfet_01v8",      1.0,   0.5,  1),
     "XMF":   ("pfet_01v8",     14.0,   0.5,  6),
     "XMP":   ("pfet_01v8",     10.0,   0.15, 40),
+    # ripple injector, named apart from the blocks' own devices of the same instance name
+    "PSR_XMBN": ("nfet_01v8",       1.0,   8.0,  1),
+    "PSR_XMBR": ("pfet_01v8_lvt",   0.42,  1.0,  1),
+    "PSR_XMF":  ("pfet_01v8_lvt",   5.0,   0.35, 4),
+    "PSR_XMB":  ("nfet_01v8",       4.0,   2.0,  3),
+    "PSR_XMD":  ("pfet_01v8",       0.42,  0.35, 1),
+    "PSR_XMS":  ("pfet_01v8",       5.0,   0.35, 4),
+    "PSR_XMO":  ("pfet_01v8",       5.0,   0.35, 4),
+    "PSR_XMN":  ("nfet_01v8",       4.05,  2.0,  3),
+    "PSR_XMO2": ("pfet_01v8",       4.5,   0.35, 1),
+    "PSR_XMN2": ("nfet_01v8",       4.5,   2.0,  1),
 }
 
 RES = {
@@ -111,6 +122,12 @@ RES = {
     "XRL0":  ("res_high_po_1p41", 26.5,   1),
     # gate bias of Mf
     "XRB":   ("res_high_po_0p35", 50.0,  26),
+    # ripple injector: bias filter, sink degeneration, Z2's pull-up, each in an even count
+    "XRF":   ("res_high_po_0p35", 50.0,  20),
+    "XRSB":  ("res_high_po_0p35",  5.0,   2),
+    "XRSN":  ("res_high_po_0p35",  5.0,   2),
+    "XRSN2": ("res_high_po_0p35", 13.5,   2),
+    "XRZ2":  ("res_high_po_0p35", 50.0,  10),
 }
 
 # Divider row, numbered from the right: a dummy, 12 units symmetric about the centre
@@ -135,6 +152,11 @@ MIM = {
     "XCX":   (20.0,   1, 1),
     "XCEI":  (10.0,   1, 1),
     "XCT":   (19.0,   1, 1),
+    "PSR_XCF":  (16.0,   2, 2),
+    "PSR_XCBR": (20.0,   2, 2),
+    "PSR_XCS":  (28.5,   2, 2),
+    "PSR_XCY":  (22.5,   2, 2),
+    "PSR_XCZ2": (16.0,   2, 2),
     "XCF":   (15.0,   1, 1),
 }
 
@@ -593,7 +615,8 @@ def clearance(build, y, spines, spined, busy, margin=1.0):
 
 SPINE_ORDER = ["VSS", "VIN", "VBP", "VBN", "KICK", "SRC", "VOUT", "VFBO", "VFBI", "V1", "VG", "VREF", "VF", "VD",
                "CLAMP", "TAIL", "N1", "ND", "ENB", "ENI", "RNGB", "RNGI", "EN", "RANGE", "HOLD", "HOLDB",
-               "TMR", "PE3", "PE6", "PE9", "PR3", "PR6", "PR9"]
+               "TMR", "PE3", "PE6", "PE9", "PR3", "PR6", "PR9", "BR", "VBNF", "X", "Y", "Z", "Z2", "SB",
+               "SN", "SN2"]
 EXPORTS = ["VIN", "VSS", "VBP", "VBN", "VOUT", "VFBO", "VFBI", "VREF", "V1", "VG", "EN", "RANGE", "ENB", "ENI"]
 
 
@@ -1067,6 +1090,57 @@ def feedforward_row(devices):
 
 
 # ---------------------------------------------------------------------------
+# Ripple injector
+# ---------------------------------------------------------------------------
+# Above the pass device, beside its gate strap: the PMOS of the follower and of the
+# outputs, their sinks, the resistors under the sense capacitor, and the other MIMs.
+
+def psr_rows(devices, x0):
+    pmos = mos_row(devices, [
+        ("PSR_XMD", "Y", "Y", "VIN", "VIN"),
+        ("PSR_XMS", "X", "Y", "VIN", "VIN"),
+        ("PSR_XMO", "Z", "Y", "VIN", "VIN"),
+        ("PSR_XMO2", "Z2", "Y", "VIN", "VIN"),
+        ("PSR_XMF", "Y", "BR", "X", "X"),
+        ("PSR_XMBR", "BR", "BR", "VIN", "VIN"),
+    ], x0=x0)
+    nmos = mos_row(devices, [
+        ("PSR_XMB", "Y", "VBNF", "SB", "VSS"),
+        ("PSR_XMN", "Z", "VBNF", "SN", "VSS"),
+        ("PSR_XMN2", "Z2", "VBNF", "SN2", "VSS"),
+        ("PSR_XMBN", "BR", "VBNF", "VSS", "VSS"),
+    ], x0=x0)
+
+    def resistors(canvas, y):
+        """Resistor chains under the sense capacitor, their stubs rising under it on metal 2."""
+        stubs = []
+        x = x0 + 2.0
+        for instance, first, last in (("XRF", "VBN", "VBNF"), ("XRZ2", "VIN", "Z2"), ("XRSB", "SB", "VSS"),
+                                      ("XRSN", "SN", "VSS"), ("XRSN2", "SN2", "VSS")):
+            more, x = chain(canvas, res_device(devices, instance), x, y + 2.0, RES[instance][2], first, last, "VSS")
+            stubs += more
+            x += GAP
+        buses, _, top = mim_array(canvas, devices, "PSR_XCS", x0, y, "X", "VSS")
+        return stubs + buses, top
+
+    def capacitors(pairs):
+        def build(canvas, y):
+            stubs = []
+            x = x0
+            top = y
+            for instance, top_net, bottom_net in pairs:
+                buses, x, high = mim_array(canvas, devices, instance, x, y, top_net, bottom_net)
+                stubs += buses
+                top = max(top, high)
+                x += 1.0
+            return stubs, top
+        return build
+
+    return [nmos, pmos, resistors, capacitors([("PSR_XCY", "VG", "Z"), ("PSR_XCF", "VBNF", "VSS")]),
+            capacitors([("PSR_XCBR", "BR", "VIN"), ("PSR_XCZ2", "VF", "Z2")])]
+
+
+# ---------------------------------------------------------------------------
 # Pass device
 # ---------------------------------------------------------------------------
 
@@ -1162,6 +1236,10 @@ def core(devices, bias_cell, bias_bands):
         build(scratch, 0.0)
     x0 = math.floor((edge - scratch.cell.bounding_box()[1][0]) * 10) / 10
     passive = [gate_bias_row(devices, x0), divider_row(devices, x0, marks)]
+    scratch = Canvas("scratch")
+    for build in psr_rows(devices, 0.0):
+        build(scratch, 0.0)
+    injector = psr_rows(devices, math.floor((edge - scratch.cell.bounding_box()[1][0]) * 10) / 10)
 
     # amplifier column
     pair = [mos_row(devices, entries, tail=clamp(devices) if index == 0 else None)
@@ -1169,7 +1247,7 @@ def core(devices, bias_cell, bias_bands):
     amplifier = [*pull_down_rows(devices), timer_row(devices), timer_cap_row(devices),
                  control_row(devices), enable_hold_row(devices), mirror_row(devices), load_row(devices), RING_ROOM, *pair, RING_ROOM, coupling_row(devices),
                  supply_coupling_row(devices), feedforward_row(devices)]
-    spined = crossing(amplifier + passive) | set(EXPORTS)
+    spined = crossing(amplifier + passive + injector) | set(EXPORTS)
     base = bias_cell.bounding_box()[1][1]
     amplifier_top, placed, bands = column(canvas, amplifier, spines, spined, y0=base + 1.0)
     for net in ("VIN", "VSS", "VBP", "VBN", "ENB", "ENI"):
@@ -1208,6 +1286,9 @@ def core(devices, bias_cell, bias_bands):
     canvas.rect(M4, source[0], source[1], source[2], vin_pin[3])
     canvas.rect(M5, source[0], source[1] + 0.4, source[2], vin_pin[3])
     pins["VIN"] = (M5, vin_pin)
+
+    # ripple injector above the input pin
+    column(canvas, injector, spines, spined, y0=vin_pin[3] + 3.0, busy=bands + bias_bands)
 
     # input rail of the amplifier and bias, from the pin on metal 5 over the spines
     feed = vin_pin[3] - 0.8
@@ -1271,6 +1352,7 @@ def ldo(core_cell, pins):
 # ---------------------------------------------------------------------------
 
 BLOCKS = ["carlumo_ctl", "carlumo_bias", "carlumo_ea", "carlumo_gm2", "carlumo_pass", "carlumo_comp", "carlumo_div",
+          "carlumo_psr",
           "carlumo_core", "carlumo_ldo"]
 
 def lvs_schematic(folder):
