@@ -12,7 +12,7 @@ XMD   ND   ND   VIN  VIN  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16
 XMO   VG   ND   VIN  VIN  sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ equal to XMD, short L: VG follows VIN
 
 * sink
-XMS   VG   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58  ps=4.58   $ gm/ID 9, L 4: half a unit of current, ro ten times the mirror's
+XMS   VG   VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2.25 l=4 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08  $ L 4 for its ro. Nine sixteenths of a unit: it alone slews VG down on the load step, and more lifts the power-up peak
 
 * ---------------------------------------------------------------------------
 * V1 clamp
