@@ -1,6 +1,6 @@
 Carlumo psr_balance: DC current of the ripple injector into the pass gate
 * ---------------------------------------------------------------------------
-* psr_balance.sp -- injector current against a copy of the sink XMS
+* psr_balance.sp -- injector current against the second stage's sink
 * ---------------------------------------------------------------------------
 
 .include spice/carlumo_bias.spice
@@ -37,8 +37,12 @@ xpsr   vin    0      nblock vf     vbn    carlumo_psr
 Vblock vg     nblock 0
 Vvf    vf     0      dc 0.5
 
-* copy of the second stage's sink, gate on VBN
-XMS    nsink  vbn    0      0      sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ---- The second stage itself ----
+* With V1 at VSS its input device and mirror are off and the pull-up is held off, so
+* the current into its VG pin is the sink XMS alone.
+.include spice/carlumo_gm2.spice
+xgm2   vin    0      gnd_v1 nsink  vbn    vbp    0      vin    carlumo_gm2
+Vv1    gnd_v1 0      0
 Vsink  vg     nsink  0
 
 .control
