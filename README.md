@@ -7,13 +7,18 @@ as the only output capacitance. Stability without an external capacitor comes fr
 compensation with a feedforward PMOS (NMCF): the outer Miller capacitor runs from VOUT to the
 first-stage output V1, the inner one from VOUT to the pass gate VG, and the feedforward device Mf
 drives VOUT from V1. Every bias current comes from one self-biased beta multiplier with its own
-start-up. EN turns the regulator off, with the bias stopped and VOUT discharged, and RANGE selects
-the tap of the feedback divider.
+start-up. Above the loop's crossover a ripple injector drives into VG and into the gate of Mf a
+current equal to the supply's slope times the capacitance that each gate sees towards VOUT, so
+that both gates follow VIN and ripple from 1 to 10 MHz is rejected. EN turns the regulator off,
+with the bias stopped and VOUT discharged, and ties the gate of Mf to its diode until the first
+stage has recovered after EN returns, so that a pulse on EN of any width is safe. RANGE selects the
+tap of the feedback divider.
 
 This release is drawn and extracted, with a Verilog-A model and a datasheet. Every block is a
 hand-written SPICE subcircuit on the kit under `$PDK_ROOT`, and one gdstk script draws the whole
 regulator from the kit's own device generators. Every row of both ranges and of the enable is
-judged on the extracted layout. The datasheet is [`doc/datasheet.md`](doc/datasheet.md). The
+judged on the extracted layout, except the rows of single blocks named as schematic in section 2.
+The datasheet is [`doc/datasheet.md`](doc/datasheet.md). The
 regulator has no clocked logic, only the static inverters of its two control pins, so there is no
 OpenROAD flow.
 
@@ -38,8 +43,10 @@ The signal path is shown below. VREF enters through 10 kOhm from the system.
           │             │           │ sink, discharge      │
  VSS ─────┴─────────────┴───────────┴──────────────────────┘
 
+ VIN ──► psr: sense capacitor on a flipped voltage follower, mirror ──► 4 pF to VG, 2 pF to Mf's gate
  EN ────► ctl: pull-down, two inverters ──► ENB, ENI: bias stop, V1 and CLAMP hold,
                                              VG and VD pull-ups, discharge
+            └─ hold timer ──► HOLD, HOLDB: Mf's gate tied to its diode after EN returns
  RANGE ─► ctl: pull-down, two inverters ──► RNGB, RNGI: tap switches
 ```
 
@@ -51,11 +58,14 @@ The pins are listed in the following table.
 | VOUT  | output | 1.3 or 1.4 V   | 50 uA to 5 mA into 10 to 100 pF                                 |
 | VREF  | input  | 0.5 V          | reference, driven through 10 kOhm, valid before EN rises        |
 | VSS   | ground | 0 V            | ground and substrate                                            |
-| EN    | input  | 0 V or VIN     | high regulates, low turns the regulator off; weak pull-down     |
-| RANGE | input  | 0 V or VIN     | low selects range A (1.3 V), high range B (1.4 V); weak pull-down |
+| EN    | input  | 0 V or VIN     | high regulates, low turns the regulator off; pull-down of a fraction of a uA |
+| RANGE | input  | 0 V or VIN     | low selects range A (1.3 V), high range B (1.4 V); pull-down of a fraction of a uA |
 
 EN and RANGE are static CMOS inputs from the 1.8 V domain, low at most 0.3 VIN and high at least
-0.7 VIN. RANGE may change while the regulator runs.
+0.7 VIN. RANGE may change while the regulator runs. Each pin's pull-down holds it low when it is
+undriven and draws less than 1 uA from its driver at any level (row pin_current). VOUT is held at
+VSS by the discharge device while EN is low, so no other source may drive it then. A low pulse on EN
+of any width is a complete power-down followed by an enable.
 
 The blocks are listed in the following table, one file each under `spice/`.
 
@@ -63,17 +73,19 @@ The blocks are listed in the following table, one file each under `spice/`.
 |---------------|-----------------------------|-----------------------------------------------------------------|
 | carlumo_ldo   | VIN VOUT VREF VSS EN RANGE  | top level, carlumo_core with the feedback node closed           |
 | carlumo_core  | VIN VOUT VREF VSS VFBO VFBI EN RANGE | every block, feedback node split for the loop bench    |
-| carlumo_ctl   | VIN VSS EN RANGE ENB ENI RNGB RNGI | weak pull-downs and two low-threshold inverters for each pin |
+| carlumo_ctl   | VIN VSS EN RANGE ENB ENI RNGB RNGI VBP HOLD HOLDB | pull-downs of twelve NMOS at L 19 um in series, two inverters for each pin (regular threshold where a legal level reaches the gate), hold timer of 0.72 pF refilled from VBP and emptied by ENB |
 | carlumo_bias  | VIN VSS VBP VBN ENB ENI     | beta multiplier with a res_high_po resistor, start-up inverter, the devices that stop both |
 | carlumo_ea    | VIN VSS VREF VFB V1 VBP     | lvt PMOS pair (48 um a side), NMOS mirror load (12 by 4 um), PMOS tail |
-| carlumo_gm2   | VIN VSS V1 VG VBN VBP ENB ENI | NMOS common source at half a bias unit, PMOS mirror, NMOS sink, V1 clamp, V1 and CLAMP holds, VG pull-up |
+| carlumo_gm2   | VIN VSS V1 VG VBN VBP ENB ENI | NMOS common source at half a bias unit, PMOS mirror, NMOS sink of nine sixteenths of a unit, V1 clamp, V1 and CLAMP holds, VG pull-up |
 | carlumo_pass  | VIN VG VOUT                 | pfet_01v8 pass device, W 400 um, L 0.15 um                      |
-| carlumo_comp  | VIN VSS V1 VG VOUT VBN ENI  | Cm1 6.7 pF, Cm2 5 pF (cap_mim_m3_1), Mf with its gate coupled to V1 through 1.8 pF, to VIN through 0.8 pF and biased from its own diode through 1.2 MOhm, bleeder XMB from VOUT with its gate on V1, VD pull-up |
+| carlumo_comp  | VIN VSS V1 VG VOUT VBN ENI HOLD HOLDB VF | Cm1 6.7 pF, Cm2 5 pF (cap_mim_m3_1), Mf with its gate VF coupled to V1 through 1.8 pF, to VIN through 0.8 pF and biased from its own diode through 1.2 MOhm, the hold pair across RB, bleeder XMB from VOUT with its gate on V1, VD pull-up |
+| carlumo_psr   | VIN VSS VG VF VBN           | ripple injector: 6.5 pF sense capacitor on a flipped voltage follower, 1:1 mirror into 4 pF to VG and 0.22 of it into 2 pF to VF, sinks fed from a filtered VBN |
 | carlumo_div   | VOUT VFB VSS VBN ENB RNGB RNGI | 12 res_high_po units 1.41 um wide and one split at the range B tap, two NMOS tap switches, 0.45 pF from VFB to VOUT, minimum-load sink of eight bias units, discharge device |
 
 The loop's blocks keep their ports in their first places. The enable reaches nodes inside them
-(KICK in the bias, CLAMP in the second stage, VD in the feedforward and the taps of the divider),
-so the control signals are added after them.
+(KICK in the bias, CLAMP in the second stage, VD and VF in the feedforward and the taps of the
+divider), so the control signals and VF are added after them. The design of the injector is
+described in `doc/supply_rejection.rst`.
 
 ## 2. Results
 
