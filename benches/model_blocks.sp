@@ -124,13 +124,37 @@ xd2       d2_vout  d2_vfb  0  d2_vbn  0  0  d2_sw  carlumo_div
 Vbs_in    bs_vin   0        {vin_op}
 xbs       bs_vin   0  bs_vbp  bs_vbn  0  bs_vin  carlumo_bias
 
+* ---------------------------------------------------------------------------
+* Ripple injector: drive on VIN, VG and VF, each copy fed by a bias core of its own
+* ---------------------------------------------------------------------------
+* Each bias core has a supply source of its own carrying the same drive, so that
+* the injector's current from VIN is read apart from it.
+Vi1_in    i1_vin   0        {vin_op}  ac 1
+Vi1_bs    i1_bsin  0        {vin_op}  ac 1
+Vi1_vg    i1_vg    0        {vg_op}
+Vi1_vf    i1_vf    0        {vf_op}
+xi1b      i1_bsin  0  i1_vbp  i1_vbn  0  i1_bsin  carlumo_bias
+xi1       i1_vin   0  i1_vg  i1_vf  i1_vbn  carlumo_psr
+
+Vi2_in    i2_vin   0        {vin_op}
+Vi2_vg    i2_vg    0        {vg_op}   ac 1
+Vi2_vf    i2_vf    0        {vf_op}
+xi2b      i2_vin   0  i2_vbp  i2_vbn  0  i2_vin  carlumo_bias
+xi2       i2_vin   0  i2_vg  i2_vf  i2_vbn  carlumo_psr
+
+Vi3_in    i3_vin   0        {vin_op}
+Vi3_vg    i3_vg    0        {vg_op}
+Vi3_vf    i3_vf    0        {vf_op}   ac 1
+xi3b      i3_vin   0  i3_vbp  i3_vbn  0  i3_vin  carlumo_bias
+xi3       i3_vin   0  i3_vg  i3_vf  i3_vbn  carlumo_psr
+
 .control
 set wr_singlescale
 set wr_vecnames
 
 * ---- Operating points ----
 op
-wrdata blocks_op.dat i(vd1_out) i(vea1_in) i(vg1_in) i(vbs_in) v(bs_vbn)
+wrdata blocks_op.dat i(vd1_out) i(vea1_in) i(vg1_in) i(vbs_in) v(bs_vbn) i(vi1_in) v(xi1.z) v(i1_vbn)
 
 * ---- Small signal ----
 ac dec 10 100 10meg
@@ -139,6 +163,10 @@ wrdata blocks_gm2.dat i(vg1_vg) i(vg1_v1) i(vg2_vg) i(vg3_vg)
 wrdata blocks_pass.dat i(vp1_vg) i(vp1_out) i(vp2_vg) i(vp2_out)
 wrdata blocks_comp.dat i(vc1_v1) i(vc1_out) v(c1_vf) v(c2_vf) v(c3_vf) i(vc4_vg)
 wrdata blocks_div.dat i(vd1_out) v(d1_vfb) v(d2_vfb)
+
+* ---- Injector up to its corner and beyond ----
+ac dec 20 10k 1g
+wrdata blocks_psr.dat i(vi1_vg) i(vi1_vf) i(vi2_vg) i(vi3_vf)
 .endc
 
 .end

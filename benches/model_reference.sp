@@ -18,9 +18,9 @@ xdut   vin    vout   vref   0      en     0      carlumo_ldo
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vin) v(vout) v(vref) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.xcore.vg) v(xdut.xcore.vbp) v(xdut.xcore.vbn)
+save v(vin) v(vout) v(vref) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.xcore.vg) v(xdut.xcore.vbp) v(xdut.xcore.vbn) v(xdut.xcore.vf)
 op
-wrdata regulator_op.dat v(vin) v(vout) v(vref) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.xcore.vg) v(xdut.xcore.vbp) v(xdut.xcore.vbn)
+wrdata regulator_op.dat v(vin) v(vout) v(vref) v(xdut.vfb) v(xdut.xcore.v1) v(xdut.xcore.vg) v(xdut.xcore.vbp) v(xdut.xcore.vbn) v(xdut.xcore.vf)
 .endc
 
 .end

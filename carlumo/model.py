@@ -35,6 +35,8 @@ DRIVE_SPAN     = (-0.25, 0.35)  # V about V1's operating point, the input device
 LIMIT_SPAN     = 0.3        # V either side of VFB's operating point, the first-stage sweep
 BIAS_AGREEMENT = 0.01       # V, VBN of the bias core alone against the regulator's
 CLAMP_SPAN     = 0.1        # V below V1's operating point, the clamp's fitted range
+INJECTION_BAND = (10e3, 5e6)  # Hz, the injector's fitted band, half a decade over the 1 MHz rows
+INJECTION_FIT  = 0.1        # largest error of the injector's fit, relative to its current
 
 STEP_SIDES     = ("step_card", "step_regulator")
 OFF_SIDES      = ("off_card", "off_regulator")
@@ -228,6 +230,115 @@ def fit_gate_network(freq, measured, gmb=0.0):
     start = np.log([5e-12, 1.5e-12, 1e6, 0.3e-12, 0.03e-12, 300e-6])
     result = least_squares(residual, start, x_scale="jac", max_nfev=4000)
     return tuple(float(v) for v in np.exp(result.x)), float(np.max(np.abs(residual(result.x))))
+
+
+# ---------------------------------------------------------------------------
+# Supply injection
+# ---------------------------------------------------------------------------
+# carlumo_psr copies the sensed slope of VIN, behind the sense's first-order corner, into
+# an output node held to VIN by a conductance, with a capacitance of its own to VSS, and
+# the node reaches its gate through a capacitor. With the gate held this gives the current
+# into the gate for a unit drive on VIN, and with VIN held the gate's admittance.
+
+INJECTION_NAMES = ("cpsg", "cpsf", "fpsr", "cpyg", "gpzg", "cpzg", "cpyf", "gpzf", "cpzf")
+INJECTION_RESPONSES = ("vg", "vf", "vg_admittance", "vf_admittance")
+
+
+def injection(params, omega):
+    """Current into held VG and VF for a unit drive on VIN, and the admittance of each."""
+    cpsg, cpsf, fpsr, cpyg, gpzg, cpzg, cpyf, gpzf, cpzf = params
+    jw = 1j * np.asarray(omega, dtype=float)
+    sense = jw / (1 + jw / (2 * np.pi * fpsr))
+
+    def output(copy, coupling, conductance, ground):
+        node = conductance + jw * (coupling + ground)
+        return (jw * coupling * (conductance + copy * sense) / node,
+                jw * coupling * (conductance + jw * ground) / node)
+
+    into_vg, at_vg = output(cpsg, cpyg, gpzg, cpzg)
+    into_vf, at_vf = output(cpsf, cpyf, gpzf, cpzf)
+    return {"vg": into_vg, "vf": into_vf, "vg_admittance": at_vg, "vf_admittance": at_vf}
+
+
+def fit_injection(freq, measured):
+    """INJECTION_NAMES from the block's responses, fitted over INJECTION_BAND."""
+    freq = np.asarray(freq, dtype=float)
+    for name in INJECTION_RESPONSES:
+        if name not in measured:
+            raise MeasureError(f"injector: response {name} missing")
+    band = (freq >= INJECTION_BAND[0] * (1 - 1e-9)) & (freq <= INJECTION_BAND[1] * (1 + 1e-9))
+    if band.sum() < 12:
+        raise MeasureError(f"injector: {band.sum()} points within {INJECTION_BAND[0]:g} to "
+                           f"{INJECTION_BAND[1]:g} Hz, fewer than 12")
+    omega = 2 * np.pi * freq[band]
+    responses = {name: np.asarray(measured[name], dtype=complex)[band]
+                 for name in INJECTION_RESPONSES}
+    middle = int(np.argmin(np.abs(np.log(omega / (2 * np.pi * 1e6)))))
+
+    # Each injection must lead the supply as a capacitance from VIN does, and each gate must
+    # see a capacitance at the bottom of the band.
+    for gate in ("vg", "vf"):
+        if (responses[gate][middle] / 1j).real <= 0:
+            raise MeasureError(f"injector: the current into {gate.upper()} lags VIN's slope, "
+                               f"so it injects in the wrong sense")
+        if responses[f"{gate}_admittance"][0].imag <= 0:
+            raise MeasureError(f"injector: {gate.upper()} sees no capacitance into the block "
+                               f"at {freq[band][0]:g} Hz")
+
+    def residual(x):
+        model = injection(np.exp(x), omega)
+        parts = []
+        for name in INJECTION_RESPONSES:
+            error = (model[name] - responses[name]) / np.abs(responses[name])
+            parts += [error.real, error.imag]
+        return np.concatenate(parts)
+
+    guess = []
+    for gate in ("vg", "vf"):
+        admittance = responses[f"{gate}_admittance"]
+        coupling = admittance[0].imag / omega[0]
+        guess.append([abs(responses[gate][middle]) / omega[middle], coupling,
+                      max(admittance[middle].real, 1e-9), 0.01 * coupling])
+    start = np.log([guess[0][0], guess[1][0], 20e6] + guess[0][1:] + guess[1][1:])
+    result = least_squares(residual, start, x_scale="jac", max_nfev=4000)
+    params = tuple(float(v) for v in np.exp(result.x))
+    error = float(np.max(np.abs(residual(result.x))))
+    if error > INJECTION_FIT:
+        raise MeasureError(f"injector: the fit is {error:.0%} off the block's responses, beyond "
+                           f"{INJECTION_FIT:.0%}")
+    return params, error
+
+
+def read_injection(folder, op):
+    """Injector's card parameters, with its current from VIN, from its fixture in the block
+    runs, and the error of the fit."""
+    folder = Path(folder)
+    blocks_op = measure.read_wrdata(folder / "blocks_op.dat")
+    at_op = lambda name: float(measure.vector(blocks_op, name)[0])
+
+    # Its copy of the bias core must run as the regulator's does, and its output node sit
+    # clear of VIN.
+    if abs(at_op("v(i1_vbn)") - op["vbn"]) > BIAS_AGREEMENT:
+        raise MeasureError(f"injector's bias core: VBN {at_op('v(i1_vbn)'):.4f} V against "
+                           f"{op['vbn']:.4f} V in the regulator")
+    drop = op["vin"] - at_op("v(xi1.z)")
+    if drop < post.INJECT_ALIVE:
+        raise MeasureError(f"injector: its output node sits {drop * 1e3:.0f} mV below VIN, so "
+                           f"its output device is off")
+
+    # A held source's current flows from the node into it, so it is what the block drives in,
+    # and a driving source's current is the negative of what enters the block.
+    psr = measure.read_wrdata(folder / "blocks_psr.dat")
+    params, error = fit_injection(measure.vector(psr, "frequency"),
+                                  {"vg": measure.vector(psr, "i(vi1_vg)", True),
+                                   "vf": measure.vector(psr, "i(vi1_vf)", True),
+                                   "vg_admittance": -measure.vector(psr, "i(vi2_vg)", True),
+                                   "vf_admittance": -measure.vector(psr, "i(vi3_vf)", True)})
+    card = dict(zip(INJECTION_NAMES, params))
+    card["ipsr"] = -at_op("i(vi1_in)")
+    if card["ipsr"] <= 0:
+        raise MeasureError(f"injector: it draws {card['ipsr'] * 1e6:.3g} uA from VIN")
+    return card, error
 
 
 # ---------------------------------------------------------------------------
@@ -434,6 +545,10 @@ def card_parameters(folder, op, ut):
                                         -measure.vector(law, "i(vdx_out)") - 2 * string, ut)
     card.update(zip(("isd", "vtd", "nd", "sigd", "thd", "lamd"), params))
 
+    # ---- ripple injector ----
+    injector, fits["injection"] = read_injection(folder, op)
+    card.update(injector)
+
     # ---- bias core against VIN, from VSS up ----
     law = load("blocks_bias_law.dat")
     share = -measure.vector(law, "i(vbz_in)") / card["ibias"]
@@ -616,7 +731,7 @@ def _oppoint(folder):
     op = measure.read_wrdata(folder / "regulator_op.dat")
     names = {"vin": "v(vin)", "vout": "v(vout)", "vref": "v(vref)", "vfb": "v(xdut.vfb)",
              "v1": "v(xdut.xcore.v1)", "vg": "v(xdut.xcore.vg)", "vbp": "v(xdut.xcore.vbp)",
-             "vbn": "v(xdut.xcore.vbn)"}
+             "vbn": "v(xdut.xcore.vbn)", "vf": "v(xdut.xcore.vf)"}
     values = {key: float(measure.vector(op, name)[0]) for key, name in names.items()}
     low, high = vout_window(REFERENCE_RANGE)
     if not low <= values["vout"] <= high:
@@ -646,7 +761,7 @@ def fit_card(folder, netlist, header, temp):
     (folder / "oppoint.inc").write_text(
         ".param " + " ".join(f"{key}_op={value:.10g}" for key, value in op.items()) + "\n"
         ".csparam vin_op={vin_op} vbn_op={vbn_op} vout_op={vout_op} vfb_op={vfb_op}\n")
-    _ngspice(folder, "model_blocks.sp", ["blocks_op.dat", "blocks_div.dat"])
+    _ngspice(folder, "model_blocks.sp", ["blocks_op.dat", "blocks_div.dat", "blocks_psr.dat"])
     _ngspice(folder, "model_laws.sp", ["laws_op.dat", "blocks_bleeder_law.dat",
                                        "blocks_sink_law.dat", "blocks_bias_law.dat"])
     _ngspice(folder, "model_pins.sp", ["blocks_ctl.dat"])

@@ -8,7 +8,7 @@
 module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
     inout VIN, VOUT, VREF, VSS, EN, RANGE;
     electrical VIN, VOUT, VREF, VSS, EN, RANGE;
-    electrical V1, VG, VF, FB, VS;
+    electrical V1, VG, VF, FB, VS, ZG, ZF;
 
     // ---- Operating point of the card ----
     parameter real vin0   = 1.8;
@@ -33,6 +33,7 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
     parameter real itail  = 10e-6;        // first-stage tail
     parameter real iclamp = 1e-6;         // bias of the V1 clamp
     parameter real idiode = 5e-6;         // diode of Mf
+    parameter real ipsr   = 0.0;          // ripple injector
 
     // ---- First stage ----
     parameter real gm1   = 20e-6;
@@ -121,10 +122,18 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
     parameter real lamd  = 0.0;
 
     // ---- Supply injection into VG and VF, fitted from carlumo_psr ----
-    // Zero capacitance leaves it out; a zero corner makes it an ideal differentiator.
-    parameter real cpsg = 0.0;
-    parameter real cpsf = 0.0;
-    parameter real fpsr = 0.0;
+    // The sensed slope drives each output node (ZG, ZF), which is held to VIN by a
+    // conductance and reaches its gate through a capacitor. Zero capacitance leaves it out;
+    // a zero corner makes the sense an ideal differentiator.
+    parameter real cpsg = 0.0;            // sense copied into ZG
+    parameter real cpsf = 0.0;            // sense copied into ZF
+    parameter real fpsr = 0.0;            // corner of the sense
+    parameter real cpyg = 0.0;            // ZG to VG
+    parameter real gpzg = 1e-6;           // ZG to VIN
+    parameter real cpzg = 0.0;            // ZG to VSS
+    parameter real cpyf = 0.0;            // ZF to VF
+    parameter real gpzf = 1e-6;           // ZF to VIN
+    parameter real cpzf = 0.0;            // ZF to VSS
 
     real ut, vin, vout, vfb, vsg, vsd, vsgf, ip, ifw, imir, isnk, ibl;
     real imin, enable, supply, on, upper, beta, drive, shape0, error1, irail1, irailg, tpsr;
@@ -237,14 +246,20 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
         I(VG, VSS)  <+ clamp(V(VG, VSS), 0, vin, irailg, ut);
 
         // ---- Supply injection ----
-        // VS follows VIN through the injector's corner, and the currents come from VIN.
+        // VS follows VIN through the sense's corner, and the sensed currents come from VIN
+        // while the bias runs. The output nodes sit at VIN, since only their swing reaches
+        // the gates.
         tpsr = (fpsr > 0) ? 1 / (2 * `M_PI * fpsr) : 0;
         I(VS, VSS)  <+ V(VS, VSS) - vin + tpsr * ddt(V(VS, VSS));
-        I(VIN, VG)  <+ cpsg * ddt(V(VS, VSS));
-        I(VIN, VF)  <+ cpsf * ddt(V(VS, VSS));
+        I(VIN, ZG)  <+ gpzg * V(VIN, ZG) + on * cpsg * ddt(V(VS, VSS));
+        I(ZG, VSS)  <+ cpzg * ddt(V(ZG, VSS));
+        I(ZG, VG)   <+ cpyg * ddt(V(ZG, VG));
+        I(VIN, ZF)  <+ gpzf * V(VIN, ZF) + on * cpsf * ddt(V(VS, VSS));
+        I(ZF, VSS)  <+ cpzf * ddt(V(ZF, VSS));
+        I(ZF, VF)   <+ cpyf * ddt(V(ZF, VF));
 
         // ---- Branches from VIN ----
-        I(VIN, VSS) <+ on * (ibias + itail + iclamp + idiode) + drive;
+        I(VIN, VSS) <+ on * (ibias + itail + iclamp + idiode + ipsr) + drive;
 
         // ---- Pass device and Mf into VOUT ----
         vsg  = V(VIN, VG);

@@ -69,11 +69,16 @@ def test_fits_refuse_short_sweeps():
         model.fit_mos(np.ones(5), np.ones(5), np.ones(5), UT)
 
 
-def test_gate_network_fit():
-    truth = (6.7e-12, 1.8e-12, 1.2e6, 0.35e-12, 0.04e-12, 430e-6)
-    freq = np.logspace(2, 7, 51)
-    measured = model.gate_network(truth, 2 * np.pi * freq)
-    params, error = model.fit_gate_network(freq, measured)
+INJECTION = (6.7e-12, 1.7e-12, 19e6, 4.1e-12, 2.2e-6, 17e-15, 2e-12, 2.7e-6, 14e-15)
+
+
+@pytest.mark.parametrize("response, fit, truth, freq", [
+    (model.gate_network, model.fit_gate_network,
+     (6.7e-12, 1.8e-12, 1.2e6, 0.35e-12, 0.04e-12, 430e-6), np.logspace(2, 7, 51)),
+    (model.injection, model.fit_injection, INJECTION, np.logspace(4, 9, 101)),
+])
+def test_small_signal_fit_gives_the_block_back(response, fit, truth, freq):
+    params, error = fit(freq, response(truth, 2 * np.pi * freq))
     assert params == pytest.approx(truth, rel=1e-3)
     assert error < 1e-6
 
@@ -99,6 +104,75 @@ def test_gate_network_needs_every_response():
     del measured["vf_vin"]
     with pytest.raises(MeasureError):
         model.fit_gate_network(freq, measured)
+
+
+# ---------------------------------------------------------------------------
+# Supply injection
+# ---------------------------------------------------------------------------
+
+INJECTOR_OP = {"vin": 1.8, "vbn": 0.75}
+
+
+def test_injection_fit_refuses_the_wrong_sense():
+    freq = np.logspace(4, 9, 101)
+    measured = model.injection(INJECTION, 2 * np.pi * freq)
+    for name in ("vg", "vf"):
+        flipped = dict(measured, **{name: -measured[name]})
+        with pytest.raises(MeasureError, match="wrong sense"):
+            model.fit_injection(freq, flipped)
+        flipped = dict(measured, **{f"{name}_admittance": -measured[f"{name}_admittance"]})
+        with pytest.raises(MeasureError, match="no capacitance"):
+            model.fit_injection(freq, flipped)
+
+
+def test_injection_fit_refuses_a_shape_it_cannot_follow():
+    # a resonance at 3 MHz with Q 2 inside the fitted band
+    freq = np.logspace(4, 9, 101)
+    measured = model.injection(INJECTION, 2 * np.pi * freq)
+    ratio = freq / 3e6
+    peaked = {name: value / (1 - ratio ** 2 + 1j * ratio / 2) for name, value in measured.items()}
+    with pytest.raises(MeasureError, match="off the block"):
+        model.fit_injection(freq, peaked)
+
+
+def test_injection_fit_needs_both_outputs_and_the_band():
+    freq = np.logspace(4, 9, 101)
+    measured = model.injection(INJECTION, 2 * np.pi * freq)
+    for name in model.INJECTION_RESPONSES:
+        with pytest.raises(MeasureError, match="missing"):
+            model.fit_injection(freq, {key: value for key, value in measured.items()
+                                       if key != name})
+    high = np.logspace(7, 9, 41)
+    with pytest.raises(MeasureError):
+        model.fit_injection(high, model.injection(INJECTION, 2 * np.pi * high))
+
+
+def test_read_injection():
+    card, error = model.read_injection(CASES / "model_injection_ok", INJECTOR_OP)
+    assert [card[name] for name in model.INJECTION_NAMES] == pytest.approx(INJECTION, rel=1e-3)
+    assert card["ipsr"] == pytest.approx(20e-6)
+    assert error < 1e-3
+
+
+def test_read_injection_refuses_a_dead_or_inverted_block(tmp_path):
+    with pytest.raises(MeasureError, match="output device is off"):
+        model.read_injection(CASES / "model_injection_dead", INJECTOR_OP)
+    with pytest.raises(MeasureError, match="wrong sense"):
+        model.read_injection(CASES / "model_injection_inverted", INJECTOR_OP)
+    with pytest.raises(MeasureError, match="bias core"):
+        model.read_injection(CASES / "model_injection_ok", dict(INJECTOR_OP, vbn=0.0))
+
+
+def test_read_injection_refuses_a_missing_or_garbled_run(tmp_path):
+    with pytest.raises(MeasureError):
+        model.read_injection(tmp_path, INJECTOR_OP)
+    for name in ("blocks_op.dat", "blocks_psr.dat"):
+        (tmp_path / name).write_text((CASES / "model_injection_ok" / name).read_text())
+    text = (tmp_path / "blocks_psr.dat").read_text().splitlines()
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "blocks_psr.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(MeasureError):
+        model.read_injection(tmp_path, INJECTOR_OP)
 
 
 # ---------------------------------------------------------------------------

@@ -2,7 +2,8 @@
 # make_psr.py -- writes the run files of the ripple injector's cases
 # ---------------------------------------------------------------------------
 # Generated files: psr_block_ok, psr_block_dead, psr_balance_ok, psr_balance_top,
-# linestep_ok and noise_ok, in the layout of ngspice's wrdata.
+# model_injection_ok, model_injection_dead, model_injection_inverted, linestep_ok and
+# noise_ok, in the layout of ngspice's wrdata.
 
 import math
 import shutil
@@ -33,6 +34,39 @@ def block_runs(folder, drop):
           [freq, gate.real, gate.imag, feedforward.real, feedforward.imag])
 
 
+# ---- Injector in the model's block runs ----
+# The sensed slope, 6.7 pF behind a corner at 19 MHz, drives a node held to VIN by 2.2 uS
+# with 17 fF to VSS, which reaches VG through 4.1 pF; 1.7 pF drives a node of 2.7 uS and
+# 14 fF, which reaches VF through 2 pF. 20 uA from VIN, VBN at 0.75 V.
+INJECTION = (6.7e-12, 1.7e-12, 19e6, 4.1e-12, 2.2e-6, 17e-15, 2e-12, 2.7e-6, 14e-15)
+INJECTION_CURRENT = 20e-6
+INJECTION_VBN = 0.75
+
+
+def injection_runs(folder, drop, sign):
+    folder.mkdir(exist_ok=True)
+    write(folder / "blocks_op.dat", ["ea1_vin", "i(vi1_in)", "v(xi1.z)", "v(i1_vbn)"],
+          [[1.8], [-INJECTION_CURRENT], [1.8 - drop], [INJECTION_VBN]])
+    sense_g, sense_f, corner, *outputs = INJECTION
+    freq = 10 ** np.arange(4, 9.0001, 1 / 20)
+    s = 2j * math.pi * freq
+    sense = s / (1 + s / (2 * math.pi * corner))
+    columns = [freq]
+    into, admittance = [], []
+    for copy, (coupling, conductance, ground) in zip((sense_g, sense_f),
+                                                     (outputs[:3], outputs[3:])):
+        node = conductance + s * (coupling + ground)
+        into.append(sign * s * coupling * (conductance + copy * sense) / node)
+        # the driving source's current, which leaves the block
+        admittance.append(-s * coupling * (conductance + s * ground) / node)
+    for value in into + admittance:
+        columns += [value.real, value.imag]
+    write(folder / "blocks_psr.dat",
+          ["frequency"] + [name for name in ("i(vi1_vg)", "i(vi1_vf)", "i(vi2_vg)", "i(vi3_vf)")
+                           for _ in range(2)],
+          columns)
+
+
 # ---- Balance sweep ----
 # VIN ramps to 1.8 V in 10 us; VG climbs from 0.05 V in 15 steps of 20 us from 40 us.
 # net[k] is the block's current into VG at level k and sink[k] the sink copy's.
@@ -54,6 +88,9 @@ def balance_run(folder, net, sink):
 def main():
     block_runs(HERE / "psr_block_ok", 0.35)
     block_runs(HERE / "psr_block_dead", 0.01)
+    injection_runs(HERE / "model_injection_ok", 0.75, 1)
+    injection_runs(HERE / "model_injection_dead", 0.01, 1)
+    injection_runs(HERE / "model_injection_inverted", 0.75, -1)
 
     sink = np.minimum(1.0 + np.arange(16) * 0.2, 2.0) * US
     low = np.full(16, 0.1 * US)
