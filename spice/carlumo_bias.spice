@@ -26,11 +26,13 @@ XR1   VIN  SRC  VSS       sky130_fd_pr__res_high_po w=1.41 l=100.5  $ 23.4 kOhm 
 * Start-up
 * ---------------------------------------------------------------------------
 * KICK is high while VBN is low, and XMS1 then pulls VBP down into VBN. The
-* inverter switches at 0.57 to 0.67 V over the corners, below the 0.75 to 0.77 V
-* of a running core, so XMS1 ends with its gate some 0.7 V below its source.
+* inverter must switch below the VBN that the kick alone holds (0.59 V at ss_cold),
+* or a draw of mismatch leaves the core held there with KICK high. It switches well
+* below the 0.75 to 0.77 V of a running core, so XMS1 ends with its gate some 0.7 V
+* below its source.
 
 XMS2  KICK VBN  KSRC VIN  sky130_fd_pr__pfet_01v8 w=0.42 l=20   nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ weak pull-up, L 20: 19 nA once the core runs
-XMS3  KICK VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=8    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ L 8: holds KICK high until VBN nears its final value
+XMS3  KICK VBN  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ L 4: KICK falls below the VBN that the kick alone can hold
 XMS1  VBP  KICK VBN  VSS  sky130_fd_pr__nfet_01v8 w=1    l=1    nf=1 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 1 to 5 uA of kick through XMP3
 
 * ---------------------------------------------------------------------------
