@@ -68,8 +68,8 @@ PSRR_BAND        = (1e5, 1e7)          # Hz, marked band
 RANGE_CASES      = (("rise", "0", "to range B, no load"), ("rise", "5m", "to range B, 5 mA"),
                     ("fall", "0", "to range A, no load"), ("fall", "5m", "to range A, 5 mA"))
 PIN_BENCH        = "pins"
-PIN_CURRENTS     = (("EN", "en_pin", "en_current_ua"), ("RANGE", "range_pin", "range_current_ua"))
-PIN_SHARES       = (0.3, 1.0)          # of VIN, the levels at which the pins' current is read
+PIN_CURRENTS     = (("EN", "en"), ("RANGE", "range"))
+PIN_SHARES       = {0.3: "low", 1.0: "high"}   # of VIN, the levels at which the pins' current is read
 PIN_LOW, PIN_HIGH = 0.3, 0.7           # of VIN, VIL and VIH
 LINESTEP_BENCH   = "linestep"
 GLITCH_ROW       = "en_glitch"
@@ -582,27 +582,18 @@ def sign_off_runs(root, bench, corners):
     return sorted(found, key=lambda item: (corners.index(item[1]), item[0].name))
 
 
-def run_condition(name, key):
-    """The value of one condition in a run folder's name, such as 0.3 for en_pin_0.3, or None."""
-    match = re.search(rf"(?:^|_){re.escape(key)}_([-+0-9.e]+?)(?=_[a-z]|$)", name)
-    return float(match.group(1)) if match else None
-
-
 def pin_currents(root, corners):
-    """{(pin, share of VIN): (largest input current in uA, corner)} from the pins bench."""
+    """{(pin, share of VIN): (largest input current in uA, corner)} from the pins bench, whose
+    every run holds each pin at both levels in turn."""
     found = sign_off_runs(root, PIN_BENCH, corners)
     result = {}
-    for pin, level_key, figure in PIN_CURRENTS:
-        for share in PIN_SHARES:
-            matched = [(figures, corner) for folder, corner, figures in found
-                       if run_condition(folder.name, level_key) == share]
-            if not matched:
-                raise DatasheetError(f"the {PIN_BENCH} bench has no run with {level_key} at "
-                                     f"{share:g}, so the input current of {pin} is unknown")
-            if any(figure not in figures for figures, _ in matched):
-                raise DatasheetError(f"a {PIN_BENCH} run with {level_key} at {share:g} prints "
-                                     f"no {figure}")
-            value, corner = max(((figures[figure], corner) for figures, corner in matched),
+    for pin, prefix in PIN_CURRENTS:
+        for share, level in PIN_SHARES.items():
+            figure = f"{prefix}_{level}_ua"
+            if any(figure not in figures for _, _, figures in found):
+                raise DatasheetError(f"a {PIN_BENCH} run prints no {figure}, so the input current "
+                                     f"of {pin} at {share:g} VIN is unknown")
+            value, corner = max(((figures[figure], corner) for _, corner, figures in found),
                                 key=lambda item: abs(item[0]))
             result[(pin, share)] = (value, corner)
     return result
@@ -610,7 +601,7 @@ def pin_currents(root, corners):
 
 def pin_level_table(currents):
     rows = []
-    for pin, _, _ in PIN_CURRENTS:
+    for pin, _ in PIN_CURRENTS:
         cells = [f"{figure_text(currents[(pin, share)][0])} ({currents[(pin, share)][1]})"
                  for share in PIN_SHARES]
         rows.append([pin, f"{PIN_LOW:g} VIN", f"{PIN_HIGH:g} VIN", *cells])

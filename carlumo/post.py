@@ -37,6 +37,7 @@ SHUTDOWN_QUIET = 1e-9       # A, least drift allowed to the mean off current ove
 ENABLE_WINDOW  = 60e-6      # s, least run after EN rises: beyond the 50 us of the enable row
 DISABLE_WINDOW = 30e-6      # s, least run after EN falls: beyond the 20 us of the discharge row
 PIN_LEVELS     = (0.3, 1.0) # pin levels as shares of VIN at which the pin current is read
+PIN_NAMES      = {0.3: "low", 1.0: "high"}
 PIN_SPAN       = 5e-6       # s, end of each level over which the pin current is averaged
 PIN_HOLD       = 20e-6      # s, least time at each level
 PIN_QUIET      = 1e-9       # A, least drift allowed to a pin current between two spans
@@ -640,6 +641,7 @@ def pins(folder):
             raise MeasureError(f"the pins never rest at {wanted} VIN")
 
     worst = {name: 0.0 for name in currents}
+    figures = {}
     for share, start, stop in steps:
         if not any(abs(share - wanted) < 1e-6 for wanted in PIN_LEVELS):
             continue
@@ -655,11 +657,15 @@ def pins(folder):
                                    f"between the last two {PIN_SPAN * 1e6:.3g} us spans, so it "
                                    f"is not at rest")
             worst[name] = max(worst[name], abs(mean))
+            level = PIN_NAMES[min(PIN_LEVELS, key=lambda wanted: abs(wanted - share))]
+            key = f"{name}_{level}_ua"
+            figures[key] = max(figures.get(key, 0.0), abs(mean) * 1e6)
 
     return {
         "en_current_ua": worst["en"] * 1e6,
         "range_current_ua": worst["range"] * 1e6,
         "pin_current_ua": max(worst.values()) * 1e6,
+        **figures,
     }
 
 

@@ -402,19 +402,6 @@ def signoff_tree(tmp_path, bench, case):
     return target
 
 
-@pytest.mark.parametrize("name, key, value", [
-    ("tt_en_pin_0.3_range_pin_1", "en_pin", 0.3),
-    ("tt_en_pin_0.3_range_pin_1", "range_pin", 1.0),
-    ("tt_en_pin_0.7_iload_50u_range_0_range_pin_0.3", "range_pin", 0.3),
-    ("tt_en_pin_0.7_iload_50u_range_0_range_pin_0.3", "en_pin", 0.7),
-    ("ss_cold_range_pin_0.3", "range_pin", 0.3),
-    ("tt_cl_10p_range_1.0", "range_pin", None),
-    ("tt_cl_10p", "en_pin", None),
-])
-def test_run_condition_from_folder_name(name, key, value):
-    assert datasheet.run_condition(name, key) == value
-
-
 def test_pin_currents_take_the_largest(tmp_path):
     signoff_tree(tmp_path, "pins", "datasheet_pins")
     found = datasheet.pin_currents(tmp_path, ["tt", "ff_cold"])
@@ -429,8 +416,9 @@ def test_pin_currents_take_the_largest(tmp_path):
 def test_pin_currents_in_the_other_order(tmp_path):
     # the tt run now holds the larger EN current at VIN
     folder = signoff_tree(tmp_path, "pins", "datasheet_pins")
-    (folder / "ff_cold_en_pin_1_range_pin_1" / "post.log").write_text(
-        "en_current_ua = 0.5\nrange_current_ua = 0.97\npin_current_ua = 0.97\n")
+    (folder / "ff_cold" / "post.log").write_text(
+        "en_current_ua = 0.5\nrange_current_ua = 0.97\npin_current_ua = 0.97\nen_low_ua = 0.35\n"
+        "range_low_ua = 0.33\nen_high_ua = 0.5\nrange_high_ua = 0.97\n")
     found = datasheet.pin_currents(tmp_path, ["tt", "ff_cold"])
     assert found[("EN", 1.0)] == (0.64, "tt")
 
@@ -441,21 +429,23 @@ def test_pins_bench_missing_fails(tmp_path):
 
 
 def test_pins_bench_without_a_level_fails(tmp_path):
+    # a run that read the pins at VIN only
     folder = signoff_tree(tmp_path, "pins", "datasheet_pins")
-    for name in ("tt_en_pin_1_range_pin_1", "ff_cold_en_pin_1_range_pin_1"):
-        shutil.rmtree(folder / name)
-    with pytest.raises(DatasheetError, match="no run with en_pin at 1"):
+    (folder / "tt" / "post.log").write_text(
+        "en_current_ua = 0.64\nrange_current_ua = 0.58\npin_current_ua = 0.64\nen_high_ua = 0.64\n"
+        "range_high_ua = 0.58\n")
+    with pytest.raises(DatasheetError, match="prints no en_low_ua"):
         datasheet.pin_currents(tmp_path, ["tt", "ff_cold"])
 
 
 @pytest.mark.parametrize("text, message", [
-    ("en_current_ua = 0.21\npin_current_ua = 0.21\n", "prints no range_current_ua"),
+    ("en_low_ua = 0.21\nen_high_ua = 0.64\nrange_high_ua = 0.58\n", "prints no range_low_ua"),
     ("post pins: the pin floats\n", "no figures"),
     ("en_current_ua = zero\n", "has no number"),
 ])
 def test_garbled_pins_run_fails(tmp_path, text, message):
     folder = signoff_tree(tmp_path, "pins", "datasheet_pins")
-    (folder / "tt_en_pin_0.3_range_pin_0.3" / "post.log").write_text(text)
+    (folder / "tt" / "post.log").write_text(text)
     with pytest.raises((DatasheetError, datasheet.RunError), match=message):
         datasheet.pin_currents(tmp_path, ["tt", "ff_cold"])
 

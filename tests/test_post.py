@@ -369,7 +369,8 @@ def test_pins(monkeypatch, capsys):
     # EN draws 0.25 uA at VIN and 0.19 uA at 0.3 VIN, RANGE 0.20 and 0.30 uA
     figures = passes(monkeypatch, capsys, "pins", "pins_ok")
     assert figures == pytest.approx({"en_current_ua": 0.25, "range_current_ua": 0.30,
-                                     "pin_current_ua": 0.30})
+                                     "pin_current_ua": 0.30, "en_high_ua": 0.25, "en_low_ua": 0.19,
+                                     "range_high_ua": 0.20, "range_low_ua": 0.30})
 
 
 def test_pins_takes_the_larger_pin_either_way(monkeypatch, capsys, tmp_path):
@@ -378,7 +379,8 @@ def test_pins_takes_the_larger_pin_either_way(monkeypatch, capsys, tmp_path):
                        rewrite_rows(lambda t, level, en, rng: (t, level, rng, en)))
     figures = passes(monkeypatch, capsys, "pins", folder)
     assert figures == pytest.approx({"en_current_ua": 0.30, "range_current_ua": 0.25,
-                                     "pin_current_ua": 0.30})
+                                     "pin_current_ua": 0.30, "en_high_ua": 0.20, "en_low_ua": 0.30,
+                                     "range_high_ua": 0.25, "range_low_ua": 0.19})
 
 
 def test_pins_current_out_of_a_pin_counts(monkeypatch, capsys, tmp_path):
