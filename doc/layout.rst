@@ -25,23 +25,30 @@ carlumo_ldo    VIN VOUT VREF VSS EN RANGE             carlumo_core, VFBO strappe
 Every terminal leaves its device on metal 2 and rises to a channel of metal-3 tracks above its
 row. Nets that cross rows run on metal-4 spines. The MIM capacitors are arrays of equal square
 units whose total area is the schematic's (Cm1 four units of 29 um, Cm2 four of 25 um, Cc one of
-30 um, Cx one of 20 um, Cf one of 15 um, XCEI one of 10 um).
+30 um, Cx one of 20 um, Cf one of 15 um, XCEI one of 10 um, the hold timer's XCT one of 19 um, and
+the injector's sense capacitor four of 28.5 um, its coupling to VG four of 22.5 um, to VF four of
+16 um, its bias filter four of 16 um and BR's capacitor four of 20 um), because the kit's
+generator draws no MIM side above 30 um.
 
 2. Floorplan
 ------------
 
 The core is two columns of rows with the spines between them. The amplifier column stands on
 carlumo_bias right of the spines, and the passive column stands left of them, with the pass
-device and the VIN and VOUT pins on top. The regions are listed in the following table, bottom to
+device and the VIN and VOUT pins on top and the ripple injector above the pass device, beside its
+gate strap. The regions are listed in the following table, bottom to
 top within each column.
 
 ==================  ===================================================================
 Region              Contents
 ==================  ===================================================================
 Bias                carlumo_bias with the devices that stop it, its K-side PMOS in their own guarded well
-Control row         pull-downs and the two inverters of EN and of RANGE, XCEI above them
+Pull-down rows      each pin's twelve pull-down devices, three to a row, their inner nodes on spines
+Hold timer          XMTR, the timer's current source and snap device, XCT above them
+Control row         the two inverters of EN, of RANGE and of the timer, XCEI above them
 Mirror row          XM3 and XM4 halves about XMI, end dummies, XMS, the bleeder XMB, the V1 and CLAMP holds
-Load row            tail units, second-stage mirror, XMCB, Mf beside XMFD, XMFS, the VG and VD pull-ups
+Load row            tail units, second-stage mirror, XMCB, Mf beside XMFD, XMFS, the VG and VD pull-ups,
+                    the hold pair of Mf's gate
 Pair block          XM1 and XM2 crossed with dummies, in their guarded well on TAIL
 V1 clamp            XMCS halves and XMCL, right of the first pair row
 Cc, Cx and Cf       top of the amplifier column, Cx (VF to VIN) above Cc, Cf (VFBO to VOUT) on top
@@ -50,6 +57,8 @@ RB and Cm2          RB in 26 segments under Cm2
 Divider and Cm1     12 units about the split unit and the tap switches, with end dummies, under Cm1,
                     then the minimum-load sink and the discharge device
 Pass device         VIN pin over its source band, VOUT pin at its drain strap
+Ripple injector     sinks, follower and mirror PMOS, the resistors under the sense capacitor, and
+                    the other four MIMs, above the VIN pin
 ==================  ===================================================================
 
 The split unit stands in the middle of the divider's row. Its two pieces between the taps (XRMA and
