@@ -189,6 +189,25 @@ def fit_source(v, current):
     return params, float(np.max(np.abs(residual(result.x))))
 
 
+def drain_modulation(params, vgs, vds, slope, ut):
+    """Law parameters with the same current at (vgs, vds) and the given slope against VDS.
+
+    A law fitted at one VDS fixes only is * (1 + lam * |VDS|) and vt - sig * VDS, so sig is
+    taken into vt and lam is set from the slope."""
+    current, vt, n, sig, theta, lam = params
+    level = float(mos_law(params, vgs, vds, ut))
+    rounded = float(np.sqrt(vds ** 2 + MODULATION_KNEE ** 2))
+    if not level > 0:
+        raise MeasureError("the device carries no current at its operating point")
+    share = slope / level * rounded / vds
+    if not 0 < share * rounded < 1:
+        raise MeasureError(f"a slope of {slope:.3g} S against VDS at {level:.3g} A is beyond "
+                           f"length modulation")
+    modulation = share / (1 - share * rounded)
+    return (current * (1 + lam * rounded) / (1 + modulation * rounded), vt - sig * vds, n, 0.0,
+            theta, modulation)
+
+
 # ---------------------------------------------------------------------------
 # Gate network of Mf
 # ---------------------------------------------------------------------------
@@ -448,8 +467,17 @@ def card_parameters(folder, op, ut):
     card["vdx"] = float(np.interp(op["v1"], v1, measure.vector(law, "v(xgd.nd)")))
     keep = (v1 > op["v1"] + DRIVE_SPAN[0]) & (v1 < op["v1"] + DRIVE_SPAN[1])
     params, fits["drive"] = fit_mos(v1[keep], np.full(keep.sum(), card["vdx"]), drive[keep], ut)
-    card.update(zip(("isx", "vtx", "nx", "sigx", "thx", "lamx"), params))
+
+    # Its drain follows VIN, and the stage's current into held VG from VIN, less the mirror's
+    # own output conductance, is what the device's VDS adds.
     step = 1e-3
+    shape = lambda headroom: tanh_law((1.0, card["vm2"], card["lm2"]), headroom)
+    headroom = op["vin"] - op["vg"]
+    mirror_slope = (mos_law(params, op["v1"], card["vdx"], ut) / shape(headroom)
+                    * (shape(headroom + step) - shape(headroom - step)) / (2 * step))
+    params = drain_modulation(params, op["v1"], card["vdx"],
+                              float(from_vin[0].real) - mirror_slope, ut)
+    card.update(zip(("isx", "vtx", "nx", "sigx", "thx", "lamx"), params))
     slope = (mos_law(params, op["v1"] + step, card["vdx"], ut)
              - mos_law(params, op["v1"] - step, card["vdx"], ut)) / (2 * step)
     fits["drive_gm"] = abs(slope / from_v1[0].real - 1)

@@ -135,7 +135,7 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
     parameter real gpzf = 1e-6;           // ZF to VIN
     parameter real cpzf = 0.0;            // ZF to VSS
 
-    real ut, vin, vout, vfb, vsg, vsd, vsgf, ip, ifw, imir, isnk, ibl;
+    real ut, vin, vout, vfb, vsg, vsd, vsgf, vdsx, ip, ifw, imir, isnk, ibl;
     real imin, enable, supply, on, upper, beta, drive, shape0, error1, irail1, irailg, tpsr;
 
     analog function real soft;
@@ -234,7 +234,10 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
 
         // ---- Second stage at VG ----
         // The mirror copies the input device's current, which falls to nothing and never below.
-        drive  = mos(V(V1, VSS), vdx, isx, vtx, nx, sigx, thx, lamx, ut);
+        // The input device's drain sits a diode drop below VIN, so its VDS follows VIN, held
+        // positive so that the device never reverses on a low rail.
+        vdsx   = 2 * ut * soft((vdx + vin - vin0) / (2 * ut));
+        drive  = mos(V(V1, VSS), vdsx, isx, vtx, nx, sigx, thx, lamx, ut);
         shape0 = tanh((vin0 - vg0) / vm2) * (1 + lm2 * (vin0 - vg0));
         imir = drive * tanh(V(VIN, VG) / vm2) * (1 + lm2 * V(VIN, VG)) / shape0;
         isnk = on * is2 * tanh(V(VG, VSS) / vs2) * (1 + ls2 * V(VG, VSS));

@@ -54,6 +54,26 @@ def test_mos_fit_gives_the_small_signal_back():
             assert slope(params) == pytest.approx(slope(truth), rel=0.02)
 
 
+@pytest.mark.parametrize("sig", [0.05, -0.05])
+@pytest.mark.parametrize("slope", [2e-7, 1.2e-6])
+def test_drain_modulation_keeps_the_current_and_sets_the_slope(sig, slope):
+    fitted = (3e-6, 0.55, 1.4, sig, 0.5, 0.4)
+    vgs, vds, step = 0.65, 1.05, 1e-4
+    params = model.drain_modulation(fitted, vgs, vds, slope, UT)
+    assert model.mos_law(params, vgs, vds, UT) == pytest.approx(
+        model.mos_law(fitted, vgs, vds, UT), rel=1e-9)
+    measured = (model.mos_law(params, vgs, vds + step, UT)
+                - model.mos_law(params, vgs, vds - step, UT)) / (2 * step)
+    assert measured == pytest.approx(slope, rel=0.01)
+    assert params[3] == 0
+
+
+@pytest.mark.parametrize("slope", [-1e-7, 0.0, 5e-5])
+def test_drain_modulation_refuses_a_falling_or_unreachable_slope(slope):
+    with pytest.raises(MeasureError):
+        model.drain_modulation((3e-6, 0.55, 1.4, 0.0, 0.5, 0.4), 0.65, 1.05, slope, UT)
+
+
 def test_tanh_fit():
     v = np.linspace(0, 1.5, 60)
     current = model.tanh_law((3e-6, 0.12, 0.08), v)
