@@ -28,6 +28,10 @@ MODEL_LOADS    = ("50u", "150u", "500u", "1.5m", "5m")
 ROW_FREQUENCY  = {"10k": 1e4, "100k": 1e5, "1m": 1e6}
 CAP_FREQUENCY  = 1e5        # Hz, where block capacitances are read
 PASS_TOP       = 20e-3      # A, largest pass current fitted, four times the load range
+PASS_BAND      = (30e-6, 8e-3)  # A, the load range with margin, where the pass law is held
+PASS_MARGIN    = 0.1        # V of VSD beyond the operating points of both ranges
+PASS_OUTSIDE   = 0.05       # weight of the pass sweep outside its band
+PASS_FIT       = 0.3        # largest error of the pass law's current or gds within its band
 BLEEDER_SPAN   = (-0.3, 0.35)  # V about V1's operating point, the bleeder's fitted range
 LAW_FLOOR      = 1e-6       # A, floor of the relative error of a law fit
 MODULATION_KNEE = 0.01     # V, rounds |VDS| in the length modulation of the laws
@@ -111,6 +115,61 @@ def fit_mos(vgs, vds, current, ut):
     params = (float(np.exp(x[0])), float(x[1]), float(np.exp(x[2])), float(x[3]), float(x[4]),
               float(x[5]))
     return params, float(np.max(np.abs(residual(x))))
+
+
+def fit_pass(vsg, vsd, current, ut, span):
+    """Pass law from a VSG by VSD grid, held to the current and the drain conductance within
+    PASS_BAND and span (lowest and highest VSD), with the errors in and over the whole sweep."""
+    vsg, vsd, current = (np.asarray(a, dtype=float) for a in (vsg, vsd, current))
+    gates, drains = np.unique(np.round(vsg, 6)), np.unique(np.round(vsd, 6))
+    if len(gates) < 4 or len(drains) < 4 or len(current) != len(gates) * len(drains):
+        raise MeasureError(f"the pass sweep is no VSG by VSD grid ({len(current)} points)")
+    grid = np.full((len(gates), len(drains)), np.nan)
+    grid[np.searchsorted(gates, np.round(vsg, 6)), np.searchsorted(drains, np.round(vsd, 6))] = current
+    if np.isnan(grid).any():
+        raise MeasureError("the pass sweep has holes in its grid")
+
+    # drain conductance of the sweep, by central differences
+    conductance = (grid[:, 2:] - grid[:, :-2]) / (drains[2:] - drains[:-2])
+    gate_at, drain_at = np.meshgrid(gates, drains[1:-1], indexing="ij")
+    inner = grid[:, 1:-1]
+    held = ((inner > PASS_BAND[0]) & (inner < PASS_BAND[1])
+            & (drain_at > span[0] - PASS_MARGIN) & (drain_at < span[1] + PASS_MARGIN))
+    if held.sum() < 12:
+        raise MeasureError(f"the pass sweep has {held.sum()} points within its band")
+    gate_at, drain_at, conductance = gate_at[held], drain_at[held], conductance[held]
+
+    fitted = current < PASS_TOP
+    inside = ((current > PASS_BAND[0]) & (current < PASS_BAND[1])
+              & (vsd > span[0] - PASS_MARGIN) & (vsd < span[1] + PASS_MARGIN))
+    relative = 1.0 / (np.abs(current) + LAW_FLOOR)
+    weight = relative * np.where(inside, 1.0, PASS_OUTSIDE)
+    step = 1e-3
+
+    def parts(params):
+        slope = (mos_law(params, gate_at, drain_at + step, ut)
+                 - mos_law(params, gate_at, drain_at - step, ut)) / (2 * step)
+        return (mos_law(params, vsg, vsd, ut) - current) * relative, \
+            (slope - conductance) / np.abs(conductance)
+
+    def residual(x):
+        params = (np.exp(x[0]), x[1], np.exp(x[2]), x[3], x[4], x[5])
+        level, drain = parts(params)
+        return np.concatenate([(level * weight / relative)[fitted], drain])
+
+    start = np.array([np.log(np.abs(current).max() / 100), 0.45, np.log(1.3), 0.02, 0.1, 0.1])
+    lower = [-40, -0.5, np.log(1.0), -0.2, 0.0, 0.0]
+    upper = [5, 1.5, np.log(3.0), 0.5, 10.0, 5.0]
+    result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=4000)
+    x = result.x
+    params = (float(np.exp(x[0])), float(x[1]), float(np.exp(x[2])), float(x[3]), float(x[4]),
+              float(x[5]))
+    level, drain = parts(params)
+    band = float(max(np.max(np.abs(level[inside & fitted])), np.max(np.abs(drain))))
+    if band > PASS_FIT:
+        raise MeasureError(f"pass law: {band:.0%} off the device within its band, beyond "
+                           f"{PASS_FIT:.0%}")
+    return params, band, float(np.max(np.abs(level[fitted])))
 
 
 def tanh_law(params, v):
@@ -502,8 +561,12 @@ def card_parameters(folder, op, ut):
     vsg = measure.vector(law, "v(ps_vin,ps_vg)")
     vsd = measure.vector(law, "v(ps_vin,ps_vout)")
     current = -measure.vector(law, "i(vps_sd)")
-    keep = current < PASS_TOP
-    params, fits["pass"] = fit_mos(vsg[keep], vsd[keep], current[keep], ut)
+    # Both ranges' operating points, range B's output scaled from range A's by the taps
+    div = load("blocks_div.dat")
+    taps = (measure.vector(div, "v(d1_vfb)", True)[0].real
+            / measure.vector(div, "v(d2_vfb)", True)[0].real)
+    span = (op["vin"] - op["vout"] * taps, op["vin"] - op["vout"])
+    params, fits["pass"], fits["pass_sweep"] = fit_pass(vsg, vsd, current, ut, span)
     card.update(zip(("isp", "vtp", "np", "sigp", "thp", "lamp"), params))
 
     pass_ac = load("blocks_pass.dat")

@@ -74,6 +74,37 @@ def test_drain_modulation_refuses_a_falling_or_unreachable_slope(slope):
         model.drain_modulation((3e-6, 0.55, 1.4, 0.0, 0.5, 0.4), 0.65, 1.05, slope, UT)
 
 
+def pass_sweep(params):
+    vsg, vsd = np.meshgrid(np.arange(0.2, 1.6, 0.02), np.arange(0.02, 0.9, 0.02), indexing="ij")
+    return vsg.ravel(), vsd.ravel(), model.mos_law(params, vsg.ravel(), vsd.ravel(), UT)
+
+
+def test_pass_fit_holds_the_band():
+    truth = (7e-4, 0.58, 1.9, 0.1, 1.2, 0.9)
+    vsg, vsd, current = pass_sweep(truth)
+    params, band, sweep = model.fit_pass(vsg, vsd, current, UT, (0.2, 0.3))
+    assert band < 0.02
+    assert sweep < 0.01
+    step = 1e-4
+    for point in [(0.8, 0.25), (1.0, 0.3)]:
+        drain = lambda p: (model.mos_law(p, point[0], point[1] + step, UT)
+                           - model.mos_law(p, point[0], point[1] - step, UT)) / (2 * step)
+        assert drain(params) == pytest.approx(drain(truth), rel=0.02)
+
+
+def test_pass_fit_refuses_a_device_it_cannot_follow():
+    vsg, vsd, current = pass_sweep((7e-4, 0.58, 1.9, 0.1, 1.2, 0.9))
+    current = current * (1 + 3 * np.sin(vsd * 40) ** 2)
+    with pytest.raises(MeasureError):
+        model.fit_pass(vsg, vsd, current, UT, (0.2, 0.3))
+
+
+def test_pass_fit_needs_a_whole_grid():
+    vsg, vsd, current = pass_sweep((7e-4, 0.58, 1.9, 0.1, 1.2, 0.9))
+    with pytest.raises(MeasureError):
+        model.fit_pass(vsg[1:], vsd[1:], current[1:], UT, (0.2, 0.3))
+
+
 def test_tanh_fit():
     v = np.linspace(0, 1.5, 60)
     current = model.tanh_law((3e-6, 0.12, 0.08), v)
