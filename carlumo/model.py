@@ -94,6 +94,17 @@ def mos_law(params, vgs, vds, ut):
             / (1 + theta * 2 * ut * forward) * (1 + lam * np.sqrt(vds ** 2 + MODULATION_KNEE ** 2)))
 
 
+def _solve_mos(residual, current):
+    """Law parameters that minimise residual(params), searched on log is and log n."""
+    unpack = lambda x: (np.exp(x[0]), x[1], np.exp(x[2]), x[3], x[4], x[5])
+    start = np.array([np.log(np.abs(current).max() / 100), 0.45, np.log(1.3), 0.02, 0.1, 0.1])
+    lower = [-40, -0.5, np.log(1.0), -0.2, 0.0, 0.0]
+    upper = [5, 1.5, np.log(3.0), 0.5, 10.0, 5.0]
+    result = least_squares(lambda x: residual(unpack(x)), start, bounds=(lower, upper),
+                           x_scale="jac", max_nfev=4000)
+    return tuple(float(value) for value in unpack(result.x))
+
+
 def fit_mos(vgs, vds, current, ut):
     """Law parameters (is, vt, n, sig, theta, lam) from a current sweep."""
     vgs, vds, current = (np.asarray(a, dtype=float) for a in (vgs, vds, current))
@@ -103,18 +114,11 @@ def fit_mos(vgs, vds, current, ut):
         raise MeasureError("the swept device carries no current")
     weight = 1.0 / (np.abs(current) + LAW_FLOOR)
 
-    def residual(x):
-        params = (np.exp(x[0]), x[1], np.exp(x[2]), x[3], x[4], x[5])
+    def residual(params):
         return (mos_law(params, vgs, vds, ut) - current) * weight
 
-    start = np.array([np.log(np.abs(current).max() / 100), 0.45, np.log(1.3), 0.02, 0.1, 0.1])
-    lower = [-40, -0.5, np.log(1.0), -0.2, 0.0, 0.0]
-    upper = [5, 1.5, np.log(3.0), 0.5, 10.0, 5.0]
-    result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=4000)
-    x = result.x
-    params = (float(np.exp(x[0])), float(x[1]), float(np.exp(x[2])), float(x[3]), float(x[4]),
-              float(x[5]))
-    return params, float(np.max(np.abs(residual(x))))
+    params = _solve_mos(residual, current)
+    return params, float(np.max(np.abs(residual(params))))
 
 
 def fit_pass(vsg, vsd, current, ut, span):
@@ -125,7 +129,8 @@ def fit_pass(vsg, vsd, current, ut, span):
     if len(gates) < 4 or len(drains) < 4 or len(current) != len(gates) * len(drains):
         raise MeasureError(f"the pass sweep is no VSG by VSD grid ({len(current)} points)")
     grid = np.full((len(gates), len(drains)), np.nan)
-    grid[np.searchsorted(gates, np.round(vsg, 6)), np.searchsorted(drains, np.round(vsd, 6))] = current
+    grid[np.searchsorted(gates, np.round(vsg, 6)),
+         np.searchsorted(drains, np.round(vsd, 6))] = current
     if np.isnan(grid).any():
         raise MeasureError("the pass sweep has holes in its grid")
 
@@ -142,28 +147,19 @@ def fit_pass(vsg, vsd, current, ut, span):
     fitted = current < PASS_TOP
     inside = ((current > PASS_BAND[0]) & (current < PASS_BAND[1])
               & (vsd > span[0] - PASS_MARGIN) & (vsd < span[1] + PASS_MARGIN))
-    relative = 1.0 / (np.abs(current) + LAW_FLOOR)
-    weight = relative * np.where(inside, 1.0, PASS_OUTSIDE)
     step = 1e-3
 
     def parts(params):
+        level = (mos_law(params, vsg, vsd, ut) - current) / (np.abs(current) + LAW_FLOOR)
         slope = (mos_law(params, gate_at, drain_at + step, ut)
                  - mos_law(params, gate_at, drain_at - step, ut)) / (2 * step)
-        return (mos_law(params, vsg, vsd, ut) - current) * relative, \
-            (slope - conductance) / np.abs(conductance)
+        return level, (slope - conductance) / np.abs(conductance)
 
-    def residual(x):
-        params = (np.exp(x[0]), x[1], np.exp(x[2]), x[3], x[4], x[5])
+    def residual(params):
         level, drain = parts(params)
-        return np.concatenate([(level * weight / relative)[fitted], drain])
+        return np.concatenate([(level * np.where(inside, 1.0, PASS_OUTSIDE))[fitted], drain])
 
-    start = np.array([np.log(np.abs(current).max() / 100), 0.45, np.log(1.3), 0.02, 0.1, 0.1])
-    lower = [-40, -0.5, np.log(1.0), -0.2, 0.0, 0.0]
-    upper = [5, 1.5, np.log(3.0), 0.5, 10.0, 5.0]
-    result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=4000)
-    x = result.x
-    params = (float(np.exp(x[0])), float(x[1]), float(np.exp(x[2])), float(x[3]), float(x[4]),
-              float(x[5]))
+    params = _solve_mos(residual, current)
     level, drain = parts(params)
     band = float(max(np.max(np.abs(level[inside & fitted])), np.max(np.abs(drain))))
     if band > PASS_FIT:
