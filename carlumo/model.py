@@ -781,20 +781,73 @@ def range_figures(results):
     return figures
 
 
-def extracted_caps(netlist):
-    """Capacitors inside the extracted carlumo_core of a netlist."""
-    count, inside = 0, False
+# Card parameters that a coupling of the extracted core adds to, by the nets it joins
+LAYOUT_COUPLINGS = {
+    "cm1":  ("VOUT", "v1"),
+    "cm2":  ("VOUT", "vg"),
+    "cc":   ("v1", "vf"),
+    "c1":   ("VSS", "v1"),
+    "cgin": ("VIN", "vg"),
+    "cgss": ("VSS", "vg"),
+    "cgsf": ("VIN", "vf"),
+    "cgdf": ("VOUT", "vf"),
+    "cdb":  ("VIN", "VOUT"),
+    "cpyg": ("vg", "xpsr_z"),
+    "cpzg": ("VSS", "xpsr_z"),
+    "cpyf": ("vf", "xpsr_z2"),
+    "cpzf": ("VSS", "xpsr_z2"),
+}
+
+
+def layout_couplings(netlist):
+    """Capacitance between each pair of LAYOUT_COUPLINGS in the extracted carlumo_core of a
+    netlist, keyed by card parameter; empty for a netlist without extracted capacitors."""
+    total, nets = {}, set()
+    for words in _core_lines(netlist):
+        names = [word.lower() for word in words[1:] if "=" not in word]
+        if words[0].lower() == ".subckt":
+            nets.update(names[1:])
+        elif words[0][0] in "xX":
+            nets.update(names[:-1])
+        elif words[0][0] in "cC":
+            if len(words) < 4:
+                raise MeasureError(f"extracted capacitor '{' '.join(words)}' is garbled")
+            nets.update(names[:2])
+            pair = frozenset(names[:2])
+            total[pair] = total.get(pair, 0.0) + spice_number(words[3])
+    if not total:
+        return {}
+    couplings = {}
+    for name, (first, second) in LAYOUT_COUPLINGS.items():
+        for net in (first, second):
+            if net.lower() not in nets:
+                raise MeasureError(f"net {net} is not in the extracted carlumo_core")
+        couplings[name] = total.get(frozenset((first.lower(), second.lower())), 0.0)
+    return couplings
+
+
+def _core_lines(netlist):
+    """Words of the carlumo_core header and of each line inside it, in a netlist."""
+    if not Path(netlist).is_file():
+        raise MeasureError(f"{netlist} is missing")
+    inside = False
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1].lower() == "carlumo_core"
+            if inside:
+                yield words
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0][0] in "cC":
-            count += 1
-    return count
+        elif inside:
+            yield words
+
+
+def extracted_caps(netlist):
+    """Capacitors inside the extracted carlumo_core of a netlist."""
+    return sum(1 for words in _core_lines(netlist) if words[0][0] in "cC")
 
 
 # ---------------------------------------------------------------------------
@@ -854,6 +907,8 @@ def fit_card(folder, netlist, header, temp):
     _ngspice(folder, "model_pins.sp", ["blocks_ctl.dat"])
     ut = 8.617333262e-5 * (temp + 273.15)
     card, fits = card_parameters(folder, op, ut)
+    for name, capacitance in layout_couplings(folder / "cells.spice").items():
+        card[name] += capacitance
     text = card_text(card)
     (folder / "card.inc").write_text(text)
     return text, fits

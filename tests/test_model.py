@@ -290,6 +290,45 @@ def test_extracted_caps(tmp_path):
     assert model.extracted_caps(netlist) == 0
 
 
+CORE_NETS = "VIN VOUT VSS v1 vg vf xpsr_z xpsr_z2"
+
+
+def test_layout_couplings_add_both_orders_and_skip_other_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt carlumo_core VIN VOUT VREF VSS\n"
+        f"X1 {CORE_NETS} carlumo_probe\n"
+        "Cw0 VOUT vg 200f\nCw1 vg VOUT 50f\nCw2 vg xpsr_z 0.1p\nCw3 VIN vf 3e-14\n.ends\n"
+        ".subckt carlumo_comp VOUT vg\nC9 VOUT vg 1p\n.ends\n")
+    couplings = model.layout_couplings(netlist)
+    assert couplings["cm2"] == pytest.approx(250e-15)
+    assert couplings["cpyg"] == pytest.approx(100e-15)
+    assert couplings["cgsf"] == pytest.approx(30e-15)
+    assert couplings["cgin"] == 0
+    assert set(couplings) == set(model.LAYOUT_COUPLINGS)
+
+
+def test_layout_couplings_of_a_schematic_are_empty(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt carlumo_core VIN VOUT VREF VSS\nX1 {CORE_NETS} probe\n.ends\n")
+    assert model.layout_couplings(netlist) == {}
+
+
+@pytest.mark.parametrize("body", ["X1 VIN VOUT VSS v1 vg vf xpsr_z probe\nCw0 VOUT vg 1f\n",
+                                  f"X1 {CORE_NETS} probe\nCw0 VOUT vg\n",
+                                  f"X1 {CORE_NETS} probe\nCw0 VOUT vg 1q\n"])
+def test_layout_couplings_refuse_a_lost_net_or_a_garbled_line(tmp_path, body):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt carlumo_core VIN VOUT VREF VSS\n{body}.ends\n")
+    with pytest.raises(MeasureError):
+        model.layout_couplings(netlist)
+
+
+def test_layout_couplings_need_the_netlist(tmp_path):
+    with pytest.raises(MeasureError):
+        model.layout_couplings(tmp_path / "missing.spice")
+
+
 def test_card_digest_follows_the_card():
     card = {"gm1": 5e-5, "cm1": 6.7e-12}
     text = model.card_text(card)
