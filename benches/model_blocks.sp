@@ -5,8 +5,8 @@ Carlumo model: each block alone at the regulator's operating point
 * Run by carlumo.model in the run folder. oppoint.inc holds the node voltages
 * of the extracted regulator at the reference load and range A. Every fixture
 * forces the block's ports at those voltages, and one port of each copy carries
-* the AC drive. VBP rides on VIN, as its diode in the bias core holds it. The
-* power-down inputs sit at their running levels (ENB at VSS, ENI at VIN) except
+* the AC drive. VBP rides on VIN, as its diode in the bias core holds it, and
+* VBN is held, except in the copies driven on them. The power-down inputs sit at their running levels (ENB at VSS, ENI at VIN) except
 * in the fixtures of the power-down devices.
 
 .include header.spice
@@ -14,7 +14,7 @@ Carlumo model: each block alone at the regulator's operating point
 .include oppoint.inc
 
 * ---------------------------------------------------------------------------
-* Error amplifier: drive on VFB, VIN and V1
+* Error amplifier: drive on VFB, VIN, V1 and VBP
 * ---------------------------------------------------------------------------
 Vea1_in   ea1_vin  0        {vin_op}
 Vea1_bp   ea1_vin  ea1_vbp  {vin_op - vbp_op}
@@ -37,8 +37,15 @@ Vea3_fb   ea3_vfb  0        {vfb_op}
 Vea3_v1   ea3_v1   0        {v1_op}   ac 1
 xea3      ea3_vin  0  ea3_vref  ea3_vfb  ea3_v1  ea3_vbp  carlumo_ea
 
+Vea4_in   ea4_vin  0        {vin_op}
+Vea4_bp   ea4_vin  ea4_vbp  {vin_op - vbp_op}  ac -1
+Vea4_ref  ea4_vref 0        {vref_op}
+Vea4_fb   ea4_vfb  0        {vfb_op}
+Vea4_v1   ea4_v1   0        {v1_op}
+xea4      ea4_vin  0  ea4_vref  ea4_vfb  ea4_v1  ea4_vbp  carlumo_ea
+
 * ---------------------------------------------------------------------------
-* Second stage: drive on V1, VIN and VG
+* Second stage: drive on V1, VIN, VG and VBN
 * ---------------------------------------------------------------------------
 Vg1_in    g1_vin   0        {vin_op}
 Vg1_bp    g1_vin   g1_vbp   {vin_op - vbp_op}
@@ -60,6 +67,13 @@ Vg3_bn    g3_vbn   0        {vbn_op}
 Vg3_v1    g3_v1    0        {v1_op}
 Vg3_vg    g3_vg    0        {vg_op}   ac 1
 xg3       g3_vin   0  g3_v1  g3_vg  g3_vbn  g3_vbp  0  g3_vin  carlumo_gm2
+
+Vg4_in    g4_vin   0        {vin_op}
+Vg4_bp    g4_vin   g4_vbp   {vin_op - vbp_op}
+Vg4_bn    g4_vbn   0        {vbn_op}  ac 1
+Vg4_v1    g4_v1    0        {v1_op}
+Vg4_vg    g4_vg    0        {vg_op}
+xg4       g4_vin   0  g4_v1  g4_vg  g4_vbn  g4_vbp  0  g4_vin  carlumo_gm2
 
 * ---------------------------------------------------------------------------
 * Pass device: drive on VG and VOUT
@@ -106,7 +120,7 @@ Vc4_out   c4_vout  0        {vout_op}
 xc4       c4_vin   0  c4_v1  c4_vg  c4_vout  c4_vbn  c4_vin  0  c4_vin  c4_vf  carlumo_comp
 
 * ---------------------------------------------------------------------------
-* Divider and sink: drive on VOUT, tap A and tap B
+* Divider and sink: drive on VOUT at tap A and tap B, and on VBN
 * ---------------------------------------------------------------------------
 Vd1_out   d1_vout  0        {vout_op} ac 1
 Vd1_bn    d1_vbn   0        {vbn_op}
@@ -117,6 +131,11 @@ Vd2_out   d2_vout  0        {vout_op} ac 1
 Vd2_bn    d2_vbn   0        {vbn_op}
 Vd2_sw    d2_sw    0        {vin_op}
 xd2       d2_vout  d2_vfb  0  d2_vbn  0  0  d2_sw  carlumo_div
+
+Vd3_out   d3_vout  0        {vout_op}
+Vd3_bn    d3_vbn   0        {vbn_op}  ac 1
+Vd3_sw    d3_sw    0        {vin_op}
+xd3       d3_vout  d3_vfb  0  d3_vbn  0  d3_sw  0  carlumo_div
 
 * ---------------------------------------------------------------------------
 * Bias core
@@ -163,6 +182,7 @@ wrdata blocks_gm2.dat i(vg1_vg) i(vg1_v1) i(vg2_vg) i(vg3_vg)
 wrdata blocks_pass.dat i(vp1_vg) i(vp1_out) i(vp2_vg) i(vp2_out)
 wrdata blocks_comp.dat i(vc1_v1) i(vc1_out) v(c1_vf) v(c2_vf) v(c3_vf) i(vc4_vg)
 wrdata blocks_div.dat i(vd1_out) v(d1_vfb) v(d2_vfb)
+wrdata blocks_bias.dat v(i1_vbn) v(i1_vbp) i(vea4_v1) i(vg4_vg) i(vd3_out)
 
 * ---- Injector up to its corner and beyond ----
 ac dec 20 10k 1g

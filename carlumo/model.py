@@ -174,6 +174,20 @@ def tanh_law(params, v):
     return current * np.tanh(v / knee) * (1 + lam * v)
 
 
+def tanh_at(params, v, current, slope):
+    """tanh_law parameters with the knee kept, and the given current and slope at v."""
+    _, knee, _ = params
+    if not current > 0:
+        raise MeasureError(f"the law carries {current:.3g} A at {v:.3g} V")
+    rising = np.tanh(v / knee)
+    share = slope / current - (1 - rising ** 2) / knee / rising
+    if not share * v < 1:
+        raise MeasureError(f"a slope of {slope:.3g} S at {current:.3g} A and {v:.3g} V is "
+                           f"beyond the law")
+    lam = share / (1 - share * v)
+    return float(current / (rising * (1 + lam * v))), float(knee), float(lam)
+
+
 def fit_tanh(v, current):
     """(current, knee, lam) of tanh_law from a sweep over the device's own voltage."""
     v, current = np.asarray(v, dtype=float), np.asarray(current, dtype=float)
@@ -415,6 +429,20 @@ def read_injection(folder, op):
     return card, error
 
 
+def read_bias_ripple(folder):
+    """How far VBN and VBP follow VIN in the bias core alone, and the currents that each
+    moves at held ports: into V1 from VBP, into VG and out of VOUT's sink from VBN."""
+    bias = measure.read_wrdata(Path(folder) / "blocks_bias.dat")
+    at_low = lambda name: float(measure.vector(bias, name, True)[0].real)
+    ripple = {"vbn": at_low("v(i1_vbn)"), "vbp": at_low("v(i1_vbp)"),
+              "v1_from_vbp": at_low("i(vea4_v1)"), "vg_from_vbn": at_low("i(vg4_vg)"),
+              "sink_from_vbn": -at_low("i(vd3_out)")}
+    if not (0 <= ripple["vbn"] < 0.5 and 0.5 < ripple["vbp"] < 1.5):
+        raise MeasureError(f"bias core: VBN follows {ripple['vbn']:.3g} and VBP "
+                           f"{ripple['vbp']:.3g} of VIN, so it is not regulating")
+    return ripple
+
+
 # ---------------------------------------------------------------------------
 # Divider
 # ---------------------------------------------------------------------------
@@ -488,7 +516,11 @@ def card_parameters(folder, op, ut):
     out_vin = measure.vector(ea, "i(vea2_v1)", True)
     out_v1 = measure.vector(ea, "i(vea3_v1)", True) + measure.vector(gm2_ac, "i(vg1_v1)", True)
     card["gm1"] = float(out_fb[0].real)
-    card["gcm"] = float(out_vin[0].real)
+
+    # The fixtures hold VBN and let VBP ride on VIN, but the bias core passes part of VIN's
+    # ripple to VBN and lets VBP lag it, which moves the stages' currents.
+    ripple = read_bias_ripple(folder)
+    card["gcm"] = float(out_vin[0].real) + ripple["v1_from_vbp"] * (ripple["vbp"] - 1)
     card["go1"] = float(-out_v1[0].real)
     card["c1"] = float(-_at(freq, out_v1, CAP_FREQUENCY).imag / omega_cap)
 
@@ -508,8 +540,19 @@ def card_parameters(folder, op, ut):
     vg = measure.vector(laws, "v-sweep")
     sink = measure.vector(laws, "i(vgs_ma)")
     mirror = sink - measure.vector(laws, "i(vgs_mb)")
-    (card["is2"], card["vs2"], card["ls2"]), fits["sink"] = fit_tanh(vg, sink)
-    (_, card["vm2"], card["lm2"]), fits["mirror"] = fit_tanh(op["vin"] - vg, mirror)
+    sink_params, fits["sink"] = fit_tanh(vg, sink)
+    mirror_params, fits["mirror"] = fit_tanh(op["vin"] - vg, mirror)
+
+    # Both laws take their current and slope at VG's operating point from the sweep, since
+    # with VG following VIN the difference of those slopes sets the stage's supply error.
+    headroom = op["vin"] - op["vg"]
+    at_vg = lambda values: float(np.interp(op["vg"], vg, values))
+    sink_slope, mirror_slope = at_vg(np.gradient(sink, vg)), -at_vg(np.gradient(mirror, vg))
+    card["is2"], card["vs2"], card["ls2"] = tanh_at(sink_params, op["vg"], at_vg(sink),
+                                                    sink_slope)
+    _, card["vm2"], card["lm2"] = tanh_at(mirror_params, headroom, at_vg(mirror),
+                                          mirror_slope)
+    card["ksn"] = -ripple["vg_from_vbn"] * ripple["vbn"] / at_vg(sink)
 
     # The input device's law is read through the mirror at VG's operating point, with V1 at
     # VSS as the zero, so the mirror current follows it down to nothing and never below.
@@ -525,14 +568,12 @@ def card_parameters(folder, op, ut):
 
     # Its drain follows VIN, and the stage's current into held VG from VIN, less the mirror's
     # own output conductance, is what the device's VDS adds.
-    step = 1e-3
-    shape = lambda headroom: tanh_law((1.0, card["vm2"], card["lm2"]), headroom)
-    headroom = op["vin"] - op["vg"]
-    mirror_slope = (mos_law(params, op["v1"], card["vdx"], ut) / shape(headroom)
-                    * (shape(headroom + step) - shape(headroom - step)) / (2 * step))
-    params = drain_modulation(params, op["v1"], card["vdx"],
-                              float(from_vin[0].real) - mirror_slope, ut)
+    mirror_share = mirror_slope / at_vg(mirror)
+    params = drain_modulation(
+        params, op["v1"], card["vdx"],
+        float(from_vin[0].real) - mirror_share * mos_law(params, op["v1"], card["vdx"], ut), ut)
     card.update(zip(("isx", "vtx", "nx", "sigx", "thx", "lamx"), params))
+    step = 1e-3
     slope = (mos_law(params, op["v1"] + step, card["vdx"], ut)
              - mos_law(params, op["v1"] - step, card["vdx"], ut)) / (2 * step)
     fits["drive_gm"] = abs(slope / from_v1[0].real - 1)
@@ -610,6 +651,7 @@ def card_parameters(folder, op, ut):
     card["betab"] = float(measure.vector(div, "v(d2_vfb)", True)[0].real)
     card["gdiv"] = float(-measure.vector(div, "i(vd1_out)", True)[0].real)
     card["isink"] = -at_op("i(vd1_out)") - card["gdiv"] * op["vout"]
+    card["ksk"] = ripple["sink_from_vbn"] * ripple["vbn"] / card["isink"]
     card["cff"], card["cfb"] = fit_divider(measure.vector(div, "frequency"),
                                            measure.vector(div, "v(d1_vfb)", True),
                                            card["betaa"], card["gdiv"])
@@ -901,7 +943,8 @@ def fit_card(folder, netlist, header, temp):
     (folder / "oppoint.inc").write_text(
         ".param " + " ".join(f"{key}_op={value:.10g}" for key, value in op.items()) + "\n"
         ".csparam vin_op={vin_op} vbn_op={vbn_op} vout_op={vout_op} vfb_op={vfb_op}\n")
-    _ngspice(folder, "model_blocks.sp", ["blocks_op.dat", "blocks_div.dat", "blocks_psr.dat"])
+    _ngspice(folder, "model_blocks.sp", ["blocks_op.dat", "blocks_div.dat", "blocks_bias.dat",
+                                         "blocks_psr.dat"])
     _ngspice(folder, "model_laws.sp", ["laws_op.dat", "blocks_bleeder_law.dat",
                                        "blocks_sink_law.dat", "blocks_bias_law.dat"])
     _ngspice(folder, "model_pins.sp", ["blocks_ctl.dat"])

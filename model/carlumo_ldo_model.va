@@ -60,6 +60,7 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
     parameter real is2  = 2e-6;
     parameter real vs2  = 0.1;
     parameter real ls2  = 0.05;
+    parameter real ksn  = 0.0;            // share of the sink per volt of VIN, through VBN
     parameter real cgin = 10e-15;         // VG to VIN, besides the pass device
     parameter real cgss = 10e-15;         // VG to VSS
 
@@ -114,6 +115,7 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
     parameter real cfb   = 0.3e-12;       // VFB to VSS, with the first stage's input
     parameter real isink = 44e-6;
     parameter real vsk   = 0.1;           // knee of the sink
+    parameter real ksk   = 0.0;           // share of the sink per volt of VIN, through VBN
     parameter real isd   = 1e-4;
     parameter real vtd   = 0.5;
     parameter real nd    = 1.3;
@@ -165,6 +167,15 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
         end
     endfunction
 
+    // VIN as the bias core's switch sees it, rounded onto a flat 0.1 V below vin0
+    analog function real level;
+        input v, top;
+        real v, top;
+        begin
+            level = top - 0.1 - 0.01 * soft((top - 0.1 - v) / 0.01);
+        end
+    endfunction
+
     // Zero up to the rail, then a parabola over one width and a line beyond,
     // so the current and its slope are continuous.
     analog function real beyond;
@@ -199,7 +210,11 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
         // stages carry current only once the bias core runs, which takes most of a volt of
         // VIN, so nothing is on at the start of a supply ramp.
         enable = 0.5 * (1 + tanh((V(EN, VSS) - ven * vin) / (wen * vin0)));
-        supply = (1 + tanh((vin - vbias) / wbias)) / (1 + tanh((vin0 - vbias) / wbias));
+        // The share is held flat from 0.1 V below vin0 up, because the bias core's own supply
+        // ripple reaches the stages through VBN and VBP (ksn, ksk, gcm) and must not be taken
+        // twice through every branch that carries the share.
+        supply = (1 + tanh((level(vin, vin0) - vbias) / wbias))
+                 / (1 + tanh((level(vin0, vin0) - vbias) / wbias));
         on     = enable * supply;
         upper  = 0.5 * (1 + tanh((V(RANGE, VSS) - vrng * vin) / (wrng * vin0)));
         beta   = betaa + upper * (betab - betaa);
@@ -240,7 +255,8 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
         drive  = mos(V(V1, VSS), vdsx, isx, vtx, nx, sigx, thx, lamx, ut);
         shape0 = tanh((vin0 - vg0) / vm2) * (1 + lm2 * (vin0 - vg0));
         imir = drive * tanh(V(VIN, VG) / vm2) * (1 + lm2 * V(VIN, VG)) / shape0;
-        isnk = on * is2 * tanh(V(VG, VSS) / vs2) * (1 + ls2 * V(VG, VSS));
+        isnk = on * is2 * tanh(V(VG, VSS) / vs2) * (1 + ls2 * V(VG, VSS))
+               * (1 + ksn * (vin - vin0));
         I(VIN, VG)  <+ imir + mos((1 - enable) * vin, V(VIN, VG), isu, vtu, nu, sigu, thu, lamu, ut);
         I(VG, VSS)  <+ isnk;
         I(VG, VIN)  <+ (cgs + cgin) * ddt(V(VG, VIN));
@@ -275,7 +291,8 @@ module carlumo_ldo_model(VIN, VOUT, VREF, VSS, EN, RANGE);
         // ---- Bleeder, minimum-load sink and discharge ----
         ibl = mos(V(V1, VSS), vout, isb, vtb, nb, sigb, thb, lamb, ut);
         // The sink needs a saturation voltage, so it draws nothing with VOUT at VSS.
-        imin = on * isink * tanh(vout / vsk) / tanh(vfb0 / (betaa * vsk));
+        imin = on * isink * tanh(vout / vsk) / tanh(vfb0 / (betaa * vsk))
+               * (1 + ksk * (vin - vin0));
         I(VOUT, VSS) <+ ibl + imin
                         + mos((1 - enable) * vin, vout, isd, vtd, nd, sigd, thd, lamd, ut);
     end

@@ -105,6 +105,21 @@ def test_pass_fit_needs_a_whole_grid():
         model.fit_pass(vsg[1:], vsd[1:], current[1:], UT, (0.2, 0.3))
 
 
+@pytest.mark.parametrize("lam", [0.04, 0.3])
+def test_tanh_at_takes_the_current_and_slope(lam):
+    truth, v, step = (3.5e-6, 0.15, lam), 1.2, 1e-4
+    current = model.tanh_law(truth, v)
+    slope = (model.tanh_law(truth, v + step) - model.tanh_law(truth, v - step)) / (2 * step)
+    params = model.tanh_at((2e-6, 0.15, 0.2), v, current, slope)
+    assert params == pytest.approx(truth, rel=1e-6)
+
+
+@pytest.mark.parametrize("current, slope", [(3e-6, 3e-6), (0.0, 1e-7), (-3e-6, 1e-7)])
+def test_tanh_at_refuses_a_slope_beyond_the_law(current, slope):
+    with pytest.raises(MeasureError):
+        model.tanh_at((3e-6, 0.15, 0.1), 1.2, current, slope)
+
+
 def test_tanh_fit():
     v = np.linspace(0, 1.5, 60)
     current = model.tanh_law((3e-6, 0.12, 0.08), v)
@@ -212,6 +227,22 @@ def test_read_injection_refuses_a_dead_or_inverted_block(tmp_path):
         model.read_injection(CASES / "model_injection_inverted", INJECTOR_OP)
     with pytest.raises(MeasureError, match="bias core"):
         model.read_injection(CASES / "model_injection_ok", dict(INJECTOR_OP, vbn=0.0))
+
+
+def test_read_bias_ripple():
+    ripple = model.read_bias_ripple(CASES / "model_bias_ok")
+    assert ripple == pytest.approx({"vbn": 0.01, "vbp": 0.98, "v1_from_vbp": -2.4e-6,
+                                    "vg_from_vbn": -2.5e-5, "sink_from_vbn": 4e-4})
+
+
+def test_read_bias_ripple_refuses_a_dead_core_or_a_missing_run(tmp_path):
+    with pytest.raises(MeasureError, match="not regulating"):
+        model.read_bias_ripple(CASES / "model_bias_dead")
+    with pytest.raises(MeasureError):
+        model.read_bias_ripple(tmp_path)
+    (tmp_path / "blocks_bias.dat").write_text("frequency v(i1_vbn)\n1e2 oops\n")
+    with pytest.raises(MeasureError):
+        model.read_bias_ripple(tmp_path)
 
 
 def test_read_injection_refuses_a_missing_or_garbled_run(tmp_path):
