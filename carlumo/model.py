@@ -122,7 +122,7 @@ def fit_mos(vgs, vds, current, ut):
 
 
 def fit_pass(vsg, vsd, current, ut, span):
-    """Pass law from a VSG by VSD grid, held to the current and the drain conductance within
+    """Pass law from a VSG by VSD grid, held to the current, gm and gds within
     PASS_BAND and span (lowest and highest VSD), with the errors in and over the whole sweep."""
     vsg, vsd, current = (np.asarray(a, dtype=float) for a in (vsg, vsd, current))
     gates, drains = np.unique(np.round(vsg, 6)), np.unique(np.round(vsd, 6))
@@ -134,15 +134,18 @@ def fit_pass(vsg, vsd, current, ut, span):
     if np.isnan(grid).any():
         raise MeasureError("the pass sweep has holes in its grid")
 
-    # drain conductance of the sweep, by central differences
-    conductance = (grid[:, 2:] - grid[:, :-2]) / (drains[2:] - drains[:-2])
-    gate_at, drain_at = np.meshgrid(gates, drains[1:-1], indexing="ij")
-    inner = grid[:, 1:-1]
+    # drain conductance and transconductance of the sweep, by central differences
+    conductance = (grid[1:-1, 2:] - grid[1:-1, :-2]) / (drains[2:] - drains[:-2])
+    transconductance = ((grid[2:, 1:-1] - grid[:-2, 1:-1])
+                        / (gates[2:] - gates[:-2])[:, np.newaxis])
+    gate_at, drain_at = np.meshgrid(gates[1:-1], drains[1:-1], indexing="ij")
+    inner = grid[1:-1, 1:-1]
     held = ((inner > PASS_BAND[0]) & (inner < PASS_BAND[1])
             & (drain_at > span[0] - PASS_MARGIN) & (drain_at < span[1] + PASS_MARGIN))
     if held.sum() < 12:
         raise MeasureError(f"the pass sweep has {held.sum()} points within its band")
-    gate_at, drain_at, conductance = gate_at[held], drain_at[held], conductance[held]
+    gate_at, drain_at = gate_at[held], drain_at[held]
+    conductance, transconductance = conductance[held], transconductance[held]
 
     fitted = current < PASS_TOP
     inside = ((current > PASS_BAND[0]) & (current < PASS_BAND[1])
@@ -151,17 +154,22 @@ def fit_pass(vsg, vsd, current, ut, span):
 
     def parts(params):
         level = (mos_law(params, vsg, vsd, ut) - current) / (np.abs(current) + LAW_FLOOR)
-        slope = (mos_law(params, gate_at, drain_at + step, ut)
+        drain = (mos_law(params, gate_at, drain_at + step, ut)
                  - mos_law(params, gate_at, drain_at - step, ut)) / (2 * step)
-        return level, (slope - conductance) / np.abs(conductance)
+        gate = (mos_law(params, gate_at + step, drain_at, ut)
+                - mos_law(params, gate_at - step, drain_at, ut)) / (2 * step)
+        return (level, (drain - conductance) / np.abs(conductance),
+                (gate - transconductance) / np.abs(transconductance))
 
     def residual(params):
-        level, drain = parts(params)
-        return np.concatenate([(level * np.where(inside, 1.0, PASS_OUTSIDE))[fitted], drain])
+        level, drain, gate = parts(params)
+        return np.concatenate([(level * np.where(inside, 1.0, PASS_OUTSIDE))[fitted],
+                               drain, gate])
 
     params = _solve_mos(residual, current)
-    level, drain = parts(params)
-    band = float(max(np.max(np.abs(level[inside & fitted])), np.max(np.abs(drain))))
+    level, drain, gate = parts(params)
+    band = float(max(np.max(np.abs(level[inside & fitted])), np.max(np.abs(drain)),
+                     np.max(np.abs(gate))))
     if band > PASS_FIT:
         raise MeasureError(f"pass law: {band:.0%} off the device within its band, beyond "
                            f"{PASS_FIT:.0%}")

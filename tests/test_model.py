@@ -87,9 +87,10 @@ def test_pass_fit_holds_the_band():
     assert sweep < 0.02
     step = 1e-4
     for point in [(0.8, 0.25), (1.0, 0.3)]:
-        drain = lambda p: (model.mos_law(p, point[0], point[1] + step, UT)
-                           - model.mos_law(p, point[0], point[1] - step, UT)) / (2 * step)
-        assert drain(params) == pytest.approx(drain(truth), rel=0.02)
+        for axis in np.eye(2) * step:
+            slope = lambda p: (model.mos_law(p, *(np.array(point) + axis), UT)
+                               - model.mos_law(p, *(np.array(point) - axis), UT)) / (2 * step)
+            assert slope(params) == pytest.approx(slope(truth), rel=0.02)
 
 
 def test_pass_fit_refuses_a_device_it_cannot_follow():
