@@ -13,7 +13,7 @@ Carlumo model: the model on the load step of the model rows
 .param ilight=50u iheavy=5m
 
 Vsup   vsrc   0      pwl(0 0 10u {vdd})
-Viset  iset   0      pwl(0 {ilight} 60u {ilight} 61u {iheavy} 100u {iheavy} 101u {ilight})
+Viset  iset   0      pwl(0 {ilight} 100u {ilight} 101u {iheavy} 140u {iheavy} 141u {ilight})
 N1     vin    vout   vref   0      en     rng    carlumo_ldo_model_card
 
 .control
@@ -21,7 +21,7 @@ pre_osdi carlumo_ldo_model.osdi
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(iset) i(vsup) i(vload)
-tran 10n 140u 0 10n
+tran 10n 180u 0 10n
 let iin = -i(vsup)
 let iload = i(vload)
 wrdata step_card/loadstep.dat v(vout) v(iset) iin iload
