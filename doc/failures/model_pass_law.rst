@@ -43,5 +43,15 @@ Weighting twenty times more the points from 0.15 V below range B's VSD to 0.25 V
 brought the drain conductance at 5 mA to -30% at ss_hot, 0.2 V, and to +13% at ff_hot, but made it
 +51% at ss_cold, 0.3 V. A velocity-saturation term, the current divided by one plus the channel's
 voltage drop over a fitted voltage, was driven to its upper bound at tt and ss_hot and changed no
-figure by more than 1% at tt, ss_hot and ff_hot. Neither was kept. A law whose length modulation saturates with VSD, or a pass law
-fitted over the operating band of each range, is the next step. The rows are left open.
+figure by more than 1% at tt, ss_hot and ff_hot. Neither was kept.
+
+4. Fix
+------
+
+The pass law is now held to the device's current, gm and gds within 30 uA to 8 mA and 50 mV of
+both ranges' operating VSD, with the rest of the sweep weighted 0.05. At range B, ss_hot and
+5 mA its gds is then 16% low instead of 40%, and at ff_hot and 5 mA its ratio of gds to gm is
+within 4% of the device's. The refit alone moved the ff_hot, 5 mA case of the schematic by 1 dB
+at 100 kHz, and the rest of the error came from the supply paths of the second stage and the
+bias core, and at 1 MHz from the wiring of the extracted core. These are described in the note
+"The model's supply paths at the operating point", whose fixes meet every model PSRR row.
