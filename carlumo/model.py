@@ -28,6 +28,10 @@ MODEL_LOADS    = ("50u", "150u", "500u", "1.5m", "5m")
 ROW_FREQUENCY  = {"10k": 1e4, "100k": 1e5, "1m": 1e6}
 CAP_FREQUENCY  = 1e5        # Hz, where block capacitances are read
 PASS_TOP       = 20e-3      # A, largest pass current fitted, four times the load range
+PASS_BAND      = (30e-6, 8e-3)  # A, the load range with margin, where the pass law is held
+PASS_MARGIN    = 0.05       # V of VSD beyond the operating points of both ranges
+PASS_OUTSIDE   = 0.05       # weight of the pass sweep outside its band
+PASS_FIT       = 0.4        # largest error of the pass law's current or gds within its band
 BLEEDER_SPAN   = (-0.3, 0.35)  # V about V1's operating point, the bleeder's fitted range
 LAW_FLOOR      = 1e-6       # A, floor of the relative error of a law fit
 MODULATION_KNEE = 0.01     # V, rounds |VDS| in the length modulation of the laws
@@ -90,6 +94,17 @@ def mos_law(params, vgs, vds, ut):
             / (1 + theta * 2 * ut * forward) * (1 + lam * np.sqrt(vds ** 2 + MODULATION_KNEE ** 2)))
 
 
+def _solve_mos(residual, current):
+    """Law parameters that minimise residual(params), searched on log is and log n."""
+    unpack = lambda x: (np.exp(x[0]), x[1], np.exp(x[2]), x[3], x[4], x[5])
+    start = np.array([np.log(np.abs(current).max() / 100), 0.45, np.log(1.3), 0.02, 0.1, 0.1])
+    lower = [-40, -0.5, np.log(1.0), -0.2, 0.0, 0.0]
+    upper = [5, 1.5, np.log(3.0), 0.5, 10.0, 5.0]
+    result = least_squares(lambda x: residual(unpack(x)), start, bounds=(lower, upper),
+                           x_scale="jac", max_nfev=4000)
+    return tuple(float(value) for value in unpack(result.x))
+
+
 def fit_mos(vgs, vds, current, ut):
     """Law parameters (is, vt, n, sig, theta, lam) from a current sweep."""
     vgs, vds, current = (np.asarray(a, dtype=float) for a in (vgs, vds, current))
@@ -99,24 +114,86 @@ def fit_mos(vgs, vds, current, ut):
         raise MeasureError("the swept device carries no current")
     weight = 1.0 / (np.abs(current) + LAW_FLOOR)
 
-    def residual(x):
-        params = (np.exp(x[0]), x[1], np.exp(x[2]), x[3], x[4], x[5])
+    def residual(params):
         return (mos_law(params, vgs, vds, ut) - current) * weight
 
-    start = np.array([np.log(np.abs(current).max() / 100), 0.45, np.log(1.3), 0.02, 0.1, 0.1])
-    lower = [-40, -0.5, np.log(1.0), -0.2, 0.0, 0.0]
-    upper = [5, 1.5, np.log(3.0), 0.5, 10.0, 5.0]
-    result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=4000)
-    x = result.x
-    params = (float(np.exp(x[0])), float(x[1]), float(np.exp(x[2])), float(x[3]), float(x[4]),
-              float(x[5]))
-    return params, float(np.max(np.abs(residual(x))))
+    params = _solve_mos(residual, current)
+    return params, float(np.max(np.abs(residual(params))))
+
+
+def fit_pass(vsg, vsd, current, ut, span):
+    """Pass law from a VSG by VSD grid, held to the current, gm and gds within
+    PASS_BAND and span (lowest and highest VSD), with the errors in and over the whole sweep."""
+    vsg, vsd, current = (np.asarray(a, dtype=float) for a in (vsg, vsd, current))
+    gates, drains = np.unique(np.round(vsg, 6)), np.unique(np.round(vsd, 6))
+    if len(gates) < 4 or len(drains) < 4 or len(current) != len(gates) * len(drains):
+        raise MeasureError(f"the pass sweep is no VSG by VSD grid ({len(current)} points)")
+    grid = np.full((len(gates), len(drains)), np.nan)
+    grid[np.searchsorted(gates, np.round(vsg, 6)),
+         np.searchsorted(drains, np.round(vsd, 6))] = current
+    if np.isnan(grid).any():
+        raise MeasureError("the pass sweep has holes in its grid")
+
+    # drain conductance and transconductance of the sweep, by central differences
+    conductance = (grid[1:-1, 2:] - grid[1:-1, :-2]) / (drains[2:] - drains[:-2])
+    transconductance = ((grid[2:, 1:-1] - grid[:-2, 1:-1])
+                        / (gates[2:] - gates[:-2])[:, np.newaxis])
+    gate_at, drain_at = np.meshgrid(gates[1:-1], drains[1:-1], indexing="ij")
+    inner = grid[1:-1, 1:-1]
+    held = ((inner > PASS_BAND[0]) & (inner < PASS_BAND[1])
+            & (drain_at > span[0] - PASS_MARGIN) & (drain_at < span[1] + PASS_MARGIN))
+    if held.sum() < 12:
+        raise MeasureError(f"the pass sweep has {held.sum()} points within its band")
+    gate_at, drain_at = gate_at[held], drain_at[held]
+    conductance, transconductance = conductance[held], transconductance[held]
+
+    fitted = current < PASS_TOP
+    inside = ((current > PASS_BAND[0]) & (current < PASS_BAND[1])
+              & (vsd > span[0] - PASS_MARGIN) & (vsd < span[1] + PASS_MARGIN))
+    step = 1e-3
+
+    def parts(params):
+        level = (mos_law(params, vsg, vsd, ut) - current) / (np.abs(current) + LAW_FLOOR)
+        drain = (mos_law(params, gate_at, drain_at + step, ut)
+                 - mos_law(params, gate_at, drain_at - step, ut)) / (2 * step)
+        gate = (mos_law(params, gate_at + step, drain_at, ut)
+                - mos_law(params, gate_at - step, drain_at, ut)) / (2 * step)
+        return (level, (drain - conductance) / np.abs(conductance),
+                (gate - transconductance) / np.abs(transconductance))
+
+    def residual(params):
+        level, drain, gate = parts(params)
+        return np.concatenate([(level * np.where(inside, 1.0, PASS_OUTSIDE))[fitted],
+                               drain, gate])
+
+    params = _solve_mos(residual, current)
+    level, drain, gate = parts(params)
+    band = float(max(np.max(np.abs(level[inside & fitted])), np.max(np.abs(drain)),
+                     np.max(np.abs(gate))))
+    if band > PASS_FIT:
+        raise MeasureError(f"pass law: {band:.0%} off the device within its band, beyond "
+                           f"{PASS_FIT:.0%}")
+    return params, band, float(np.max(np.abs(level[fitted])))
 
 
 def tanh_law(params, v):
     """Current of a device that leaves triode over a knee voltage, with length modulation."""
     current, knee, lam = params
     return current * np.tanh(v / knee) * (1 + lam * v)
+
+
+def tanh_at(params, v, current, slope):
+    """tanh_law parameters with the knee kept, and the given current and slope at v."""
+    _, knee, _ = params
+    if not current > 0:
+        raise MeasureError(f"the law carries {current:.3g} A at {v:.3g} V")
+    rising = np.tanh(v / knee)
+    share = slope / current - (1 - rising ** 2) / knee / rising
+    if not share * v < 1:
+        raise MeasureError(f"a slope of {slope:.3g} S at {current:.3g} A and {v:.3g} V is "
+                           f"beyond the law")
+    lam = share / (1 - share * v)
+    return float(current / (rising * (1 + lam * v))), float(knee), float(lam)
 
 
 def fit_tanh(v, current):
@@ -187,6 +264,25 @@ def fit_source(v, current):
     result = least_squares(residual, start, x_scale="jac", max_nfev=4000)
     params = (float(np.exp(result.x[0])), float(result.x[1]), float(np.exp(result.x[2])))
     return params, float(np.max(np.abs(residual(result.x))))
+
+
+def drain_modulation(params, vgs, vds, slope, ut):
+    """Law parameters with the same current at (vgs, vds) and the given slope against VDS.
+
+    A law fitted at one VDS fixes only is * (1 + lam * |VDS|) and vt - sig * VDS, so sig is
+    taken into vt and lam is set from the slope."""
+    current, vt, n, sig, theta, lam = params
+    level = float(mos_law(params, vgs, vds, ut))
+    rounded = float(np.sqrt(vds ** 2 + MODULATION_KNEE ** 2))
+    if not level > 0:
+        raise MeasureError("the device carries no current at its operating point")
+    share = slope / level * rounded / vds
+    if not 0 < share * rounded < 1:
+        raise MeasureError(f"a slope of {slope:.3g} S against VDS at {level:.3g} A is beyond "
+                           f"length modulation")
+    modulation = share / (1 - share * rounded)
+    return (current * (1 + lam * rounded) / (1 + modulation * rounded), vt - sig * vds, n, 0.0,
+            theta, modulation)
 
 
 # ---------------------------------------------------------------------------
@@ -341,6 +437,20 @@ def read_injection(folder, op):
     return card, error
 
 
+def read_bias_ripple(folder):
+    """How far VBN and VBP follow VIN in the bias core alone, and the currents that each
+    moves at held ports: into V1 from VBP, into VG and out of VOUT's sink from VBN."""
+    bias = measure.read_wrdata(Path(folder) / "blocks_bias.dat")
+    at_low = lambda name: float(measure.vector(bias, name, True)[0].real)
+    ripple = {"vbn": at_low("v(i1_vbn)"), "vbp": at_low("v(i1_vbp)"),
+              "v1_from_vbp": at_low("i(vea4_v1)"), "vg_from_vbn": at_low("i(vg4_vg)"),
+              "sink_from_vbn": -at_low("i(vd3_out)")}
+    if not (0 <= ripple["vbn"] < 0.5 and 0.5 < ripple["vbp"] < 1.5):
+        raise MeasureError(f"bias core: VBN follows {ripple['vbn']:.3g} and VBP "
+                           f"{ripple['vbp']:.3g} of VIN, so it is not regulating")
+    return ripple
+
+
 # ---------------------------------------------------------------------------
 # Divider
 # ---------------------------------------------------------------------------
@@ -414,7 +524,11 @@ def card_parameters(folder, op, ut):
     out_vin = measure.vector(ea, "i(vea2_v1)", True)
     out_v1 = measure.vector(ea, "i(vea3_v1)", True) + measure.vector(gm2_ac, "i(vg1_v1)", True)
     card["gm1"] = float(out_fb[0].real)
-    card["gcm"] = float(out_vin[0].real)
+
+    # The fixtures hold VBN and let VBP ride on VIN, but the bias core passes part of VIN's
+    # ripple to VBN and lets VBP lag it, which moves the stages' currents.
+    ripple = read_bias_ripple(folder)
+    card["gcm"] = float(out_vin[0].real) + ripple["v1_from_vbp"] * (ripple["vbp"] - 1)
     card["go1"] = float(-out_v1[0].real)
     card["c1"] = float(-_at(freq, out_v1, CAP_FREQUENCY).imag / omega_cap)
 
@@ -434,8 +548,19 @@ def card_parameters(folder, op, ut):
     vg = measure.vector(laws, "v-sweep")
     sink = measure.vector(laws, "i(vgs_ma)")
     mirror = sink - measure.vector(laws, "i(vgs_mb)")
-    (card["is2"], card["vs2"], card["ls2"]), fits["sink"] = fit_tanh(vg, sink)
-    (_, card["vm2"], card["lm2"]), fits["mirror"] = fit_tanh(op["vin"] - vg, mirror)
+    sink_params, fits["sink"] = fit_tanh(vg, sink)
+    mirror_params, fits["mirror"] = fit_tanh(op["vin"] - vg, mirror)
+
+    # Both laws take their current and slope at VG's operating point from the sweep, since
+    # with VG following VIN the difference of those slopes sets the stage's supply error.
+    headroom = op["vin"] - op["vg"]
+    at_vg = lambda values: float(np.interp(op["vg"], vg, values))
+    sink_slope, mirror_slope = at_vg(np.gradient(sink, vg)), -at_vg(np.gradient(mirror, vg))
+    card["is2"], card["vs2"], card["ls2"] = tanh_at(sink_params, op["vg"], at_vg(sink),
+                                                    sink_slope)
+    _, card["vm2"], card["lm2"] = tanh_at(mirror_params, headroom, at_vg(mirror),
+                                          mirror_slope)
+    card["ksn"] = -ripple["vg_from_vbn"] * ripple["vbn"] / at_vg(sink)
 
     # The input device's law is read through the mirror at VG's operating point, with V1 at
     # VSS as the zero, so the mirror current follows it down to nothing and never below.
@@ -448,6 +573,13 @@ def card_parameters(folder, op, ut):
     card["vdx"] = float(np.interp(op["v1"], v1, measure.vector(law, "v(xgd.nd)")))
     keep = (v1 > op["v1"] + DRIVE_SPAN[0]) & (v1 < op["v1"] + DRIVE_SPAN[1])
     params, fits["drive"] = fit_mos(v1[keep], np.full(keep.sum(), card["vdx"]), drive[keep], ut)
+
+    # Its drain follows VIN, and the stage's current into held VG from VIN, less the mirror's
+    # own output conductance, is what the device's VDS adds.
+    mirror_share = mirror_slope / at_vg(mirror)
+    params = drain_modulation(
+        params, op["v1"], card["vdx"],
+        float(from_vin[0].real) - mirror_share * mos_law(params, op["v1"], card["vdx"], ut), ut)
     card.update(zip(("isx", "vtx", "nx", "sigx", "thx", "lamx"), params))
     step = 1e-3
     slope = (mos_law(params, op["v1"] + step, card["vdx"], ut)
@@ -474,8 +606,12 @@ def card_parameters(folder, op, ut):
     vsg = measure.vector(law, "v(ps_vin,ps_vg)")
     vsd = measure.vector(law, "v(ps_vin,ps_vout)")
     current = -measure.vector(law, "i(vps_sd)")
-    keep = current < PASS_TOP
-    params, fits["pass"] = fit_mos(vsg[keep], vsd[keep], current[keep], ut)
+    # Both ranges' operating points, range B's output scaled from range A's by the taps
+    div = load("blocks_div.dat")
+    taps = (measure.vector(div, "v(d1_vfb)", True)[0].real
+            / measure.vector(div, "v(d2_vfb)", True)[0].real)
+    span = (op["vin"] - op["vout"] * taps, op["vin"] - op["vout"])
+    params, fits["pass"], fits["pass_sweep"] = fit_pass(vsg, vsd, current, ut, span)
     card.update(zip(("isp", "vtp", "np", "sigp", "thp", "lamp"), params))
 
     pass_ac = load("blocks_pass.dat")
@@ -523,6 +659,7 @@ def card_parameters(folder, op, ut):
     card["betab"] = float(measure.vector(div, "v(d2_vfb)", True)[0].real)
     card["gdiv"] = float(-measure.vector(div, "i(vd1_out)", True)[0].real)
     card["isink"] = -at_op("i(vd1_out)") - card["gdiv"] * op["vout"]
+    card["ksk"] = ripple["sink_from_vbn"] * ripple["vbn"] / card["isink"]
     card["cff"], card["cfb"] = fit_divider(measure.vector(div, "frequency"),
                                            measure.vector(div, "v(d1_vfb)", True),
                                            card["betaa"], card["gdiv"])
@@ -694,20 +831,73 @@ def range_figures(results):
     return figures
 
 
-def extracted_caps(netlist):
-    """Capacitors inside the extracted carlumo_core of a netlist."""
-    count, inside = 0, False
+# Card parameters that a coupling of the extracted core adds to, by the nets it joins
+LAYOUT_COUPLINGS = {
+    "cm1":  ("VOUT", "v1"),
+    "cm2":  ("VOUT", "vg"),
+    "cc":   ("v1", "vf"),
+    "c1":   ("VSS", "v1"),
+    "cgin": ("VIN", "vg"),
+    "cgss": ("VSS", "vg"),
+    "cgsf": ("VIN", "vf"),
+    "cgdf": ("VOUT", "vf"),
+    "cdb":  ("VIN", "VOUT"),
+    "cpyg": ("vg", "xpsr_z"),
+    "cpzg": ("VSS", "xpsr_z"),
+    "cpyf": ("vf", "xpsr_z2"),
+    "cpzf": ("VSS", "xpsr_z2"),
+}
+
+
+def layout_couplings(netlist):
+    """Capacitance between each pair of LAYOUT_COUPLINGS in the extracted carlumo_core of a
+    netlist, keyed by card parameter; empty for a netlist without extracted capacitors."""
+    total, nets = {}, set()
+    for words in _core_lines(netlist):
+        names = [word.lower() for word in words[1:] if "=" not in word]
+        if words[0].lower() == ".subckt":
+            nets.update(names[1:])
+        elif words[0][0] in "xX":
+            nets.update(names[:-1])
+        elif words[0][0] in "cC":
+            if len(words) < 4:
+                raise MeasureError(f"extracted capacitor '{' '.join(words)}' is garbled")
+            nets.update(names[:2])
+            pair = frozenset(names[:2])
+            total[pair] = total.get(pair, 0.0) + spice_number(words[3])
+    if not total:
+        return {}
+    couplings = {}
+    for name, (first, second) in LAYOUT_COUPLINGS.items():
+        for net in (first, second):
+            if net.lower() not in nets:
+                raise MeasureError(f"net {net} is not in the extracted carlumo_core")
+        couplings[name] = total.get(frozenset((first.lower(), second.lower())), 0.0)
+    return couplings
+
+
+def _core_lines(netlist):
+    """Words of the carlumo_core header and of each line inside it, in a netlist."""
+    if not Path(netlist).is_file():
+        raise MeasureError(f"{netlist} is missing")
+    inside = False
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
         if not words:
             continue
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1].lower() == "carlumo_core"
+            if inside:
+                yield words
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and words[0][0] in "cC":
-            count += 1
-    return count
+        elif inside:
+            yield words
+
+
+def extracted_caps(netlist):
+    """Capacitors inside the extracted carlumo_core of a netlist."""
+    return sum(1 for words in _core_lines(netlist) if words[0][0] in "cC")
 
 
 # ---------------------------------------------------------------------------
@@ -761,12 +951,15 @@ def fit_card(folder, netlist, header, temp):
     (folder / "oppoint.inc").write_text(
         ".param " + " ".join(f"{key}_op={value:.10g}" for key, value in op.items()) + "\n"
         ".csparam vin_op={vin_op} vbn_op={vbn_op} vout_op={vout_op} vfb_op={vfb_op}\n")
-    _ngspice(folder, "model_blocks.sp", ["blocks_op.dat", "blocks_div.dat", "blocks_psr.dat"])
+    _ngspice(folder, "model_blocks.sp", ["blocks_op.dat", "blocks_div.dat", "blocks_bias.dat",
+                                         "blocks_psr.dat"])
     _ngspice(folder, "model_laws.sp", ["laws_op.dat", "blocks_bleeder_law.dat",
                                        "blocks_sink_law.dat", "blocks_bias_law.dat"])
     _ngspice(folder, "model_pins.sp", ["blocks_ctl.dat"])
     ut = 8.617333262e-5 * (temp + 273.15)
     card, fits = card_parameters(folder, op, ut)
+    for name, capacitance in layout_couplings(folder / "cells.spice").items():
+        card[name] += capacitance
     text = card_text(card)
     (folder / "card.inc").write_text(text)
     return text, fits

@@ -54,6 +54,73 @@ def test_mos_fit_gives_the_small_signal_back():
             assert slope(params) == pytest.approx(slope(truth), rel=0.02)
 
 
+@pytest.mark.parametrize("sig", [0.05, -0.05])
+@pytest.mark.parametrize("slope", [2e-7, 1.2e-6])
+def test_drain_modulation_keeps_the_current_and_sets_the_slope(sig, slope):
+    fitted = (3e-6, 0.55, 1.4, sig, 0.5, 0.4)
+    vgs, vds, step = 0.65, 1.05, 1e-4
+    params = model.drain_modulation(fitted, vgs, vds, slope, UT)
+    assert model.mos_law(params, vgs, vds, UT) == pytest.approx(
+        model.mos_law(fitted, vgs, vds, UT), rel=1e-9)
+    measured = (model.mos_law(params, vgs, vds + step, UT)
+                - model.mos_law(params, vgs, vds - step, UT)) / (2 * step)
+    assert measured == pytest.approx(slope, rel=0.01)
+    assert params[3] == 0
+
+
+@pytest.mark.parametrize("slope", [-1e-7, 0.0, 5e-5])
+def test_drain_modulation_refuses_a_falling_or_unreachable_slope(slope):
+    with pytest.raises(MeasureError):
+        model.drain_modulation((3e-6, 0.55, 1.4, 0.0, 0.5, 0.4), 0.65, 1.05, slope, UT)
+
+
+def pass_sweep(params):
+    vsg, vsd = np.meshgrid(np.arange(0.2, 1.6, 0.02), np.arange(0.02, 0.9, 0.02), indexing="ij")
+    return vsg.ravel(), vsd.ravel(), model.mos_law(params, vsg.ravel(), vsd.ravel(), UT)
+
+
+def test_pass_fit_holds_the_band():
+    truth = (7e-4, 0.58, 1.9, 0.1, 1.2, 0.9)
+    vsg, vsd, current = pass_sweep(truth)
+    params, band, sweep = model.fit_pass(vsg, vsd, current, UT, (0.2, 0.3))
+    assert band < 0.02
+    assert sweep < 0.02
+    step = 1e-4
+    for point in [(0.8, 0.25), (1.0, 0.3)]:
+        for axis in np.eye(2) * step:
+            slope = lambda p: (model.mos_law(p, *(np.array(point) + axis), UT)
+                               - model.mos_law(p, *(np.array(point) - axis), UT)) / (2 * step)
+            assert slope(params) == pytest.approx(slope(truth), rel=0.02)
+
+
+def test_pass_fit_refuses_a_device_it_cannot_follow():
+    vsg, vsd, current = pass_sweep((7e-4, 0.58, 1.9, 0.1, 1.2, 0.9))
+    current = current * (1 + 3 * np.sin(vsd * 40) ** 2)
+    with pytest.raises(MeasureError):
+        model.fit_pass(vsg, vsd, current, UT, (0.2, 0.3))
+
+
+def test_pass_fit_needs_a_whole_grid():
+    vsg, vsd, current = pass_sweep((7e-4, 0.58, 1.9, 0.1, 1.2, 0.9))
+    with pytest.raises(MeasureError):
+        model.fit_pass(vsg[1:], vsd[1:], current[1:], UT, (0.2, 0.3))
+
+
+@pytest.mark.parametrize("lam", [0.04, 0.3])
+def test_tanh_at_takes_the_current_and_slope(lam):
+    truth, v, step = (3.5e-6, 0.15, lam), 1.2, 1e-4
+    current = model.tanh_law(truth, v)
+    slope = (model.tanh_law(truth, v + step) - model.tanh_law(truth, v - step)) / (2 * step)
+    params = model.tanh_at((2e-6, 0.15, 0.2), v, current, slope)
+    assert params == pytest.approx(truth, rel=1e-6)
+
+
+@pytest.mark.parametrize("current, slope", [(3e-6, 3e-6), (0.0, 1e-7), (-3e-6, 1e-7)])
+def test_tanh_at_refuses_a_slope_beyond_the_law(current, slope):
+    with pytest.raises(MeasureError):
+        model.tanh_at((3e-6, 0.15, 0.1), 1.2, current, slope)
+
+
 def test_tanh_fit():
     v = np.linspace(0, 1.5, 60)
     current = model.tanh_law((3e-6, 0.12, 0.08), v)
@@ -163,6 +230,22 @@ def test_read_injection_refuses_a_dead_or_inverted_block(tmp_path):
         model.read_injection(CASES / "model_injection_ok", dict(INJECTOR_OP, vbn=0.0))
 
 
+def test_read_bias_ripple():
+    ripple = model.read_bias_ripple(CASES / "model_bias_ok")
+    assert ripple == pytest.approx({"vbn": 0.01, "vbp": 0.98, "v1_from_vbp": -2.4e-6,
+                                    "vg_from_vbn": -2.5e-5, "sink_from_vbn": 4e-4})
+
+
+def test_read_bias_ripple_refuses_a_dead_core_or_a_missing_run(tmp_path):
+    with pytest.raises(MeasureError, match="not regulating"):
+        model.read_bias_ripple(CASES / "model_bias_dead")
+    with pytest.raises(MeasureError):
+        model.read_bias_ripple(tmp_path)
+    (tmp_path / "blocks_bias.dat").write_text("frequency v(i1_vbn)\n1e2 oops\n")
+    with pytest.raises(MeasureError):
+        model.read_bias_ripple(tmp_path)
+
+
 def test_read_injection_refuses_a_missing_or_garbled_run(tmp_path):
     with pytest.raises(MeasureError):
         model.read_injection(tmp_path, INJECTOR_OP)
@@ -237,6 +320,45 @@ def test_extracted_caps(tmp_path):
     assert model.extracted_caps(netlist) == 2
     netlist.write_text(".subckt carlumo_core VIN VOUT\nXM1 a b c d nfet\n.ends\n")
     assert model.extracted_caps(netlist) == 0
+
+
+CORE_NETS = "VIN VOUT VSS v1 vg vf xpsr_z xpsr_z2"
+
+
+def test_layout_couplings_add_both_orders_and_skip_other_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt carlumo_core VIN VOUT VREF VSS\n"
+        f"X1 {CORE_NETS} carlumo_probe\n"
+        "Cw0 VOUT vg 200f\nCw1 vg VOUT 50f\nCw2 vg xpsr_z 0.1p\nCw3 VIN vf 3e-14\n.ends\n"
+        ".subckt carlumo_comp VOUT vg\nC9 VOUT vg 1p\n.ends\n")
+    couplings = model.layout_couplings(netlist)
+    assert couplings["cm2"] == pytest.approx(250e-15)
+    assert couplings["cpyg"] == pytest.approx(100e-15)
+    assert couplings["cgsf"] == pytest.approx(30e-15)
+    assert couplings["cgin"] == 0
+    assert set(couplings) == set(model.LAYOUT_COUPLINGS)
+
+
+def test_layout_couplings_of_a_schematic_are_empty(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt carlumo_core VIN VOUT VREF VSS\nX1 {CORE_NETS} probe\n.ends\n")
+    assert model.layout_couplings(netlist) == {}
+
+
+@pytest.mark.parametrize("body", ["X1 VIN VOUT VSS v1 vg vf xpsr_z probe\nCw0 VOUT vg 1f\n",
+                                  f"X1 {CORE_NETS} probe\nCw0 VOUT vg\n",
+                                  f"X1 {CORE_NETS} probe\nCw0 VOUT vg 1q\n"])
+def test_layout_couplings_refuse_a_lost_net_or_a_garbled_line(tmp_path, body):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f".subckt carlumo_core VIN VOUT VREF VSS\n{body}.ends\n")
+    with pytest.raises(MeasureError):
+        model.layout_couplings(netlist)
+
+
+def test_layout_couplings_need_the_netlist(tmp_path):
+    with pytest.raises(MeasureError):
+        model.layout_couplings(tmp_path / "missing.spice")
 
 
 def test_card_digest_follows_the_card():
