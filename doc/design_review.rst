@@ -13,9 +13,11 @@ The plan was reviewed by hand calculation before the first cut was sized (R1 to 
 cut and the layout plan were reviewed again before the layout was drawn (R9 to R21), and the plan
 for the model, the error budget and the datasheet was reviewed a third time (R22 to R31). The
 released regulator and the plan of the second output range and the enable were reviewed a fourth
-time (R32 to R44). This document keeps each finding with its fix and the test or run that now
-covers it, and adds the findings made in simulation, layout and extraction (F1 to F13), in the
-third round's work (F14 to F19) and in the fourth round's work (section 6.1).
+time (R32 to R44). The regulator with both ranges and the enable, and the plan of supply rejection,
+safe enable edges, a current limit and power-good, were reviewed a fifth time (R45 to R58). This
+document keeps each finding with its fix and the test or run that now covers it, and adds the
+findings made in simulation, layout and extraction (F1 to F13), in the third round's work (F14 to
+F19), in the fourth round's work (section 6.1) and in the fifth round's work (section 7.1).
 
 Unless a row names another run, the figures of sections 2 to 4 come from the ``.ci/run`` of commit
 2b9ca9f (2026-12-24), whose ``signoff run signoff/carlumo.toml`` judged every row on the extracted
@@ -833,3 +835,197 @@ The four faults of the earlier rounds are caught in the same run: the dead start
 bias_start (70 us) and startup (100 us), the long tail fails model_psrr_range (28.68 dB at
 ss_cold), and the diode of Mf held still in the model fails model_psrr_agree (10.03 dB at
 ff_cold).
+
+7. Findings of the fifth round
+==============================
+
+The fifth review ran the extraction of the released regulator at cases that no row named and read
+the plan of supply rejection, safe enable edges, current limit and power-good (R45 to R58). The
+findings of supply rejection, the enable edges, the pins and the model are listed in the following
+table with their fix and the test or run that covers each. R46 and R58, the current limit and
+power-good, are built in the next round and stay in ``signoff/pending``. Unless a row names another
+run, the figures come from ``make datasheet`` on commit afd2d1f (2026-12-25), whose ``signoff run
+signoff/carlumo.toml -j 7`` judged 71 rows and 7 planted faults and gave SIGNOFF FAIL. Its three failed items, model_psrr_agree and model_psrr_100k_spread
+(0.0014 dB over their limit) and the fault model_diode_fixed, are now listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 26 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R45
+     - high
+     - EN low for 50 to 200 ns lifted VOUT 20.5% above its target (ss_cold, no load), because Cc
+       dragged Mf's gate below its diode while V1 was held at VSS.
+     - HOLD ties VF to VD through a pair from EN falling until a timer, emptied by every low
+       pulse and refilled from VBP once the bias runs, has run 12 to 25 us after EN returns. There
+       is no filter on EN, so every pulse is a complete power-down.
+     - en_glitch: 2.719 % (ff_hot, 100 pF, 0, range A) (limit 3%), pulses of 50 ns, 200 ns, 1 us, 2 us and 5 us in one
+       transient at every corner, both ranges, no load and 50 uA, 10 and 100 pF.
+   * - R47
+     - high
+     - PSRR from 1 to 10 MHz was 0 dB, and -0.4 to -1 dB from 0.5 to 15 MHz; a 1.98 to 1.6 V step
+       in 1 us pulled VOUT down 113 to 221 mV.
+     - carlumo_psr: a 6.5 pF sense capacitor on a flipped voltage follower held to VIN, its
+       shunt device mirrored 1:1 into 4 pF to VG and 0.22 of it into 2 pF to VF (design note
+       Supply rejection across the lane's band).
+     - psrr_1m 11.9 dB (ss_cold, 100 pF, 50 uA, range A) (limit 10 dB), psrr_1m_b 8.479 dB (ss_hot, 100 pF, 5 mA, range B) (limit 4 dB), line_step 2.483 % (ss_cold, 10 pF, 50 uA, range A)
+       (limit 5%). psrr_band is -1.515 dB against 1 dB and stays open (R55).
+   * - R48
+     - medium
+     - EN at 0.3 VIN and RANGE at 0.7 VIN drew 1.30 uA from VIN with the regulator off, because the
+       low-threshold first inverters conducted at legal levels.
+     - Regular-threshold RANGE inverters and NMOS of the first EN inverter; the first EN PMOS and
+       the second EN inverter stay low-threshold for the supply ramp.
+     - shutdown_iq_pins 0.152 uA (tt, 5 mA) (limit 1 uA); iq_pins 112.9 uA (tt, 50 uA, range B) (limit 150 uA);
+       shutdown_vout 0.0601 V (ss_hot, 5 mA) through the ramp with EN low.
+   * - R49
+     - medium
+     - Each pull-down drew 2.8 to 6.8 uA from its pin's driver, stated nowhere.
+     - Twelve NMOS of W 0.42 um and L 19 um in series with their gates on VIN for each pin (the
+       kit's models end at L 20.2 um, and L 20 lost the operating point at the slow corners).
+     - pin_current 0.451 uA (ff_cold) (limit 1 uA); the datasheet's pin table gives VIL, VIH and the
+       current of each pin at both levels.
+   * - R50
+     - medium
+     - The model drew 8.5 uA with EN low, started its power-up at -0.26 to -0.34 V, and settled
+       13 to 18% fast after a range change with 2.4 times the excursion.
+     - Rail clamps that conduct only beyond the rail; stages that follow the bias core's fitted
+       current against VIN; the divider's tap as a node with its capacitance; the injector as two
+       output nodes fitted from carlumo_psr alone.
+     - model_off_iq 0.0353 uA (tt, 10 pF), model_powerup -6.5e-10 V (ff_hot, 10 pF), model_psrr_1m 2.236 dB (ss_cold, 100 pF, range B);
+       the datasheet's model range change beside the transistors'.
+   * - R51
+     - low
+     - The datasheet said that every figure came from the extraction.
+     - The electrical table has a column of the netlist of each row, read from the run.
+     - The datasheet, section 2.
+   * - R52
+     - low
+     - The split unit of the divider and its tap switches stood beside the common-centroid row.
+     - Each piece of the split unit is drawn as a pair about the middle of the row with a short
+       dummy at each end, and the tap switches stand between the halves at the taps.
+     - budget_ratio_b -2.384 to 2.941 mV (ss_hot, range B, 3 sigma) (limit 5 mV); LVS of carlumo_ldo; the layout notes,
+       section 3.
+   * - R53
+     - low
+     - Notes gave the crossings' phase margin as at least 60.1 degrees where the datasheet's run gave
+       58.75 and 54.71 degrees, and the largest held load capacitance as 220 pF without saying
+       that it is a point of the sweep's grid.
+     - The notes take the datasheet's figures, and the limit of use names the grid.
+     - The corner crossings' notes; the datasheet's limits of use.
+   * - R54
+     - high
+     - The plan asked 15 dB at 1 MHz at every corner, over the bound of an ideal injection into VG.
+     - The bound was run at every corner and both ranges (15.1 dB at range A, 7.3 dB at range B
+       ideal), and the rows lie about 3 dB under the bound with a 20 MHz corner.
+     - psrr_1m and psrr_1m_b; the design note on supply rejection, section 2.
+   * - R55
+     - high
+     - An injector with a 10 MHz corner is 3 dB low and 45 degrees late there.
+     - The follower's corner lies at 21.1 MHz at the slowest corner (row psr_corner, at least
+       20 MHz). The band row is still missed on the extraction (-1.515 dB at ss_cold, 50 uA,
+       10 pF, at 10 MHz): the drawn block's parasitics slow it, and ten sizings within the
+       block's 20 uA traded the band against output noise (note on the band against noise).
+     - psrr_band (open, in ``signoff/pending``); noise 173.5 uVrms (ss_hot, 100 pF, 5 mA, range A) (limit 175 uVrms), met on the
+       extraction.
+   * - R56
+     - high
+     - An injector's DC output current into VG could outweigh the sink XMS and keep VG off its
+       floor on the load step.
+     - The injector reaches VG and VF through capacitors only, so its net DC current is nil at any
+       VG; its coupling still loads VG on the step, so XMS is raised to nine sixteenths of a unit.
+     - psr_balance 5.38e-05 and psr_balance_mismatch 9.68e-05 (limit 0.25);
+       undershoot 210.5 mV (ss_hot, 10 pF) and undershoot_b 212.0 mV (ss_hot, 10 pF, range B) (limit 250 mV); dropout 77.5 mV (ss_hot, 5 mA);
+       vout_mismatch 1.294 to 1.308 V (ss_hot, 5 mA, sample 22).
+   * - R57
+     - medium
+     - VF recovers through RB in 3.4 us at tt, not 1 us, so a hold sized from 1 us left VF low.
+     - The hold lasts 12 to 25 us after EN returns, at least 1.5 times V1's return at ss_cold.
+     - en_glitch at every pulse width, including 2 and 5 us.
+
+7.1 Findings of the fifth round's work
+--------------------------------------
+
+The failures met while the injector, the enable edges and the pins were built are listed in the
+following table, each with its note in ``doc/failures``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Failure
+     - Fix
+     - Note
+   * - An RC differentiator ahead of a pair added 2.3 mVrms of output noise.
+     - The flipped voltage follower, which senses the slope at a node held to VIN.
+     - Injector noise of the differentiator form.
+   * - A latched state with the injector's amplifier off, through a resistor to its own bias.
+     - The output node's resistor runs to VIN.
+     - Second operating point of the injector.
+   * - The block bench saw no load on VG, and the follower rang, lost headroom at ss_cold and
+       needed the loop's fit order raised.
+     - Bench, follower and fit changes, each in its note.
+     - Notes on the injector's output load, servo resonance, follower headroom and the loop fit.
+   * - The light-load line step left 5% with injection into VG alone, and a capacitor from VIN to
+       VF cost 3 degrees.
+     - A second, smaller output into VF.
+     - Ripple on the feedforward gate.
+   * - The injector's coupling loaded VG on the load step: 284 mV on the schematic with a
+       resistor at Z, and 258.8 mV on the extraction without it.
+     - No resistor at Z, and XMS at nine sixteenths of a unit.
+     - Injector coupling loading VG on the load step.
+   * - No sizing met the band row and the noise row together.
+     - None; the band row stays open, and the noise row is met on the extraction.
+     - Supply rejection over the band against output noise.
+   * - The EN pulse lifted VOUT 21.4% at ss_cold on the old circuit; pulses under 50 ns still
+       reach 3.2% at ff_hot, which no row covers.
+     - The hold of VF.
+     - Output peak after a short EN pulse.
+   * - The pull-downs and the timer rang on the solver, and the pin currents with them.
+     - Long snap devices and means over quiet spans.
+     - Timer ringing and pin current ringing.
+   * - Pull-downs at L 20 um lost the operating point at the slow corners.
+     - Twelve devices at L 19 um in series.
+     - Current drawn at legal pin levels.
+   * - The hold pair and the timer's reset at L 0.15 um broke metal spacing.
+     - L 0.5 um.
+     - Terminal stubs of the short switches too close, section 3.
+   * - A mismatch draw at ss_cold held the bias core at VBN 0.586 V with its start-up on.
+     - The start-up inverter's pull-down at L 4 um.
+     - Bias core held by its start-up in one mismatch draw.
+   * - The model drew current with EN low, started below VSS, changed range too fast, took the
+       injection as bare currents and could not follow the pass device's drain conductance.
+     - Each repair in its note.
+     - Notes on the model's rail clamps, range change, false operating point, injection currents,
+       the injector's load and the pass law.
+
+7.2 Faults
+----------
+
+The fault ``psr_sense_on_vin`` puts the bottom plate of the injector's sense capacitor on VIN in
+the schematic and the layout script, so that nothing is injected. The figures of every planted
+fault in the same run are listed in the following table.
+
+==========================  ==================  =========================  ==============================
+Fault                       Row                 Clean                      Faulted
+==========================  ==================  =========================  ==============================
+psr_sense_on_vin            psrr_1m             11.9 dB at least           -1.08 dB (tt, 100 pF, 50 uA)
+tap_switch_swap             vout_tt_b           1.402 V                    1.3014 to 1.3016 V
+bias_enable_swap            shutdown_iq         0.0451 uA at most          33.7 to 46.6 uA
+bias_startup_dead           bias_start          2.63 us at most            70 us (tt, 10 us ramp)
+bias_startup_dead_output    startup             25.3 us at most            100 us (every case at tt)
+ea_tail_long                model_psrr_range    45.2 dB at least           no figure at ff_hot, not caught
+model_diode_fixed           model_psrr_agree    3.0014 dB, missed          not caught
+==========================  ==================  =========================  ==============================
+
+The tail fault leaves the faulted regulator 1.3436 V at ff_hot, 500 uA, above its window, so the
+model bench gives no figure there and sign-off counts no catch; drawn at L 12 um and 11 um it does
+the same (1.3405 and 1.3393 V), and at L 11 um ss_cold no longer falls below 30 dB. The diode
+fault cannot be caught while model_psrr_agree misses without it. Both are listed in
+``signoff/pending``. The divider's tap fault still fails LVS of carlumo_ldo.

@@ -127,11 +127,12 @@ contact of the top divider unit.
 5. View
 -------
 
-``doc/carlumo_ldo.png`` is made by ``make png`` from the layout of commit 5384410. The cell is
-220 um by 377 um (83027 um2 in ``signoff run signoff/carlumo_ldo.toml`` on that commit). The
-control row, XCEI, Cx, the split unit, the tap switches, the discharge device and six more spines
-widened and raised it from 170 um by 314 um (53304 um2, commit 628c765), before the modes. The
-pass device still stands above the divider, so the outline holds empty corners left of the
-amplifier column and above the passive column; no compaction was tried. On commit d99bb95 it was
-149 um by 222 um (33080 um2), before the input pair and the first-stage mirror grew for the
-offset budget and the bleeder and Cf were added.
+``doc/carlumo_ldo.png`` is made by ``make png`` from the layout of commit a082341, whose layout is
+that of afd2d1f. The cell is 244 um by 492 um (119780 um2 in ``signoff run
+signoff/carlumo_ldo.toml`` on commit b4ee536, the same layout). The pull-down stacks, the hold
+timer and eleven more spines raised and widened it from 220 um by 377 um (83027 um2, commit
+5384410); the ripple injector fills the empty corner above the pass device, so it added little to
+the outline. The amplifier column is still the taller, so the outline holds an empty corner above
+the injector; no compaction was tried. Before the modes the cell was 170 um by 314 um (53304 um2,
+commit 628c765), and on commit d99bb95 149 um by 222 um (33080 um2), before the input pair and the
+first-stage mirror grew for the offset budget and the bleeder and Cf were added.

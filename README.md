@@ -92,113 +92,146 @@ described in `doc/supply_rejection.rst`.
 The tables below hold every row of `signoff/carlumo.toml`, the locked rows of the specification
 and the project's own, with the worst value over the row's corners, loads, ranges and mismatch
 samples. The figures come from the `signoff run signoff/carlumo.toml -j 7` of `make datasheet` on
-commit 9707e75 (2026-12-25), whose verdict was SIGNOFF PASS with 56 of 56 rows and 6 of 6 planted
-faults. It simulates carlumo_core and carlumo_bias as Magic extracted them (capacitance only). The
-corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V, -20 and 95 C) and ff_cold and ff_hot
-(1.98 V, -20 and 95 C). A row without a range runs at range A. The schematic was run only for
-single benches while the modes were designed; the datasheet gives the corner crossings of the
-same commit beside each row.
+commit afd2d1f (2026-12-25), which judged 71 rows and 7 planted faults. Its verdict was SIGNOFF
+FAIL: model_psrr_agree and model_psrr_100k_spread missed their 3 dB by 0.0014 dB, and the fault
+model_diode_fixed could therefore catch nothing. These three items were then listed in
+`signoff/pending` with psrr_band and the tail fault, so a run of the next commit ends in SIGNOFF
+OPEN. It simulates carlumo_core and carlumo_bias as Magic extracted them (capacitance only), and
+the rows of single blocks (psr_corner, psr_balance and the budget rows of the amplifier and the
+divider alone) on their schematics. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V,
+-20 and 95 C) and ff_cold and ff_hot (1.98 V, -20 and 95 C). A row without a range runs at range
+A. The datasheet gives the corner crossings of the same sources beside each row.
 
 The locked rows of the specification, at range A, are listed in the following table.
 
 | Row                    | What                                                    | Limit             | Worst              | Where                     | Status |
 |------------------------|---------------------------------------------------------|-------------------|--------------------|---------------------------|--------|
-| vout_tt                | output at tt, 50 uA and 5 mA                            | 1.261 to 1.339 V  | 1.3011 to 1.3012 V | tt                        | met    |
-| vout                   | output over input, temperature, load and process        | 1.261 to 1.339 V  | 1.3008 to 1.3041 V | ff_hot, 50 uA, 1.6 V      | met    |
-| vout_mismatch          | output in 30 mismatch samples, 1.6 V, 5 mA, ss          | 1.261 to 1.339 V  | 1.2921 to 1.3136 V | ss_cold, sample 20 (high) | met    |
-| pm                     | phase margin, 50 uA and 5 mA, CL 10 and 100 pF          | at least 45 deg   | 61.2 deg           | ff_cold, 50 uA, 100 pF    | met    |
-| pm_stretch             | phase margin, stretch goal                              | at least 60 deg   | 61.2 deg           | ff_cold, 50 uA, 100 pF    | met    |
-| dropout                | dropout at 5 mA, ss, 95 C                               | at most 200 mV    | 78.5 mV            | ss_hot, 5 mA              | met    |
-| psrr_10k               | PSRR at 10 kHz, 5 mA, 100 pF                            | at least 30 dB    | 44.8 dB            | ss_cold                   | met    |
-| psrr_100k              | PSRR at 100 kHz, stretch goal                           | at least 20 dB    | 25.3 dB            | ss_hot                    | met    |
-| undershoot             | undershoot, 50 uA to 5 mA in 1 us, 10 pF                | at most 250 mV    | 200.7 mV           | ss_hot                    | met    |
-| load_settle            | settling to 1% after that step                          | at most 5 us      | 2.08 us            | ss_hot                    | met    |
-| startup                | output within 1% after a 10 us ramp                     | at most 50 us     | 16.6 us            | ss_cold, 5 mA, 100 pF     | met    |
-| bias_start             | bias within 1% after a 10 us or 1 ms ramp               | at most 40 us     | 2.26 us            | ss_cold, 10 us ramp       | met    |
-| iq                     | quiescent current at 50 uA, tt                          | at most 150 uA    | 90.1 uA            | tt                        | met    |
-| model_psrr_agree       | model PSRR at 100 kHz against the transistors           | at most 3 dB      | 1.00 dB            | ff_hot, 50 uA             | met    |
-| model_psrr_range       | worst model PSRR at 10 kHz over five loads              | at least 30 dB    | 45.1 dB            | ss_cold                   | met    |
+| vout_tt                | output at tt, 50 uA and 5 mA                            | 1.261 to 1.339 V  | 1.301 to 1.302 V   | tt, 50 uA                 | met |
+| vout                   | output over input, temperature, load and process        | 1.261 to 1.339 V  | 1.301 to 1.306 V   | ff_hot, 50 uA, 1.6 V      | met |
+| vout_mismatch          | output in 30 mismatch samples, 1.6 V, 5 mA, ss          | 1.261 to 1.339 V  | 1.294 to 1.308 V   | ss_hot, 5 mA, sample 22   | met |
+| pm                     | phase margin, 50 uA and 5 mA, CL 10 and 100 pF          | at least 45 deg   | 62.4 deg           | ff_cold, 100 pF, 50 uA    | met |
+| pm_stretch             | phase margin, stretch goal                              | at least 60 deg   | 62.4 deg           | ff_cold, 100 pF, 50 uA    | met (goal) |
+| dropout                | dropout at 5 mA, ss, 95 C                               | at most 200 mV    | 77.5 mV            | ss_hot, 5 mA              | met |
+| psrr_10k               | PSRR at 10 kHz, 5 mA, 100 pF                            | at least 30 dB    | 45.1 dB            | ss_cold, 100 pF, 5 mA     | met |
+| psrr_100k              | PSRR at 100 kHz, stretch goal                           | at least 20 dB    | 32.5 dB            | ss_cold, 100 pF, 5 mA     | met (goal) |
+| undershoot             | undershoot, 50 uA to 5 mA in 1 us, 10 pF                | at most 250 mV    | 210.5 mV           | ss_hot, 10 pF             | met |
+| load_settle            | settling to 1% after that step                          | at most 5 us      | 2.25 us            | ss_hot, 10 pF             | met |
+| startup                | output within 1% after a 10 us ramp                     | at most 50 us     | 25.1 us            | ss_cold, 100 pF, 5 mA     | met |
+| bias_start             | bias within 1% after a 10 us or 1 ms ramp               | at most 40 us     | 2.626 us           | ss_cold, 10u              | met |
+| iq                     | quiescent current at 50 uA, tt                          | at most 150 uA    | 111.5 uA           | tt, 50 uA                 | met |
+| model_psrr_agree       | model PSRR at 100 kHz against the transistors           | at most 3 dB      | 3.001 dB           | ff_hot, 100 pF, 5 mA      | missed |
+| model_psrr_range       | worst model PSRR at 10 kHz over five loads              | at least 30 dB    | 45.2 dB            | ss_cold, 100 pF           | met |
 
 Every locked row is repeated at range B (1.4 V) as a project row, as listed in the following table.
 
 | Row                    | What                                                    | Limit             | Worst              | Where                     | Status |
 |------------------------|---------------------------------------------------------|-------------------|--------------------|---------------------------|--------|
-| vout_tt_b              | output at tt, 50 uA and 5 mA                            | 1.358 to 1.442 V  | 1.4012 to 1.4013 V | tt                        | met    |
-| vout_b                 | output over input, temperature, load and process        | 1.358 to 1.442 V  | 1.4011 to 1.4043 V | ff_hot, 50 uA, 1.6 V      | met    |
-| vout_mismatch_b        | output in 30 mismatch samples, 1.6 V, 5 mA, ss          | 1.358 to 1.442 V  | 1.3915 to 1.4153 V | ss_cold, sample 20 (high) | met    |
-| pm_b                   | phase margin, 50 uA and 5 mA, CL 10 and 100 pF          | at least 45 deg   | 56.8 deg           | ss_hot, 5 mA, 100 pF      | met    |
-| pm_stretch_b           | phase margin, stretch goal                              | at least 60 deg   | 56.8 deg           | ss_hot, 5 mA, 100 pF      | missed (goal) |
-| gain_margin_b          | gain margin, same cases                                 | at least 10 dB    | 24.7 dB            | ff_cold, 50 uA, 100 pF    | met    |
-| dropout_b              | dropout at 5 mA, ss, 95 C                               | at most 200 mV    | 69.2 mV            | ss_hot, 5 mA              | met    |
-| psrr_10k_b             | PSRR at 10 kHz, 5 mA, 100 pF                            | at least 30 dB    | 44.5 dB            | ss_cold                   | met    |
-| psrr_100k_b            | PSRR at 100 kHz, stretch goal                           | at least 20 dB    | 21.9 dB            | ss_hot                    | met    |
-| undershoot_b           | undershoot, 50 uA to 5 mA in 1 us, 10 pF                | at most 250 mV    | 201.3 mV           | ss_hot                    | met    |
-| load_settle_b          | settling to 1% after that step                          | at most 5 us      | 2.21 us            | ss_hot                    | met    |
-| startup_b              | output within 1% after a 10 us ramp                     | at most 50 us     | 17.2 us            | ss_cold, 5 mA, 100 pF     | met    |
-| iq_b                   | quiescent current at 50 uA, tt                          | at most 150 uA    | 90.8 uA            | tt                        | met    |
+| vout_tt_b              | output at tt, 50 uA and 5 mA                            | 1.358 to 1.442 V  | 1.402 to 1.402 V   | tt, 50 uA, range B        | met |
+| vout_b                 | output over input, temperature, load and process        | 1.358 to 1.442 V  | 1.401 to 1.406 V   | ff_hot, 50 uA, range B, 1.6 V | met |
+| vout_mismatch_b        | output in 30 mismatch samples, 1.6 V, 5 mA, ss          | 1.358 to 1.442 V  | 1.394 to 1.409 V   | ss_hot, 5 mA, range B, sample 22 | met |
+| pm_b                   | phase margin, 50 uA and 5 mA, CL 10 and 100 pF          | at least 45 deg   | 59.9 deg           | ss_hot, 100 pF, 5 mA, range B | met |
+| pm_stretch_b           | phase margin, stretch goal                              | at least 60 deg   | 59.9 deg           | ss_hot, 100 pF, 5 mA, range B | missed (goal) |
+| gain_margin_b          | gain margin, same cases                                 | at least 10 dB    | 23.9 dB            | ff_cold, 100 pF, 50 uA, range B | met |
+| dropout_b              | dropout at 5 mA, ss, 95 C                               | at most 200 mV    | 68.3 mV            | ss_hot, 5 mA, range B     | met |
+| psrr_10k_b             | PSRR at 10 kHz, 5 mA, 100 pF                            | at least 30 dB    | 45.1 dB            | ss_cold, 100 pF, 5 mA, range B | met |
+| psrr_100k_b            | PSRR at 100 kHz, stretch goal                           | at least 20 dB    | 29.3 dB            | ss_hot, 100 pF, 5 mA, range B | met (goal) |
+| undershoot_b           | undershoot, 50 uA to 5 mA in 1 us, 10 pF                | at most 250 mV    | 212.0 mV           | ss_hot, 10 pF, range B    | met |
+| load_settle_b          | settling to 1% after that step                          | at most 5 us      | 2.403 us           | ss_hot, 10 pF, range B    | met |
+| startup_b              | output within 1% after a 10 us ramp                     | at most 50 us     | 25.3 us            | ss_cold, 100 pF, 5 mA, range B | met |
+| iq_b                   | quiescent current at 50 uA, tt                          | at most 150 uA    | 112.1 uA           | tt, 50 uA, range B        | met |
 
 The rows of the pins, the modes and the transients that no locked row holds are listed in the
 following table, each at every corner unless it says otherwise.
 
 | Row                    | What                                                    | Limit             | Worst              | Where                     | Status |
 |------------------------|---------------------------------------------------------|-------------------|--------------------|---------------------------|--------|
-| gain_margin            | gain margin, the cases of pm                            | at least 10 dB    | 23.7 dB            | ff_cold, 50 uA, 100 pF    | met    |
-| vout_pins_a            | output, RANGE at 0.3 VIN, EN at 0.7 VIN, 50 uA and 5 mA | 1.261 to 1.339 V  | 1.3008 to 1.3040 V | ff_hot, 50 uA             | met    |
-| vout_pins_b            | output, RANGE and EN at 0.7 VIN, 50 uA and 5 mA         | 1.358 to 1.442 V  | 1.4011 to 1.4042 V | ff_hot, 50 uA             | met    |
-| pm_pins_a              | phase margin at the pin levels of vout_pins_a           | at least 45 deg   | 61.2 deg           | ff_cold, 50 uA, 100 pF    | met    |
-| pm_pins_b              | phase margin at the pin levels of vout_pins_b           | at least 45 deg   | 56.8 deg           | ss_hot, 5 mA, 100 pF      | met    |
-| range_settle           | within 1% of the new target after RANGE changes, both ways, 0, 50 uA, 5 mA, 10 and 100 pF | at most 20 us | 0.946 us | ss_cold, rising, no load, 10 pF | met |
-| range_excursion        | excursion past the new target after it is first reached | at most 3%        | 0.84%              | ff_hot, rising, no load, 100 pF | met |
-| load_release           | peak after the 5 mA to 50 uA release, 10 pF             | at most 250 mV    | 85.4 mV            | ss_hot                    | met    |
-| load_release_b         | the same at range B                                     | at most 250 mV    | 83.5 mV            | ss_hot                    | met    |
-| startup_peak           | power-up peak above the target, EN tied to VIN, both ranges, 0 and 50 uA | at most 3% | 1.88% | ff_hot, range A, no load, 100 pF | met |
-| shutdown_iq            | VIN current with EN at 0 V, tt and ss_cold              | at most 1 uA      | 0.044 uA           | tt                        | met    |
-| shutdown_iq_all        | VIN current with EN at 0 V                              | at most 50 uA     | 24.8 uA            | ff_hot                    | met    |
-| shutdown_vout          | VOUT through a 10 us supply ramp with EN at 0 V         | at most 0.1 V     | 0.059 V            | ss_hot                    | met    |
-| disable_discharge      | VOUT below 0.1 V after EN falls, no load, 100 pF, both ranges | at most 20 us | 1.51 us          | ss_hot, range B           | met    |
-| disable_peak           | highest VOUT after EN falls, 0 and 5 mA, 10 and 100 pF  | at most 1.339 V   | 1.3042 V           | ff_hot, no load, 10 pF    | met    |
-| disable_peak_b         | the same at range B                                     | at most 1.442 V   | 1.4044 V           | ff_hot, no load, 10 pF    | met    |
-| enable_settle          | within 1% of the target after EN rises, both ranges, 50 uA and 5 mA, 10 and 100 pF | at most 50 us | 13.0 us | ss_cold, range B, 5 mA, 100 pF | met |
-| enable_peak            | peak above the target after EN rises, 0 and 50 uA       | at most 3%        | 2.05%              | ff_hot, range A, no load, 100 pF | met |
+| gain_margin            | gain margin, the cases of pm                            | at least 10 dB    | 23.0 dB            | ff_cold, 100 pF, 50 uA    | met |
+| vout_pins_a            | output, RANGE at 0.3 VIN, EN at 0.7 VIN, 50 uA and 5 mA | 1.261 to 1.339 V  | 1.301 to 1.306 V   | ff_hot, 50 uA, range A    | met |
+| vout_pins_b            | output, RANGE and EN at 0.7 VIN, 50 uA and 5 mA         | 1.358 to 1.442 V  | 1.401 to 1.406 V   | ff_hot, 50 uA, range B    | met |
+| pm_pins_a              | phase margin at the pin levels of vout_pins_a           | at least 45 deg   | 62.4 deg           | ff_cold, 100 pF, 50 uA, range A | met |
+| pm_pins_b              | phase margin at the pin levels of vout_pins_b           | at least 45 deg   | 59.9 deg           | ss_hot, 100 pF, 5 mA, range B | met |
+| range_settle           | within 1% of the new target after RANGE changes, both ways, 0, 50 uA, 5 mA, 10 and 100 pF | at most 20 us     | 0.9 us             | ss_hot, 10 pF, 5 mA, range B | met |
+| range_excursion        | excursion past the new target after it is first reached | at most 3%        | 0.955 %            | ff_hot, 100 pF, 0, range B | met |
+| load_release           | peak after the 5 mA to 50 uA release, 10 pF             | at most 250 mV    | 88.9 mV            | ss_hot, 10 pF             | met |
+| load_release_b         | the same at range B                                     | at most 250 mV    | 87.5 mV            | ss_hot, 10 pF, range B    | met |
+| startup_peak           | power-up peak above the target, EN tied to VIN, both ranges, 0 and 50 uA | at most 3%        | 2.563 %            | ff_hot, 100 pF, 0, range A | met |
+| shutdown_iq            | VIN current with EN at 0 V, tt and ss_cold              | at most 1 uA      | 0.0451 uA          | tt, 5 mA                  | met |
+| shutdown_iq_all        | VIN current with EN at 0 V                              | at most 50 uA     | 24.8 uA            | ff_hot, 5 mA              | met |
+| shutdown_vout          | VOUT through a 10 us supply ramp with EN at 0 V         | at most 0.1 V     | 0.0601 V           | ss_hot, 5 mA              | met |
+| disable_discharge      | VOUT below 0.1 V after EN falls, no load, 100 pF, both ranges | at most 20 us     | 0.35 us            | ss_hot, 100 pF, 0, range B | met |
+| disable_peak           | highest VOUT after EN falls, 0 and 5 mA, 10 and 100 pF  | at most 1.339 V   | 1.306 V            | ff_hot, 10 pF, 0          | met |
+| disable_peak_b         | the same at range B                                     | at most 1.442 V   | 1.407 V            | ff_hot, 10 pF, 0, range B | met |
+| enable_settle          | within 1% of the target after EN rises, both ranges, 50 uA and 5 mA, 10 and 100 pF | at most 50 us     | 19.8 us            | ss_cold, 10 pF, 5 mA, range B | met |
+| enable_peak            | peak above the target after EN rises, 0 and 50 uA       | at most 3%        | 2.584 %            | ff_hot, 100 pF, 0, range A | met |
+
+The rows of supply rejection, the enable edges and the pins are project rows at every corner and
+both ranges unless they say otherwise, as listed in the following table.
+
+| Row                    | What                                                    | Limit             | Worst              | Where                     | Status |
+|------------------------|---------------------------------------------------------|-------------------|--------------------|---------------------------|--------|
+| psrr_1m                | PSRR at 1 MHz, range A, 50 uA and 5 mA, 10 and 100 pF   | at least 10 dB    | 11.9 dB            | ss_cold, 100 pF, 50 uA, range A | met |
+| psrr_1m_b              | the same at range B                                     | at least 4 dB     | 8.479 dB           | ss_hot, 100 pF, 5 mA, range B | met |
+| psrr_band              | worst PSRR from 100 kHz to 10 MHz, both ranges, same cases | at least 1 dB     | -1.515 dB          | ss_cold, 10 pF, 50 uA, range A | missed |
+| psrr_1m_goal           | the cases of psrr_1m and psrr_1m_b, goal                | at least 20 dB    | 8.479 dB           | ss_hot, 100 pF, 5 mA, range B | missed (goal) |
+| psrr_band_goal         | the cases of psrr_band, goal                            | at least 6 dB     | -1.515 dB          | ss_cold, 10 pF, 50 uA, range A | missed (goal) |
+| psr_corner             | corner of the injector's current into a held VG (block alone) | at least 20 MHz   | 21.1 MHz           | ss_cold                   | met |
+| psr_balance            | injector's net DC current into VG over the sink's, VG 0.05 V to VIN less 0.3 V (block alone) | at most 0.25      | 5.38e-05           | ss_cold                   | met |
+| psr_balance_mismatch   | the same in 30 mismatch samples, 1.6 V, ss              | at most 0.25      | 9.68e-05           | ss_cold, sample 27        | met |
+| line_step              | distance from the target through 1.98 to 1.6 V and back in 1 us, 50 uA and 5 mA, 10 pF | at most 5%        | 2.483 %            | ss_cold, 10 pF, 50 uA, range A | met |
+| line_step_goal         | the same, goal                                          | at most 2%        | 2.483 %            | ss_cold, 10 pF, 50 uA, range A | missed (goal) |
+| noise                  | output noise, 10 Hz to 1 MHz, 5 mA, 100 pF, tt and ss_hot | at most 175 uVrms | 173.5 uVrms        | ss_hot, 100 pF, 5 mA, range A | met |
+| en_glitch              | peak above the target after EN low for 50 ns to 5 us, no load and 50 uA, 10 and 100 pF | at most 3%        | 2.719 %            | ff_hot, 100 pF, 0, range A | met |
+| shutdown_iq_pins       | VIN current, EN at 0.3 VIN, RANGE at 0.3 and 0.7 VIN, tt and ss_cold | at most 1 uA      | 0.152 uA           | tt, 5 mA                  | met |
+| pin_current            | current into EN and into RANGE at 0.3 VIN and at VIN    | at most 1 uA      | 0.451 uA           | ff_cold                   | met |
+| iq_pins                | quiescent current at 50 uA, EN and RANGE at 0.7 VIN, tt | at most 150 uA    | 112.9 uA           | tt, 50 uA, range B        | met |
 
 The rows of the model and of the output-error budget are listed in the following table.
 
 | Row                    | What                                                    | Limit             | Worst              | Where                     | Status |
 |------------------------|---------------------------------------------------------|-------------------|--------------------|---------------------------|--------|
-| model_psrr_10k_spread  | largest model error at 10 kHz, 50 uA, 500 uA, 5 mA      | at most 3 dB      | 2.06 dB            | ff_hot                    | met    |
-| model_psrr_100k_spread | largest model error at 100 kHz, same loads              | at most 3 dB      | 1.00 dB            | ff_hot                    | met    |
-| model_psrr_10k_spread_b | the same at 10 kHz, range B                            | at most 3 dB      | 2.09 dB            | ff_hot                    | met    |
-| model_psrr_100k_spread_b | the same at 100 kHz, range B                          | at most 3 dB      | 2.20 dB            | ss_hot                    | met    |
-| model_iq               | model quiescent current against the transistors, 50 uA  | at most 10%       | 0.14%              | tt                        | met    |
-| model_undershoot       | model undershoot against the transistors, 1 us, 10 pF   | at most 20%       | 10.6%              | tt (0.29% at ss_hot)      | met    |
-| model_extracted        | extracted capacitors on the model's transistor side     | at least 1        | 404                | every corner              | met    |
-| budget_offset          | first-stage offset term, 3 sigma about the mean         | -18 to 18 mV      | -11.4 to 15.1 mV   | ss_cold                   | met    |
-| budget_ratio           | divider ratio term, 3 sigma about the mean              | -5 to 5 mV        | -2.8 to 3.4 mV     | ss_hot                    | met    |
-| budget_ratio_b         | the same at range B                                     | -5 to 5 mV        | -3.1 to 3.6 mV     | ss_hot                    | met    |
-| budget_load            | load term, every sample                                 | -8 to 8 mV        | 0.19 mV            | ss_hot, sample 2          | met    |
-| budget_ea_offset       | offset term of the amplifier alone (schematic)          | -18 to 18 mV      | -12.3 to 14.9 mV   | ss_cold                   | met    |
-| budget_div_ratio       | ratio term of the divider alone (schematic)             | -5 to 5 mV        | -2.5 to 2.8 mV     | ss_hot                    | met    |
-| budget_div_ratio_b     | the same at range B (schematic)                         | -5 to 5 mV        | -2.7 to 3.1 mV     | ss_hot                    | met    |
+| model_psrr_10k_spread  | largest model error at 10 kHz, 50 uA, 500 uA, 5 mA      | at most 3 dB      | 1.633 dB           | ff_hot, 100 pF            | met |
+| model_psrr_100k_spread | largest model error at 100 kHz, same loads              | at most 3 dB      | 3.001 dB           | ff_hot, 100 pF            | missed |
+| model_psrr_10k_spread_b | the same at 10 kHz, range B                             | at most 3 dB      | 1.158 dB           | ff_hot, 100 pF, range B   | met |
+| model_psrr_100k_spread_b | the same at 100 kHz, range B                            | at most 3 dB      | 1.965 dB           | ss_hot, 100 pF, range B   | met |
+| model_iq               | model quiescent current against the transistors, 50 uA  | at most 10%       | 1.264 %            | tt, 10 pF                 | met |
+| model_undershoot       | model undershoot against the transistors, 1 us, 10 pF   | at most 20%       | 9.535 %            | ss_hot, 10 pF             | met |
+| model_psrr_1m          | largest model error at 1 MHz, 50 uA, 500 uA, 5 mA, both ranges | at most 3 dB      | 2.236 dB           | ss_cold, 100 pF, range B  | met |
+| model_off_iq           | model VIN current with EN low against the transistors, tt | at most 0.5 uA    | 0.0353 uA          | tt, 10 pF                 | met |
+| model_powerup          | lowest model VOUT through the power-up of model_step    | at least -50 mV   | -6.5e-10 V         | ff_hot, 10 pF             | met |
+| model_extracted        | extracted capacitors on the model's transistor side     | at least 1        | 859.0              | tt, 100 pF                | met |
+| budget_offset          | first-stage offset term, 3 sigma about the mean         | -18 to 18 mV      | -9.437 to 11.3 mV  | ss_hot, 3 sigma           | met |
+| budget_ratio           | divider ratio term, 3 sigma about the mean              | -5 to 5 mV        | -1.92 to 2.481 mV  | ss_hot, 3 sigma           | met |
+| budget_ratio_b         | the same at range B                                     | -5 to 5 mV        | -2.384 to 2.941 mV | ss_hot, range B, 3 sigma  | met |
+| budget_load            | load term, every sample                                 | -8 to 8 mV        | 0.0906 to 0.208 mV | ss_hot, sample 16         | met |
+| budget_ea_offset       | offset term of the amplifier alone (schematic)          | -18 to 18 mV      | -12.1 to 15.1 mV   | ss_cold, 3 sigma          | met |
+| budget_div_ratio       | ratio term of the divider alone (schematic)             | -5 to 5 mV        | -2.529 to 2.841 mV | ss_hot, 3 sigma           | met |
+| budget_div_ratio_b     | the same at range B (schematic)                         | -5 to 5 mV        | -2.729 to 3.107 mV | ss_hot, range B, 3 sigma  | met |
 
 The model rows compare the Verilog-A model (`model/carlumo_ldo_model.va`, compiled by `make
 model`) with the extracted regulator. Its card is fitted at each corner to the blocks simulated
-alone as schematics at the regulator's operating point with 500 uA at range A, so sign-off labels
-these rows "on the schematic"; the transistor side runs the extracted core, which model_extracted
-holds. The planted faults are all caught in that run: the start-up device that never conducts
-fails bias_start and startup, the amplifier's tail drawn at L 13 um fails model_psrr_range in the
-model and the transistors alike, the diode of Mf held still in the model fails model_psrr_agree,
-the tap switches' gates swapped fail vout_tt_b (1.3011 V at range B), and the bias core's enable
-devices on the other inverter of EN fail shutdown_iq (28.0 uA). The divider taps taken one unit
-off in the layout script fail LVS of carlumo_ldo. Their figures are in `doc/design_review.rst`,
-sections 5.2 and 6.2, and the error budget in `doc/error_budget.rst`.
+alone as schematics at the regulator's operating point with 500 uA at range A, the injector
+among them, and it adds the couplings between the core's named nets from the extraction, so
+sign-off labels these rows "on the schematic"; the transistor side runs the extracted core, which
+model_extracted holds. The model agrees within 2.3 dB everywhere but at ff_hot and 5 mA, where its
+PSRR at 100 kHz stays 3.0 dB above the transistors' (`signoff/pending`).
 
-The stretch goal of 60 degrees of phase margin is missed at range B, where the pass device has
-less headroom (56.8 degrees at ss_hot, 5 mA, 100 pF). A stretch row gates nothing, and the miss is
-listed in `signoff/pending` under a key of the project's own. The largest load capacitance at
-which every corner keeps 45 degrees and 10 dB is 220 pF at both ranges, from the margins run of
-`make datasheet` on the same commit (datasheet, section 6.7). At 330 pF and 50 uA the phase margin
-falls to 35.5 degrees at ff_hot, and at 1 nF and 50 uA the gain margin is negative at every corner
-but ss_cold at range B (-3.9 to +0.1 dB).
+The planted faults of that run: the injector's sense capacitor on VIN fails psrr_1m (-1.08 dB at
+tt), the start-up device that never conducts fails bias_start and startup, the tap switches'
+gates swapped fail vout_tt_b (1.3014 V at range B), and the bias core's enable devices on the
+other inverter of EN fail shutdown_iq (46.6 uA). The amplifier's tail drawn at L 13 um now leaves
+the faulted regulator above its window at ff_hot, so the model bench gives no figure there and
+the fault is not caught, and the diode of Mf held still in the model cannot be caught while
+model_psrr_agree misses without it. Both misses are listed in `signoff/pending`. The divider taps
+taken one unit off in the layout script fail LVS of carlumo_ldo. Their figures are in
+`doc/design_review.rst`, sections 6.2 and 7.2, and the error budget in `doc/error_budget.rst`.
+
+The injector meets PSRR at 1 MHz at both ranges, but from 100 kHz to 10 MHz the extracted
+regulator still passes ripple at 10 MHz with 10 pF (psrr_band, -1.52 dB at ss_cold, 50 uA), because
+the drawn block is slower than its schematic; the attempts are in the note on supply rejection
+over the band against output noise. The stretch goal of 60 degrees of phase margin is now missed at
+range B by 0.06 degrees (59.9 degrees at ss_hot, 5 mA, 100 pF). The largest load capacitance held
+is given in the datasheet's limits of use, from the margins run of `make datasheet` on the same
+sources.
 
 `signoff/pending`, which CI prints, lists every row still open and every part of the
 specification not built yet, with its reason. The review findings and the test or run that covers
@@ -210,15 +243,22 @@ each are in `doc/design_review.rst`, and the older runs at the crossings of the 
 `layout/carlumo_layout.py` draws three cells with devices from the kit's generators in Magic, and
 `make gds` writes them under `build/gds`. Each drawn cell has a sign-off configuration of its own,
 which runs DRC in KLayout and Magic's full rules, LVS in netgen and extraction, as listed in the
-following table. The carlumo_ldo and carlumo_bias figures come from `signoff run` of each
-configuration on commit 5384410 (2026-12-25), whose circuit and layout are those of dbb9d6c, and
-the carlumo_core row from the run of section 2.
+following table. The carlumo_ldo and carlumo_bias figures come from `signoff run
+signoff/carlumo_ldo.toml -j 2` and `signoff run signoff/carlumo_bias.toml -j 2` on commit b4ee536
+(2026-12-25), whose circuit and layout are those of afd2d1f, and the carlumo_core row from the run
+of section 2.
 
 | Cell         | Size             | Configuration               | Row                              | Verdict       |
 |--------------|------------------|-----------------------------|----------------------------------|---------------|
-| carlumo_ldo  | 220 x 377 um (83027 um2) | `signoff/carlumo_ldo.toml`  | vout 1.3008 to 1.3040 V and vout_b 1.4011 to 1.4042 V at every corner | SIGNOFF PASS |
+| carlumo_ldo  | 244 x 492 um (119780 um2) | `signoff/carlumo_ldo.toml`  | vout 1.3011 to 1.3059 V and vout_b 1.4015 to 1.4063 V at every corner | SIGNOFF PASS |
 | carlumo_bias | 5078 um2         | `signoff/carlumo_bias.toml` | bias start-up, met               | SIGNOFF PASS  |
-| carlumo_core | inside carlumo_ldo | `signoff/carlumo.toml` (extraction) | every row of both ranges and the enable | SIGNOFF PASS |
+| carlumo_core | inside carlumo_ldo | `signoff/carlumo.toml` (extraction) | every row of section 2          | see section 2 |
+
+The ripple injector is drawn above the pass device, beside its gate strap, with its sense
+capacitor over its resistors. The split unit of the divider is drawn as a pair of each piece about
+the middle of the divider's row with short dummies, and the tap switches stand between its halves.
+The pull-down stacks of the pins, the hold timer and the hold pair of Mf's gate are rows of the
+amplifier column.
 
 EN and RANGE are pins on metal 4 on the bottom edge, beside VREF and VSS; VIN and VOUT are on
 metal 5 over the pass device.
@@ -287,4 +327,4 @@ The project is laid out as follows.
 | `carlumo/`           | gm/ID table generator, waveform measurements, bench post-processing, the model's card fit, the error budget and the datasheet generator |
 | `signoff/`           | sign-off configuration, locked limits and the pending list; `crossings/` holds the configuration of the corner crossings, which CI does not run |
 | `tests/`             | pytest cases, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/`               | datasheet with its plots, design review, layout, corner crossings, error budget, the layout view and notes on design failures |
+| `doc/`               | datasheet with its plots, design review, layout, corner crossings, error budget, the design note on supply rejection, the layout view and notes on design failures |
