@@ -130,7 +130,7 @@ contact of the top divider unit.
 ``doc/carlumo_ldo.png`` is made by ``make png`` from the layout of commit a082341, whose layout is
 that of afd2d1f. The cell is 244 um by 492 um (119780 um2 in ``signoff run
 signoff/carlumo_ldo.toml`` on commit b4ee536, the same layout). The pull-down stacks, the hold
-timer and eleven more spines raised and widened it from 220 um by 377 um (83027 um2, commit
+timer and eighteen more spines raised and widened it from 220 um by 377 um (83027 um2, commit
 5384410); the ripple injector fills the empty corner above the pass device, so it added little to
 the outline. The amplifier column is still the taller, so the outline holds an empty corner above
 the injector; no compaction was tried. Before the modes the cell was 170 um by 314 um (53304 um2,
