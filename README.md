@@ -96,7 +96,9 @@ commit afd2d1f (2026-12-25), which judged 71 rows and 7 planted faults. Its verd
 FAIL: model_psrr_agree and model_psrr_100k_spread missed their 3 dB by 0.0014 dB, and the fault
 model_diode_fixed could therefore catch nothing. These three items were then listed in
 `signoff/pending` with psrr_band and the tail fault, so a run of the next commit ends in SIGNOFF
-OPEN. It simulates carlumo_core and carlumo_bias as Magic extracted them (capacitance only), and
+OPEN. Because the sign-off failed, `make datasheet` stopped after it, and the recipe's other runs
+(crossings, curves, margins, budget) were made with its own commands on a082341, whose sources
+are those of afd2d1f. It simulates carlumo_core and carlumo_bias as Magic extracted them (capacitance only), and
 the rows of single blocks (psr_corner, psr_balance and the budget rows of the amplifier and the
 divider alone) on their schematics. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V,
 -20 and 95 C) and ff_cold and ff_hot (1.98 V, -20 and 95 C). A row without a range runs at range
