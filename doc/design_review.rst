@@ -1005,6 +1005,11 @@ following table, each with its note in ``doc/failures``.
      - Notes on the model's rail clamps, range change, false operating point, injection currents,
        the injector's load and the pass law.
 
+The undershoot of the load step is 210.5 mV at ss_hot (200.7 mV before the injector). The
+quiescent current at the corner crossings rose to 157 uA at ss_hot_low_rc and 150.4 uA at
+ff_hot_low_vin (123.9 uA at most before), from the injector and the larger sink, whose higher V1
+also opens the bleeder further. The row holds at tt (111.5 uA), and no row holds the crossings.
+
 7.2 Faults
 ----------
 

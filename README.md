@@ -121,7 +121,7 @@ The locked rows of the specification, at range A, are listed in the following ta
 | startup                | output within 1% after a 10 us ramp                     | at most 50 us     | 25.1 us            | ss_cold, 100 pF, 5 mA     | met |
 | bias_start             | bias within 1% after a 10 us or 1 ms ramp               | at most 40 us     | 2.626 us           | ss_cold, 10u              | met |
 | iq                     | quiescent current at 50 uA, tt                          | at most 150 uA    | 111.5 uA           | tt, 50 uA                 | met |
-| model_psrr_agree       | model PSRR at 100 kHz against the transistors           | at most 3 dB      | 3.001 dB           | ff_hot, 100 pF, 5 mA      | missed |
+| model_psrr_agree       | model PSRR at 100 kHz against the transistors           | at most 3 dB      | 3.0014 dB          | ff_hot, 100 pF, 5 mA      | missed |
 | model_psrr_range       | worst model PSRR at 10 kHz over five loads              | at least 30 dB    | 45.2 dB            | ss_cold, 100 pF           | met |
 
 Every locked row is repeated at range B (1.4 V) as a project row, as listed in the following table.
@@ -192,7 +192,7 @@ The rows of the model and of the output-error budget are listed in the following
 | Row                    | What                                                    | Limit             | Worst              | Where                     | Status |
 |------------------------|---------------------------------------------------------|-------------------|--------------------|---------------------------|--------|
 | model_psrr_10k_spread  | largest model error at 10 kHz, 50 uA, 500 uA, 5 mA      | at most 3 dB      | 1.633 dB           | ff_hot, 100 pF            | met |
-| model_psrr_100k_spread | largest model error at 100 kHz, same loads              | at most 3 dB      | 3.001 dB           | ff_hot, 100 pF            | missed |
+| model_psrr_100k_spread | largest model error at 100 kHz, same loads              | at most 3 dB      | 3.0014 dB          | ff_hot, 100 pF            | missed |
 | model_psrr_10k_spread_b | the same at 10 kHz, range B                             | at most 3 dB      | 1.158 dB           | ff_hot, 100 pF, range B   | met |
 | model_psrr_100k_spread_b | the same at 100 kHz, range B                            | at most 3 dB      | 1.965 dB           | ss_hot, 100 pF, range B   | met |
 | model_iq               | model quiescent current against the transistors, 50 uA  | at most 10%       | 1.264 %            | tt, 10 pF                 | met |
