@@ -69,7 +69,7 @@ RANGE_CASES      = (("rise", "0", "to range B, no load"), ("rise", "5m", "to ran
                     ("fall", "0", "to range A, no load"), ("fall", "5m", "to range A, 5 mA"))
 PIN_BENCH        = "pins"
 PIN_CURRENTS     = (("EN", "en"), ("RANGE", "range"))
-PIN_SHARES       = {0.3: "low", 1.0: "high"}   # of VIN, the levels at which the pins' current is read
+PIN_SHARES       = post.PIN_NAMES      # of VIN, the levels at which the pins bench reads the current
 PIN_LOW, PIN_HIGH = 0.3, 0.7           # of VIN, VIL and VIH
 LINESTEP_BENCH   = "linestep"
 GLITCH_ROW       = "en_glitch"
@@ -566,10 +566,10 @@ def sign_off_runs(root, bench, corners):
         raise DatasheetError(f"{base}: the sign-off run holds no {bench} bench")
     found = []
     for folder in sorted(path for path in base.iterdir() if path.is_dir()):
-        corner = next((name for name in sorted(corners, key=len, reverse=True)
-                       if folder.name == name or folder.name.startswith(name + "_")), None)
-        if corner is None:
-            raise DatasheetError(f"{folder}: starts with none of the corners")
+        try:
+            corner, _ = runs.split_case(folder.name, corners)
+        except runs.RunError as error:
+            raise DatasheetError(f"{folder}: {error}") from None
         logs = [folder / name for name in ("post.log", "command.log") if (folder / name).exists()]
         if not logs:
             raise DatasheetError(f"{folder}: no figures, see its run.log")
