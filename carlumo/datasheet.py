@@ -1077,10 +1077,11 @@ def limits_table(context):
         ["VOUT with EN low", "driven by no other source",
          "The discharge device holds VOUT at VSS while EN is low."],
         ["VREF", "valid before EN rises", "The loop starts from the reference as EN rises."],
-        ["EN low pulse", "any width",
+        ["EN low pulse", "at least 50 ns",
          f"The pulse starts a power-down, and the regulator re-enters regulation as after an "
          f"enable. The row {GLITCH_ROW} holds the peak above the target ({glitch_limit} %, "
-         f"worst {glitch})."],
+         f"worst {glitch}). A narrower pulse is not a complete power-down, and with no external "
+         f"load it was seen to lift VOUT more than 3 % above its target."],
     ]
     for number in (0, 1):
         words = ("The largest point of the margins sweep's grid at which every corner and both "
@@ -1239,8 +1240,8 @@ def document(root, made, stamps, digest, draft, missing_parts, pin_shapes, size,
         "## 1. Features",
         "",
         f"- Range A output {low_a:.4f} to {high_a:.4f} V and range B output {low_b:.4f} to "
-        f"{high_b:.4f} V, worst over the output rows of each range: every corner, 1.6 and "
-        f"1.98 V input, 50 uA and 5 mA, the pins at their weakest legal levels, and "
+        f"{high_b:.4f} V, worst over the output rows of each range: every corner (tt, ss and ff), "
+        f"1.6 and 1.98 V input, 50 uA and 5 mA, the pins at their weakest legal levels, and "
         f"{draws} mismatch samples at 1.6 V, 5 mA, ss_cold and ss_hot (the windows are "
         f"1.261 to 1.339 V and 1.358 to 1.442 V)",
         "- 1.6 to 1.98 V input, -20 to 95 C",

@@ -948,6 +948,11 @@ signoff/carlumo.toml -j 7`` judged 71 rows and 7 planted faults and gave SIGNOFF
      - VF recovers through RB in 3.4 us at tt, not 1 us, so a hold sized from 1 us left VF low.
      - The hold lasts 12 to 25 us after EN returns, at least 1.5 times V1's return at ss_cold.
      - en_glitch at every pulse width, including 2 and 5 us.
+   * - R59
+     - low
+     - The documents called any EN pulse width safe and the output held over process.
+     - They now say at least 50 ns, and tt, ss and ff, with the circuit unchanged.
+     - No row covers narrower pulses or skewed corners.
 
 7.1 Findings of the fifth round's work
 --------------------------------------

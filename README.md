@@ -11,8 +11,8 @@ start-up. Above the loop's crossover a ripple injector drives into VG and into t
 current equal to the supply's slope times the capacitance that each gate sees towards VOUT, so
 that both gates follow VIN and ripple from 1 to 10 MHz is rejected. EN turns the regulator off,
 with the bias stopped and VOUT discharged, and ties the gate of Mf to its diode until the first
-stage has recovered after EN returns, so that a pulse on EN of any width is safe. RANGE selects the
-tap of the feedback divider.
+stage has recovered after EN returns, so that an EN low pulse of 50 ns to 5 us (row en_glitch) is
+safe. RANGE selects the tap of the feedback divider.
 
 This release is drawn and extracted, with a Verilog-A model and a datasheet. Every block is a
 hand-written SPICE subcircuit on the kit under `$PDK_ROOT`, and one gdstk script draws the whole
@@ -65,7 +65,8 @@ EN and RANGE are static CMOS inputs from the 1.8 V domain, low at most 0.3 VIN a
 0.7 VIN. RANGE may change while the regulator runs. Each pin's pull-down holds it low when it is
 undriven and draws less than 1 uA from its driver at any level (row pin_current). VOUT is held at
 VSS by the discharge device while EN is low, so no other source may drive it then. A low pulse on EN
-of any width is a complete power-down followed by an enable.
+of at least 50 ns is a complete power-down followed by an enable. A narrower pulse is not, and with
+no external load it was seen to lift VOUT more than 3 % above its target.
 
 The blocks are listed in the following table, one file each under `spice/`.
 
@@ -101,15 +102,17 @@ OPEN. Because the sign-off failed, `make datasheet` stopped after it, and the re
 are those of afd2d1f. It simulates carlumo_core and carlumo_bias as Magic extracted them (capacitance only), and
 the rows of single blocks (psr_corner, psr_balance and the budget rows of the amplifier and the
 divider alone) on their schematics. The corners are tt (1.8 V, 27 C), ss_cold and ss_hot (1.6 V,
--20 and 95 C) and ff_cold and ff_hot (1.98 V, -20 and 95 C). A row without a range runs at range
-A. The datasheet gives the corner crossings of the same sources beside each row.
+-20 and 95 C) and ff_cold and ff_hot (1.98 V, -20 and 95 C). The skewed corners sf and fs are
+outside every row. At fs and 95 C the first stage's input pair leaves saturation, the output rises
+towards the top of its window, and some mismatch samples were seen to leave it. A row without a
+range runs at range A. The datasheet gives the corner crossings of the same sources beside each row.
 
 The locked rows of the specification, at range A, are listed in the following table.
 
 | Row                    | What                                                    | Limit             | Worst              | Where                     | Status |
 |------------------------|---------------------------------------------------------|-------------------|--------------------|---------------------------|--------|
 | vout_tt                | output at tt, 50 uA and 5 mA                            | 1.261 to 1.339 V  | 1.301 to 1.302 V   | tt, 50 uA                 | met |
-| vout                   | output over input, temperature, load and process        | 1.261 to 1.339 V  | 1.301 to 1.306 V   | ff_hot, 50 uA, 1.6 V      | met |
+| vout                   | output over input, temperature and load at tt, ss and ff | 1.261 to 1.339 V  | 1.301 to 1.306 V   | ff_hot, 50 uA, 1.6 V      | met |
 | vout_mismatch          | output in 30 mismatch samples, 1.6 V, 5 mA, ss          | 1.261 to 1.339 V  | 1.294 to 1.308 V   | ss_hot, 5 mA, sample 22   | met |
 | pm                     | phase margin, 50 uA and 5 mA, CL 10 and 100 pF          | at least 45 deg   | 62.4 deg           | ff_cold, 100 pF, 50 uA    | met |
 | pm_stretch             | phase margin, stretch goal                              | at least 60 deg   | 62.4 deg           | ff_cold, 100 pF, 50 uA    | met (goal) |
@@ -129,7 +132,7 @@ Every locked row is repeated at range B (1.4 V) as a project row, as listed in t
 | Row                    | What                                                    | Limit             | Worst              | Where                     | Status |
 |------------------------|---------------------------------------------------------|-------------------|--------------------|---------------------------|--------|
 | vout_tt_b              | output at tt, 50 uA and 5 mA                            | 1.358 to 1.442 V  | 1.402 to 1.402 V   | tt, 50 uA, range B        | met |
-| vout_b                 | output over input, temperature, load and process        | 1.358 to 1.442 V  | 1.401 to 1.406 V   | ff_hot, 50 uA, range B, 1.6 V | met |
+| vout_b                 | output over input, temperature and load at tt, ss and ff | 1.358 to 1.442 V  | 1.401 to 1.406 V   | ff_hot, 50 uA, range B, 1.6 V | met |
 | vout_mismatch_b        | output in 30 mismatch samples, 1.6 V, 5 mA, ss          | 1.358 to 1.442 V  | 1.394 to 1.409 V   | ss_hot, 5 mA, range B, sample 22 | met |
 | pm_b                   | phase margin, 50 uA and 5 mA, CL 10 and 100 pF          | at least 45 deg   | 59.9 deg           | ss_hot, 100 pF, 5 mA, range B | met |
 | pm_stretch_b           | phase margin, stretch goal                              | at least 60 deg   | 59.9 deg           | ss_hot, 100 pF, 5 mA, range B | missed (goal) |

@@ -6,7 +6,7 @@ Carlumo holds 1.3 V (range A, for clock and data recovery) or 1.4 V (range B, fo
 
 ## 1. Features
 
-- Range A output 1.2943 to 1.3080 V and range B output 1.3941 to 1.4089 V, worst over the output rows of each range: every corner, 1.6 and 1.98 V input, 50 uA and 5 mA, the pins at their weakest legal levels, and 30 mismatch samples at 1.6 V, 5 mA, ss_cold and ss_hot (the windows are 1.261 to 1.339 V and 1.358 to 1.442 V)
+- Range A output 1.2943 to 1.3080 V and range B output 1.3941 to 1.4089 V, worst over the output rows of each range: every corner (tt, ss and ff), 1.6 and 1.98 V input, 50 uA and 5 mA, the pins at their weakest legal levels, and 30 mismatch samples at 1.6 V, 5 mA, ss_cold and ss_hot (the windows are 1.261 to 1.339 V and 1.358 to 1.442 V)
 - 1.6 to 1.98 V input, -20 to 95 C
 - 50 uA to 5 mA load into 10 to 100 pF, no external capacitor; phase and gain margin held (45 degrees, 10 dB) at every corner up to 220 pF at range A and 220 pF at range B, the largest points of the sweep's grid that hold
 - Dropout at most 85.59 mV at 5 mA, range A (curves ss_cold), worst of the dropout row and the dropout curves of every corner
@@ -115,7 +115,7 @@ Each row of the sign-off configuration is listed in the following table, with th
 | 34 | Peak output above the range's target after EN rises, share of the target | `enable_peak` | range A, range B; IL 50 uA, 0 A; CL 10 pF, 100 pF | configured | 0.7006 | 1.915 | 2.584 | % | at most 3 | enable not run at the crossings |
 | 35 | Peak output above the range's target after a 10 us supply ramp, EN tied to VIN | `startup_peak` | range A, range B; IL 50 uA, 0 A; CL 10 pF, 100 pF | configured | 1.04 | 2.099 | 2.563 | % | at most 3 | 2.447 (ss_hot_low_rc, cl=100p iload=50u range=0.0) |
 | 36 | Range B output at the typical corner, 50 uA and 5 mA | `vout_tt_b` | IL 50 uA, 5 mA; range B; tt only | configured | 1.4016 | 1.4017 | 1.4017 | V | 1.358 to 1.442 | 1.4063 (ff_hot_low_vin, iload=50u range=1.0) |
-| 37 | Range B output over the input range, both temperature ends and the load range, at every process corner | `vout_b` | VIN 1.6 V, 1.98 V; IL 50 uA, 5 mA; range B | configured | 1.4014 | 1.4018 | 1.4063 | V | 1.358 to 1.442 | 1.4063 (ff_hot_low_vin, iload=50u range=1.0) |
+| 37 | Range B output over the input range, both temperature ends and the load range, at the tt, ss and ff corners | `vout_b` | VIN 1.6 V, 1.98 V; IL 50 uA, 5 mA; range B | configured | 1.4014 | 1.4018 | 1.4063 | V | 1.358 to 1.442 | 1.4063 (ff_hot_low_vin, iload=50u range=1.0) |
 | 38 | Range B output within 1.4 V +-3% in all 30 mismatch samples, 1.6 V input, 5 mA, slow corners | `vout_mismatch_b` | IL 5 mA; range B; 30 mismatch samples; ss_cold, ss_hot only | configured | 1.3941 | - | 1.4089 | V | 1.358 to 1.442 | no mismatch samples at the crossings |
 | 39 | Range B loop phase margin at 50 uA and 5 mA, CL 10 and 100 pF | `pm_b` | IL 50 uA, 5 mA; CL 10 pF, 100 pF; range B | configured | 59.94 | 66.1 | 72 | deg | at least 45 | 57.8 (ss_hot_low_rc, cl=100p iload=5m range=1.0) |
 | 40 | Range B loop phase margin, stretch goal | `pm_stretch_b` | IL 50 uA, 5 mA; CL 10 pF, 100 pF; range B | configured | 59.94 | 66.1 | 72 | deg | at least 60 (stretch) | 57.8 (ss_hot_low_rc, cl=100p iload=5m range=1.0) |
@@ -340,7 +340,7 @@ The regulator must be used within the limits listed in the following table.
 |---|---|---|
 | VOUT with EN low | driven by no other source | The discharge device holds VOUT at VSS while EN is low. |
 | VREF | valid before EN rises | The loop starts from the reference as EN rises. |
-| EN low pulse | any width | The pulse starts a power-down, and the regulator re-enters regulation as after an enable. The row en_glitch holds the peak above the target (at most 3 %, worst 2.719 % (ff_hot cl=100p iload=0 range=0)). |
+| EN low pulse | at least 50 ns | The pulse starts a power-down, and the regulator re-enters regulation as after an enable. The row en_glitch holds the peak above the target (at most 3 %, worst 2.719 % (ff_hot cl=100p iload=0 range=0)). A narrower pulse is not a complete power-down, and with no external load it was seen to lift VOUT more than 3 % above its target. |
 | Load capacitance, range A | at most 220 pF | The largest point of the margins sweep's grid at which every corner and both loads keep 45 degrees and 10 dB. The next point, 330 pF, loses them, and the grid does not resolve the limit between the two. |
 | Load capacitance, range B | at most 220 pF | The largest point of the margins sweep's grid at which every corner and both loads keep 45 degrees and 10 dB. The next point, 330 pF, loses them, and the grid does not resolve the limit between the two. |
 
